@@ -1,0 +1,35 @@
+* hg_pair: degenerated PMOS input pair with split tails and calibration input switches
+
+.subckt hg_pair vdd vss inp inn vicm cal pbias sp sn dp dn
+
+* split tails, 125 uA each
+* 25 fingers of the 4.5/1 bias unit: 12.5 x the 10 uA reference, L = 1 um for output resistance and flicker
+XTP sp pbias vdd vdd sg13_lv_pmos w=112.5u l=1u ng=25
+XTN sn pbias vdd vdd sg13_lv_pmos w=112.5u l=1u ng=25
+
+* input pair, bodies at their sources
+* 200/0.3 (60 um^2): gm/I near 19 /V at 125 uA, so gm*Rd/2 is about 1.25
+XMP dp gp sp sp sg13_lv_pmos w=200u l=0.3u ng=40
+XMN dn gn sn sn sg13_lv_pmos w=200u l=0.3u ng=40
+
+* series input switches, open during calibration
+* 20/0.13: about 60 ohm at vicm, so each adds under 1 nV/rtHz
+XSP inp calb gp vss sg13_lv_nmos w=20u l=0.13u ng=4
+XSN inn calb gn vss sg13_lv_nmos w=20u l=0.13u ng=4
+
+* shorting switches to vicm during calibration
+* only the gate charge flows here, so small devices
+XCP gp cal vicm vss sg13_lv_nmos w=2u l=0.13u ng=1
+XCN gn cal vicm vss sg13_lv_nmos w=2u l=0.13u ng=1
+
+* cal inverter
+XIP calb cal vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XIN calb cal vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+
+* wire estimates, removed once drawn
+Cw_gp gp vss 10f
+Cw_gn gn vss 10f
+Cw_sp sp vss 15f
+Cw_sn sn vss 15f
+
+.ends hg_pair
