@@ -1,0 +1,5 @@
+import sys
+
+from hgmeas.cli import main
+
+sys.exit(main())

@@ -1,0 +1,213 @@
+"""Command line: python3 -m hgmeas SUBCOMMAND FILE [options], printing `name = value` figures."""
+
+import argparse
+import math
+import sys
+
+import numpy as np
+
+from hgmeas.figures import (
+    bandwidth,
+    overshoot,
+    phase_margin,
+    settle_time,
+    step_error_db,
+    step_levels,
+    time_average,
+    tone_amplitude,
+)
+from hgmeas.wrdata import MeasurementError, read_wrdata
+
+GAIN_CODES = 6
+CM_ERROR_FRACTION = 0.1
+
+
+def gain(arguments):
+    codes, (gains,) = read_wrdata(arguments.file)
+    if not np.array_equal(codes, np.arange(GAIN_CODES)):
+        raise MeasurementError(
+            f"{arguments.file}: codes {_list(codes)}, expected 0 to {GAIN_CODES - 1} in order")
+    figures = {f"gain_code{code}_db": value for code, value in enumerate(gains)}
+    figures["step_error_db"] = step_error_db(gains)
+    return figures
+
+
+def ac(arguments):
+    f, (response,) = read_wrdata(arguments.file, complex_values=True)
+    corner, peaking_db = bandwidth(f, response)
+    return {
+        "gain_db": _db(abs(response[0])),
+        "bw_mhz": corner / 1e6,
+        "peaking_db": peaking_db,
+    }
+
+
+def loop(arguments):
+    f, (return_ratio,) = read_wrdata(arguments.file, complex_values=True)
+    margin, unity_gain_frequency = phase_margin(f, return_ratio)
+    return {
+        "phase_margin_deg": margin,
+        "unity_gain_mhz": unity_gain_frequency / 1e6,
+        "dc_loop_gain_db": _db(abs(return_ratio[0])),
+    }
+
+
+def step(arguments):
+    t, (vdiff,) = read_wrdata(arguments.file)
+    changes = arguments.changes
+    ends = changes[1:] + [arguments.end]
+    if any(end <= change for change, end in zip(changes, ends)):
+        raise MeasurementError(f"changes {_list(changes)} and end {arguments.end:g} do not increase")
+
+    overshoots = []
+    finals = []
+    for change, end in zip(changes, ends):
+        overshoots.append(overshoot(t, vdiff, change, end))
+        finals.append(step_levels(t, vdiff, change, end)[1])
+
+    figures = {"overshoot_mv": 1e3 * max(overshoots)}
+    for index, final in enumerate(finals):
+        figures[f"step_final_mv_{index}"] = 1e3 * final
+    return figures
+
+
+def run(arguments):
+    t, (vdiff, done) = read_wrdata(arguments.file, vectors=2)
+    amplitude = _check_positive(arguments.amplitude, "--amplitude")
+    done_time = _rise_time(t, done, _check_positive(arguments.vdd, "--vdd") / 2)
+
+    gains = []
+    for start, stop in arguments.windows:
+        if start < done_time:
+            raise MeasurementError(f"window at {start:g} s starts before done rose at {done_time:g} s")
+        gains.append(_db(tone_amplitude(t, vdiff, arguments.freq, start, stop) / amplitude))
+
+    figures = {f"gain_code{index}_db": value for index, value in enumerate(gains)}
+    figures["step_error_db"] = step_error_db(gains)
+    return figures
+
+
+def startup(arguments):
+    t, (outp, outn, vocm) = read_wrdata(arguments.file, vectors=3)
+    common_mode = (outp + outn) / 2
+    settled = settle_time(t, common_mode, vocm, arguments.tol, arguments.start)
+    tail_start = t[-1] - CM_ERROR_FRACTION * (t[-1] - t[0])
+    return {
+        "settle_us": (settled - arguments.start) * 1e6,
+        "cm_error_mv": 1e3 * time_average(t, common_mode - vocm, tail_start, t[-1]),
+    }
+
+
+def _rise_time(t, done, threshold):
+    high = done > threshold
+    if high[0]:
+        raise MeasurementError("done is high at the start of the record")
+    edges = np.diff(high.astype(int))
+    rises = np.nonzero(edges == 1)[0]
+    if rises.size == 0:
+        raise MeasurementError("done never rises")
+    if np.any(edges == -1):
+        raise MeasurementError(f"done falls again at {t[np.nonzero(edges == -1)[0][0] + 1]:g} s")
+    k = rises[0]
+    return t[k] + (threshold - done[k]) / (done[k + 1] - done[k]) * (t[k + 1] - t[k])
+
+
+def _db(ratio):
+    if not ratio > 0:
+        raise MeasurementError("gain of zero has no value in dB")
+    return 20 * math.log10(ratio)
+
+
+def _check_positive(value, name):
+    if value <= 0:
+        raise MeasurementError(f"{name} must be positive")
+    return value
+
+
+def _list(values):
+    return ",".join(f"{value:g}" for value in values)
+
+
+# option types
+
+def _number(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise argparse.ArgumentTypeError(f"{text!r} is not finite")
+    return value
+
+
+def _numbers(text):
+    return [_number(item) for item in text.split(",")]
+
+
+def _windows(text):
+    windows = []
+    for item in text.split(","):
+        bounds = item.split(":")
+        if len(bounds) != 2:
+            raise argparse.ArgumentTypeError(f"{item!r} is not START:STOP")
+        windows.append((_number(bounds[0]), _number(bounds[1])))
+    return windows
+
+
+class _Parser(argparse.ArgumentParser):
+    # Usage errors exit 1 like every other failure, not with argparse's 2.
+    def error(self, message):
+        raise MeasurementError(message)
+
+
+def _parser():
+    parser = _Parser(prog="python3 -m hgmeas", description="Figures from ngspice wrdata files.")
+    commands = parser.add_subparsers(dest="command", required=True, parser_class=_Parser)
+
+    command = commands.add_parser("gain", help="gain per code and worst step error")
+    command.add_argument("file", help="lines of 'code gain_db' for codes 0 to 5")
+    command.set_defaults(measure=gain)
+
+    command = commands.add_parser("ac", help="gain, bandwidth and peaking")
+    command.add_argument("file", help="wrdata of one complex gain vector")
+    command.set_defaults(measure=ac)
+
+    command = commands.add_parser("loop", help="phase margin of a return ratio")
+    command.add_argument("file", help="wrdata of one complex return ratio")
+    command.set_defaults(measure=loop)
+
+    command = commands.add_parser("step", help="overshoot and final value at gain changes")
+    command.add_argument("file", help="wrdata of vdiff")
+    command.add_argument("--changes", type=_numbers, required=True, help="change times in s")
+    command.add_argument("--end", type=_number, required=True, help="end of the last window in s")
+    command.set_defaults(measure=step)
+
+    command = commands.add_parser("run", help="tone gain per window after calibration")
+    command.add_argument("file", help="wrdata of vdiff and done")
+    command.add_argument("--freq", type=_number, required=True, help="tone frequency in Hz")
+    command.add_argument("--amplitude", type=_number, required=True, help="input amplitude in V")
+    command.add_argument("--windows", type=_windows, required=True, help="START:STOP,... in s")
+    command.add_argument("--vdd", type=_number, required=True, help="supply in V")
+    command.set_defaults(measure=run)
+
+    command = commands.add_parser("startup", help="common-mode settling after power-up")
+    command.add_argument("file", help="wrdata of outp, outn and vocm")
+    command.add_argument("--from", dest="start", type=_number, required=True, help="start in s")
+    command.add_argument("--tol", type=_number, required=True, help="settling band in V")
+    command.set_defaults(measure=startup)
+
+    return parser
+
+
+def main(argv=None):
+    try:
+        arguments = _parser().parse_args(argv)
+        figures = arguments.measure(arguments)
+    except MeasurementError as error:
+        print(f"hgmeas: {error}", file=sys.stderr)
+        return 1
+
+    # Round before printing so that a tiny negative never prints as -0.0000.
+    for name, value in figures.items():
+        print(f"{name} = {round(value, 4) + 0.0:.4f}")
+    return 0
