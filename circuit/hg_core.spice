@@ -45,21 +45,21 @@ XSBN vbase based gn vss sg13_lv_nmos w=wsw l=0.13u ng=1
 .subckt hg_core vdd vss dp dn sp sn outp outn vc vrep pbias nbias g1 g2 g3 g4 g5 cal
 
 * degeneration, between the sources so it carries no DC
-* 2/7.75 rppd: 1.04 kohm
-XRD sp sn vss rppd w=2u l=7.75u
+* 2/7.45 rppd: 1 kohm, so I_t*Rd/2 is 50 mV and the drop on RL leaves P_c its headroom
+XRD sp sn vss rppd w=2u l=7.45u
 
 * loads from vc
-* 4/7.75 rppd: 520 ohm, Rd/2
-XRLP vc outp vss rppd w=4u l=7.75u
-XRLN vc outn vss rppd w=4u l=7.75u
+* 4/7.45 rppd: 500 ohm, Rd/2 by width
+XRLP vc outp vss rppd w=4u l=7.45u
+XRLN vc outn vss rppd w=4u l=7.45u
 
 * input diodes
-* one finger is 0.74/0.8 um everywhere in the array; 21 fingers at 125 uA
-XDP dp dp vss vss sg13_lv_nmos w=15.54u l=0.8u ng=21
-XDN dn dn vss vss sg13_lv_nmos w=15.54u l=0.8u ng=21
+* one finger is 0.74/0.8 um everywhere in the array; 19 fingers at 100 uA
+XDP dp dp vss vss sg13_lv_nmos w=14.06u l=0.8u ng=19
+XDN dn dn vss vss sg13_lv_nmos w=14.06u l=0.8u ng=19
 
 * unit outputs, always live
-* 46 fingers: K = 2.19 makes up the pair's 1/gm and the array's own output conductance, code 0 near 0 dB
+* 46 fingers: K = 2.42 makes up the pair's 1/gm and the array's own output conductance, code 0 near 0 dB
 XUP outp dp vss vss sg13_lv_nmos w=34.04u l=0.8u ng=46
 XUN outn dn vss vss sg13_lv_nmos w=34.04u l=0.8u ng=46
 
@@ -83,13 +83,13 @@ XS3 vdd vss g3 cal dp dn vbase gp3 gn3 hg_core_select wsw=9.5u
 XS4 vdd vss g4 cal dp dn vbase gp4 gn4 hg_core_select wsw=12u
 XS5 vdd vss g5 cal dp dn vbase gp5 gn5 hg_core_select wsw=15u
 
-* V_base replica: a 6-finger tail copy into a 5-finger diode, 6.0 against the live diode's 5.95 uA a finger
-XRT vbase pbias vdd vdd sg13_lv_pmos w=27u l=1u ng=6
+* V_base replica: a tail copy of 26.3 uA into a 5-finger diode, the live diode's 5.26 uA a finger
+XRT vbase pbias vdd vdd sg13_lv_pmos w=23.68u l=1u ng=5
 XRD1 vbase vbase vss vss sg13_lv_nmos w=3.7u l=0.8u ng=5
 
 * CMFB sense replica: 1/73 of one side's 146 fingers into 73 RL
 XCR vrep vbase vss vss sg13_lv_nmos w=1.48u l=0.8u ng=2
-XRR vc vrep vss rppd w=1u l=147.5u
+XRR vc vrep vss rppd w=1u l=142u
 * half the trim DAC's 63.5 units over 73, 0.43 of a 1/4 unit
 XCT vrep nbias vss vss sg13_lv_nmos w=0.43u l=4u ng=1
 

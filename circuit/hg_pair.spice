@@ -2,13 +2,13 @@
 
 .subckt hg_pair vdd vss inp inn vicm cal pbias sp sn dp dn
 
-* split tails, 125 uA each
-* 25 fingers of the 4.5/1 bias unit: 12.5 x the 10 uA reference, L = 1 um for output resistance and flicker
-XTP sp pbias vdd vdd sg13_lv_pmos w=112.5u l=1u ng=25
-XTN sn pbias vdd vdd sg13_lv_pmos w=112.5u l=1u ng=25
+* split tails, 100 uA each
+* 20 fingers of the 4.5/1 bias unit: 10 x the 10 uA reference, L = 1 um for output resistance and flicker
+XTP sp pbias vdd vdd sg13_lv_pmos w=90u l=1u ng=20
+XTN sn pbias vdd vdd sg13_lv_pmos w=90u l=1u ng=20
 
 * input pair, bodies at their sources
-* 200/0.3 (60 um^2): gm/I near 19 /V at 125 uA, so gm*Rd/2 is about 1.25
+* 200/0.3 (60 um^2): gm/I near 19.5 /V at 100 uA, so gm*Rd/2 is about 1
 XMP dp gp sp sp sg13_lv_pmos w=200u l=0.3u ng=40
 XMN dn gn sn sn sg13_lv_pmos w=200u l=0.3u ng=40
 

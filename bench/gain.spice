@@ -1,0 +1,24 @@
+hammock-gain gain: differential gain at 1 MHz at every code
+
+.param code=0 trim=32 calon=0 doneon=1 tclk=1
+.include bench/common/supply.spice
+.include bench/common/state.spice
+.include bench/common/code.spice
+.include bench/common/fixture.spice
+
+Vsig vsig 0 dc 0 ac 1
+Ecmp srcp vicm vsig 0 0.5
+Ecmn srcn vicm vsig 0 -0.5
+
+.control
+set num_threads=1
+echo "# gain_db per gain code" > gain.txt
+foreach c 0 1 2 3 4 5
+  alterparam code=$c
+  reset
+  ac lin 1 1e6 1e6
+  let g = db(mag(v(outp)-v(outn)))
+  echo "$c $&g" >> gain.txt
+end
+.endc
+.end

@@ -1,0 +1,31 @@
+hammock-gain step: one-step gain changes with 50 mV DC at the input
+
+.param trim=32 calon=0 doneon=1 tclk=1
+.include bench/common/supply.spice
+.include bench/common/state.spice
+.include bench/common/fixture.spice
+
+* 50 mV differential DC
+Vsp srcp vicm 25m
+Vsn srcn vicm -25m
+
+* code walk 0 1 2 3 4 5 4 3 2 1 0, a step every 30 ns, 100 ps edges
+Vg1 g1s 0 pwl(0 0 30n 0 30.1n {vdd} 300n {vdd} 300.1n 0)
+Vg2 g2s 0 pwl(0 0 60n 0 60.1n {vdd} 270n {vdd} 270.1n 0)
+Vg3 g3s 0 pwl(0 0 90n 0 90.1n {vdd} 240n {vdd} 240.1n 0)
+Vg4 g4s 0 pwl(0 0 120n 0 120.1n {vdd} 210n {vdd} 210.1n 0)
+Vg5 g5s 0 pwl(0 0 150n 0 150.1n {vdd} 180n {vdd} 180.1n 0)
+
+.control
+set num_threads=1
+tran 20p 330n
+let vd = v(outp)-v(outn)
+let vsdp = v(xdut.sp)-v(xdut.dp)
+let vsdn = v(xdut.sn)-v(xdut.dn)
+meas tran vsdpmin min vsdp
+meas tran vsdnmin min vsdn
+let vsdmin = min(vsdpmin, vsdnmin)
+echo "pair_vsd_min_v = $&vsdmin"
+wrdata step.txt vd
+.endc
+.end

@@ -1,0 +1,35 @@
+hammock-gain trim: differential offset at trim codes 0, 32 and 63, inputs shorted, 10 dB code
+
+* gain pins low: cal alone must select the 10 dB code
+.param code=0 trim=32 calon=1 doneon=0 tclk=1
+.include bench/common/supply.spice
+.include bench/common/state.spice
+.include bench/common/code.spice
+.include bench/common/fixture.spice
+
+Vsp srcp vicm 0
+Vsn srcn vicm 0
+
+.control
+set num_threads=1
+op
+let vd = (v(outp)-v(outn))*1e3
+set vmid = "$&vd"
+alterparam trim=0
+reset
+op
+let vd = (v(outp)-v(outn))*1e3
+set vlow = "$&vd"
+alterparam trim=63
+reset
+op
+let vd = (v(outp)-v(outn))*1e3
+set vhigh = "$&vd"
+let vmid = $vmid
+let half = (($vlow)-($vhigh))/2
+let ratio = vmid/half
+echo "untrimmed_mv = $&vmid"
+echo "trim_half_range_mv = $&half"
+echo "offset_ratio = $&ratio"
+.endc
+.end
