@@ -1,6 +1,7 @@
 """Waveform measurements for the hammock-gain testbenches."""
 
 from hgmeas.wrdata import MeasurementError, read_wrdata
+from hgmeas.noise import device_group, group_noise, read_noise_summary
 from hgmeas.figures import (
     bandwidth,
     overshoot,
@@ -15,8 +16,11 @@ from hgmeas.figures import (
 __all__ = [
     "MeasurementError",
     "bandwidth",
+    "device_group",
+    "group_noise",
     "overshoot",
     "phase_margin",
+    "read_noise_summary",
     "read_wrdata",
     "settle_time",
     "step_error_db",

@@ -16,6 +16,7 @@ from hgmeas.figures import (
     time_average,
     tone_amplitude,
 )
+from hgmeas.noise import group_noise, read_noise_summary
 from hgmeas.wrdata import MeasurementError, read_wrdata
 
 GAIN_CODES = 6
@@ -96,6 +97,16 @@ def startup(arguments):
         "settle_us": (settled - arguments.start) * 1e6,
         "cm_error_mv": 1e3 * time_average(t, common_mode - vocm, tail_start, t[-1]),
     }
+
+
+def noise(arguments):
+    input_density, output_density, devices = read_noise_summary(arguments.file)
+    groups = group_noise(input_density, output_density, devices)
+    figures = {"vn_nv": 1e9 * input_density}
+    for group, (density, share) in groups.items():
+        figures[f"noise_{group}_nv"] = 1e9 * density
+        figures[f"noise_{group}_pct"] = share
+    return figures
 
 
 def _rise_time(t, done, threshold):
@@ -195,6 +206,10 @@ def _parser():
     command.add_argument("--from", dest="start", type=_number, required=True, help="start in s")
     command.add_argument("--tol", type=_number, required=True, help="settling band in V")
     command.set_defaults(measure=startup)
+
+    command = commands.add_parser("noise", help="input-referred noise and its split by block")
+    command.add_argument("file", help="print all of a one-point .noise summary")
+    command.set_defaults(measure=noise)
 
     return parser
 

@@ -311,6 +311,94 @@ def test_startup_needs_three_vectors(capsys, tmp_path, write_wrdata):
     fails(capsys, "startup", path, "--from", "1e-6", "--tol", "0.005", message="vector(s)")
 
 
+# noise
+
+NOISE_GROUPS = ["pair", "tails", "inswitch", "diodes", "mirrors", "select", "rd", "rl", "replica",
+                "cmfb", "source", "other"]
+NOISE_NAMES = ["vn_nv"] + [f"noise_{group}_{unit}" for group in NOISE_GROUPS for unit in ("nv", "pct")]
+
+# output densities in V/rtHz, pair 12 nV (9.6 and 7.2), diodes 9 nV, source 8 nV, total 17 nV
+NOISE_DEVICES = [
+    "onoise_n.xdut.xpair.xmp.nsg13_lv_pmos = 9.6e-09",
+    "onoise_n.xdut.xpair.xmp.nsg13_lv_pmos_flicker = 0",
+    "onoise_n.xdut.xpair.xmp.nsg13_lv_pmos_flicker = 5.0e-09",
+    "onoise_n.xdut.xpair.xmp.nsg13_lv_pmos_idid = 8.2e-09",
+    "onoise_n.xdut.xpair.xmn.nsg13_lv_pmos = 7.2e-09",
+    "onoise_n.xdut.xcore.xdp.nsg13_lv_nmos = 9.0e-09",
+    "onoise_n.xdut.xcore.xdp.nsg13_lv_nmos_idid = 9.0e-09",
+    "onoise_rsp = 8.0e-09",
+    "onoise_rsp_thermal = 8.0e-09",
+]
+
+
+def noise_summary(path, devices=NOISE_DEVICES, gain=2.5, output=17e-9):
+    lines = ["frequency = 1.0e+07", f"inoise_spectrum = {output / gain:.10e}", *devices,
+             f"onoise_spectrum = {output:.10e}"]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("devices", [NOISE_DEVICES, NOISE_DEVICES[::-1]])
+def test_noise_three_groups(capsys, tmp_path, devices):
+    result = figures(capsys, "noise", noise_summary(tmp_path / "noise.txt", devices))
+    assert list(result) == NOISE_NAMES
+    expected = {"vn_nv": 6.8, "noise_pair_nv": 4.8, "noise_diodes_nv": 3.6, "noise_source_nv": 3.2,
+                "noise_pair_pct": 14400 / 289, "noise_diodes_pct": 8100 / 289,
+                "noise_source_pct": 6400 / 289}
+    for name in NOISE_NAMES:
+        assert result[name] == pytest.approx(expected.get(name, 0), abs=1e-4), name
+
+
+def test_noise_from_amplifier(capsys, cases):
+    result = figures(capsys, "noise", cases / "noise_amplifier.txt")
+    assert list(result) == NOISE_NAMES
+    assert result["vn_nv"] == pytest.approx(9.8579, abs=1e-4)
+    assert sum(result[f"noise_{group}_pct"] for group in NOISE_GROUPS) == pytest.approx(100, abs=1e-3)
+    squares = sum(result[f"noise_{group}_nv"] ** 2 for group in NOISE_GROUPS)
+    assert math.sqrt(squares) == pytest.approx(result["vn_nv"], abs=1e-3)
+    assert result["noise_diodes_pct"] == pytest.approx(31.9157, abs=1e-4)
+    assert result["noise_rd_pct"] == pytest.approx(18.2454, abs=1e-4)
+    assert result["noise_other_pct"] == 0
+
+
+def test_noise_source_resistor_from_ngspice(capsys, cases):
+    result = figures(capsys, "noise", cases / "noise_cs.txt")
+    # Rsp sits in series with the input, so it refers back as its own sqrt(4kTR) at 27 C
+    thermal = math.sqrt(4 * 1.380649e-23 * 300.15 * 1e3)
+    assert result["noise_source_nv"] == pytest.approx(1e9 * thermal, abs=1e-3)
+    assert result["noise_pair_pct"] + result["noise_source_pct"] + result["noise_other_pct"] == \
+        pytest.approx(100, abs=1e-3)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("onoise_rsp = 8.0e-09", "onoise_rsp 8.0e-09", "not a line"),
+    ("onoise_rsp = 8.0e-09", "onoise_rsp = 8.0e-09 V", "not a line"),
+    ("frequency = 1.0e+07", "Index   frequency       inoise_spectrum", "not a line"),
+    ("onoise_rsp = 8.0e-09", "onoise_rsp = nan", "not finite"),
+    ("onoise_rsp = 8.0e-09", "onoise_rsp = 8.0e-09\nonoise_rsp = 8.0e-09", "appears 2 times"),
+    ("onoise_rsp = 8.0e-09", "onoise_rsp = -8.0e-09", "negative"),
+    ("onoise_rsp = 8.0e-09", "onoise_rsp = 0", "add to 77.8"),
+    ("onoise_rsp = 8.0e-09", "onoise_rsp = 6.4e-17", "add to 77.8"),
+    ("onoise_rsp = 8.0e-09", "onoise_resistor.rsp = 8.0e-09", "device letter"),
+    ("frequency = 1.0e+07\n", "", "no frequency"),
+    ("inoise_spectrum = 6.8000000000e-09\n", "", "no inoise_spectrum"),
+    ("onoise_spectrum = 1.7000000000e-08\n", "", "no onoise_spectrum"),
+    ("inoise_spectrum = 6.8000000000e-09", "inoise_spectrum = 4.624e-17", "V^2/Hz"),
+])
+def test_noise_bad_file_fails(capsys, tmp_path, old, new, message):
+    path = noise_summary(tmp_path / "noise.txt")
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+    fails(capsys, "noise", path, message=message)
+
+
+def test_noise_bad_case_fails(capsys, tmp_path, cases):
+    fails(capsys, "noise", cases / "noise_cs_sqr.txt", message="V^2/Hz")
+    fails(capsys, "noise", noise_summary(tmp_path / "noise.txt", devices=[]), message="no device")
+    fails(capsys, "noise", tmp_path / "absent.txt", message="cannot read")
+
+
 # as run by a testbench's post script
 
 def test_module_entry_point(cases):
@@ -320,7 +408,7 @@ def test_module_entry_point(cases):
     assert done.stdout.splitlines()[1].startswith("bw_mhz = 159.")
 
 
-@pytest.mark.parametrize("argv", [[], ["bode"], ["ac"], ["ac", "absent.txt"]])
+@pytest.mark.parametrize("argv", [[], ["bode"], ["ac"], ["ac", "absent.txt"], ["noise", "absent.txt"]])
 def test_module_entry_point_fails(argv):
     done = subprocess.run([sys.executable, "-m", "hgmeas", *argv],
                           cwd=ROOT, capture_output=True, text=True)
