@@ -14,8 +14,6 @@ Ecmn srcn vicm vsig 0 -0.5
 set num_threads=1
 noise v(outp,outn) Vsig lin 1 10e6 10e6 1
 setplot noise1
-let vn = inoise_spectrum*1e9
-echo "vn_nv = $&vn"
 print all > noise_parts.txt
 .endc
 .end

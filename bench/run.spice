@@ -1,0 +1,39 @@
+hammock-gain run: supply ramp, enable, calibration, every gain code with a tone
+
+* en rises 2 us after the supply is up, the earliest the datasheet allows; the bench clock starts just before
+.include bench/common/fixture.spice
+.include bench/common/hg_cal_cosim.spice
+
+Xctl clk rst_n en cmp cal t0 t1 t2 t3 t4 t5 done vddd 0 hg_cal_cosim
+
+* supply, bias and references ramp together in 100 ns
+Vdd vdd 0 pwl(0 0 100n {vdd})
+Vdig vddd 0 pwl(0 0 100n {vdd})
+Vicm vicm 0 pwl(0 0 100n 0.30)
+Vocm vocm 0 pwl(0 0 100n 0.45)
+Ib ibias 0 pwl(0 0 100n 10u)
+Vrst rst_n 0 pwl(0 0 150n 0 150.1n {vdd})
+Ven en 0 pwl(0 0 2.1u 0 2.1001u {vdd})
+Vclk clks 0 pulse(0 {vdd} 2.005u 100p 100p 9.9n 20n)
+
+* 20 MHz tone, 20 mV peak differential
+Vsp srcp vicm sin(0 10m 20e6)
+Vsn srcn vicm sin(0 -10m 20e6)
+
+* gain pins low through the calibration, then one code up every 150 ns from 2.6 us
+Vg1 g1s 0 pwl(0 0 2.75u 0 2.7501u {vdd})
+Vg2 g2s 0 pwl(0 0 2.9u 0 2.9001u {vdd})
+Vg3 g3s 0 pwl(0 0 3.05u 0 3.0501u {vdd})
+Vg4 g4s 0 pwl(0 0 3.2u 0 3.2001u {vdd})
+Vg5 g5s 0 pwl(0 0 3.35u 0 3.3501u {vdd})
+
+.control
+set num_threads=1
+tran 50p 3.5u uic
+let vd = v(outp)-v(outn)
+wrdata run.txt vd v(done)
+meas tran tdone when v(done)=0.6 rise=1
+let done_ns = (tdone-2.1e-6)*1e9
+echo "done_ns = $&done_ns"
+.endc
+.end
