@@ -1,0 +1,84 @@
+hammock-gain loop: common-mode feedback return ratio, broken at vrep
+
+* supplies and references
+Vdd vdd 0 {vdd}
+Vdig vddd 0 {vdd}
+Vicm vicm 0 0.30
+Vocm vocm 0 0.45
+Ib ibias 0 10u
+
+* inputs held at vicm through the source resistance
+Rsp vicm inp 25
+Rsn vicm inn 25
+
+* blocks, with hg_cmfb's vrep on its own node for the probe
+Xpair vdd 0 inp inn vicm cal pbias sp sn dp dn hg_pair
+Xcore vdd 0 dp dn sp sn outp outn vc vrep pbias nbias g1 g2 g3 g4 g5 cal hg_core
+Xcmfb vdd 0 ibias vocm vsense vc pbias nbias hg_cmfb
+Xtrim vdd 0 outp outn t0 t1 t2 t3 t4 t5 done nbias hg_trimdac
+Xlatch vdd 0 outp outn clk cal cmp hg_latch
+
+* column ADC input, each side
+Cop outp 0 0.5p
+Con outn 0 0.5p
+
+* 10 dB code, calibration off, trim at mid-scale after done, clock low
+Xbg1 g1 vddd vddd 0 sg13g2_buf_2
+Xbg2 g2 vddd vddd 0 sg13g2_buf_2
+Xbg3 g3 vddd vddd 0 sg13g2_buf_2
+Xbg4 g4 vddd vddd 0 sg13g2_buf_2
+Xbg5 g5 vddd vddd 0 sg13g2_buf_2
+Xbcal cal 0 vddd 0 sg13g2_buf_2
+Xbdone done vddd vddd 0 sg13g2_buf_2
+Xbt0 t0 0 vddd 0 sg13g2_buf_2
+Xbt1 t1 0 vddd 0 sg13g2_buf_2
+Xbt2 t2 0 vddd 0 sg13g2_buf_2
+Xbt3 t3 0 vddd 0 sg13g2_buf_2
+Xbt4 t4 0 vddd 0 sg13g2_buf_2
+Xbt5 t5 vddd vddd 0 sg13g2_buf_2
+Xbclk clk 0 vddd 0 sg13g2_buf_2
+
+* probe
+* A zero-volt source in series and a current source into the node leave bias and loading as they are.
+Vprobe vsense vrep dc 0 ac 1
+Iprobe 0 vsense dc 0 ac 0
+
+.control
+set num_threads=1
+
+let vc_v = -1
+op
+let vc_v = v(vc)
+if vc_v > 0
+  echo "vc_v = $&vc_v"
+end
+
+* voltage injection, then current injection
+ac dec 40 10 10g
+alter Vprobe acmag=0
+alter Iprobe acmag=1
+ac dec 40 10 10g
+
+* Middlebrook's combination of the two gives the return ratio T, closed loop 1/(1+T)
+let tv = -ac1.v(vrep)/ac1.v(vsense)
+let into_core = ac2.i(Vprobe)
+let ti = into_core/(1-into_core)
+let T = (tv*ti-1)/(tv+ti+2)
+wrdata loop.txt T
+
+* phase margin
+let T_db = db(T)
+let T_phase = 180/pi*cph(T)
+let t_dc = real(T[0])
+let unity_gain_hz = -1
+let phase_at_unity_deg = 0
+meas ac unity_gain_hz when T_db=0 fall=1
+meas ac phase_at_unity_deg find T_phase at=unity_gain_hz
+if unity_gain_hz > 0
+  if t_dc > 1
+    let pm = 180 + phase_at_unity_deg
+    echo "phase_margin_deg = $&pm"
+  end
+end
+.endc
+.end
