@@ -1,0 +1,17 @@
+# Latch
+
+## Hysteresis from the SR latch
+
+The first hg_latch drove the NOR SR latch straight from the regenerating nodes lp and ln. With nominal devices the threshold moved by 0.46 mV towards the opposite decision of the one before, so the input offset depended on the previous result by 0.92 mV in all. The NOR gates' input devices see different drain voltages in the two stored states, and their gate charge lands on lp and ln while those are still small and regenerating.
+
+Two inverters per side now sit between lp, ln and the NOR latch. The first inverter's output is high in every reset whatever the stored state, so lp and ln see the same load every time. The bisection testbench (threshold found after a high and after a low decision) now gives 2 µV of difference, its own resolution.
+
+## Offset four times the budget
+
+The first sizing (a 16 µm tail, one multi-finger device for each matched transistor, regenerating pairs of 1 to 2 µm² at L = 0.5 µm) gave 4.0 mV sigma over 20 mismatch samples, against 1.0 mV for the whole latch. Two causes were found by turning the kit's mismatch off one group at a time (its `mm_ok` instance parameter) and by putting a 1 mV source in series with one gate of each pair.
+
+The wide tail let the pair run at about 0.3 V of overdrive at typical, so its gm/I and the gain ahead of regeneration were low. A 1 mV step on an NMOS regenerating gate moved the threshold by 0.5 mV. A 1.5 µm tail starves the pair, and the same step now moves it by 0.1 mV at typical. The cost is speed, and a 1 mV decision takes 4.3 ns at ss_hot.
+
+The kit draws its length and width mismatch (2 nm and 4 nm) once per instance, whatever the width or the number of fingers. On a 0.5 µm long device that alone is 0.4% of β, which dominated the regenerating pairs. Every matched device is now four instances, one per layout finger, so the draws average as they do along a real finger. The same applies to any matched multi-finger device in the other blocks.
+
+With both changes the cell gives 0.87 mV sigma over 20 samples and 0.97 mV over 40 at typical. The input pair alone accounts for about 0.8 mV, so there is little margin left.
