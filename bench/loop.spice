@@ -66,19 +66,5 @@ let ti = into_core/(1-into_core)
 let T = (tv*ti-1)/(tv+ti+2)
 wrdata loop.txt T
 
-* phase margin
-let T_db = db(T)
-let T_phase = 180/pi*cph(T)
-let t_dc = real(T[0])
-let unity_gain_hz = -1
-let phase_at_unity_deg = 0
-meas ac unity_gain_hz when T_db=0 fall=1
-meas ac phase_at_unity_deg find T_phase at=unity_gain_hz
-if unity_gain_hz > 0
-  if t_dc > 1
-    let pm = 180 + phase_at_unity_deg
-    echo "phase_margin_deg = $&pm"
-  end
-end
 .endc
 .end

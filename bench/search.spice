@@ -18,11 +18,11 @@ foreach bit 32 16 8 4 2 1
   let trial = $kept + $bit
   alterparam trim = $&trial
   reset
-  tran 20p 4n
+  tran 20p 11.2n
   let vdiff = v(outp)-v(outn)
   meas tran vdc find vdiff at=0.9n
-  meas tran vcmp find v(cmp) at=3.9n
-  meas tran vtop find v(vdd) at=3.9n
+  meas tran vcmp find v(cmp) at=11n
+  meas tran vtop find v(vdd) at=11n
   let high = vcmp gt vtop/2
   let positive = vdc gt 0
   if high ne positive
