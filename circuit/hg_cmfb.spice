@@ -53,4 +53,11 @@ XPC vc gate vdd vdd sg13_lv_pmos w=600u l=0.5u ng=60
 * Miller compensation, 0.5 pF, bottom plate on vc
 XCC gate vc cap_cmim w=18u l=18u
 
+* wire estimates, removed once drawn
+Cw_gate gate vss 15f
+Cw_vrep vrep vss 5f
+Cw_pbias pbias vss 30f
+Cw_nbias nbias vss 10f
+Cw_mir mir vss 3f
+
 .ends hg_cmfb

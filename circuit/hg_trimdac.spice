@@ -41,4 +41,9 @@ XS4 vdd vss outp outn d4 t4 hg_trimdac_steer wsw=2u
 XS5 vdd vss outp outn d5 t5 hg_trimdac_steer wsw=4u
 XSH vdd vss outp outn dh done hg_trimdac_steer wsw=0.5u
 
+* wire estimates, removed once drawn
+Cw_outp outp vss 20f
+Cw_outn outn vss 20f
+Cw_nbias nbias vss 10f
+
 .ends hg_trimdac
