@@ -83,15 +83,19 @@ XS3 vdd vss g3 cal dp dn vbase gp3 gn3 hg_core_select wsw=9.5u
 XS4 vdd vss g4 cal dp dn vbase gp4 gn4 hg_core_select wsw=12u
 XS5 vdd vss g5 cal dp dn vbase gp5 gn5 hg_core_select wsw=15u
 
-* V_base replica: a tail copy of 26.3 uA into a 5-finger diode, the live diode's 5.26 uA a finger
-XRT vbase pbias vdd vdd sg13_lv_pmos w=23.68u l=1u ng=5
-XRD1 vbase vbase vss vss sg13_lv_nmos w=3.7u l=0.8u ng=5
+* V_base replica: a tail copy of 52.6 uA into a 10-finger diode, the live diode's 5.26 uA a finger
+* 10 fingers rather than 5 halve its share of the output common-mode error under mismatch
+* The copy runs at 0.25 V more V_SD than the live tails, so it is drawn 1.6% narrow to put V_base on the live node.
+XRT vbase pbias vdd vdd sg13_lv_pmos w=46.6u l=1u ng=10
+XRD1 vbase vbase vss vss sg13_lv_nmos w=7.4u l=0.8u ng=10
 
-* CMFB sense replica: 1/73 of one side's 146 fingers into 73 RL
-XCR vrep vbase vss vss sg13_lv_nmos w=1.48u l=0.8u ng=2
-XRR vc vrep vss rppd w=1u l=142u
-* half the trim DAC's 63.5 units over 73, 0.43 of a 1/4 unit
-XCT vrep nbias vss vss sg13_lv_nmos w=0.43u l=4u ng=1
+* CMFB sense replica: 8 of one side's 146 fingers into 18.25 RL
+* 2 fingers gave 11 mV sigma of output common mode in the startup bench's mismatch samples
+XCR vrep vbase vss vss sg13_lv_nmos w=5.92u l=0.8u ng=8
+* length set by the startup bench's settled common mode, centred over the corners
+XRR vc vrep vss rppd w=1u l=35.1u
+* half the trim DAC's 63.5 units over 18.25, 1.74 of a 1/4 unit
+XCT vrep nbias vss vss sg13_lv_nmos w=1.74u l=4u ng=1
 
 * dummies at the array ends
 XDMP1 vss vss vss vss sg13_lv_nmos w=1.48u l=0.8u ng=2
