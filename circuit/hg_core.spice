@@ -3,7 +3,7 @@
 * one gain block's select: break-before-make switches on both sides, one driver
 .subckt hg_core_select vdd vss g cal dp dn vbase gp gn wsw=1u
 
-* sel = g or cal, so calibration always runs at the 10 dB code
+* sel = g or cal, so calibration always runs at the 10 dB code; logic sizes throughout the driver
 XN1P selb g x1 vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XN2P x1 cal vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XN1N selb g vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -23,7 +23,7 @@ XB2P x3 lived vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XB1N base sel vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XB2N base lived vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
-* delay and drive, long first stage sets the dead time
+* delay and drive, the long first stage (L = 0.4 um) sets about 100 ps of dead time
 XDL1P livei live vdd vdd sg13_lv_pmos w=1u l=0.4u ng=1
 XDL1N livei live vss vss sg13_lv_nmos w=0.5u l=0.4u ng=1
 XDL2P lived livei vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1

@@ -3,7 +3,7 @@
 import math
 from fnmatch import fnmatchcase
 
-from hgmeas.wrdata import MeasurementError
+from hgmeas.wrdata import MeasurementError, read_lines
 
 # Patterns on the instance path, tried in order. The first match wins, so replica
 # takes the xcore devices left over and other takes everything else.
@@ -38,13 +38,7 @@ def read_noise_summary(path):
     onoise_spectrum is required because it gives the gain and the check on the units.
     Vectors other than frequency, inoise_* and onoise_* are ignored.
     """
-    try:
-        with open(path, encoding="ascii") as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise MeasurementError(f"cannot read {path}: {error.strerror}") from None
-    except UnicodeDecodeError:
-        raise MeasurementError(f"{path} is not a text file") from None
+    lines = read_lines(path)
 
     values = {}
     for number, line in enumerate(lines, start=1):

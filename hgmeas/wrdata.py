@@ -7,6 +7,17 @@ class MeasurementError(ValueError):
     """A waveform or a figure that can't be measured."""
 
 
+def read_lines(path):
+    """The lines of an ASCII text file, or MeasurementError."""
+    try:
+        with open(path, encoding="ascii") as handle:
+            return handle.read().splitlines()
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error.strerror}") from None
+    except UnicodeDecodeError:
+        raise MeasurementError(f"{path} is not a text file") from None
+
+
 def read_wrdata(path, vectors=1, complex_values=False):
     """Return (scale, values) from a wrdata file holding `vectors` vectors of one plot.
 
@@ -23,13 +34,7 @@ def read_wrdata(path, vectors=1, complex_values=False):
     repeated_columns = vectors * (1 + width)
     single_columns = 1 + vectors * width
 
-    try:
-        with open(path, encoding="ascii") as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise MeasurementError(f"cannot read {path}: {error.strerror}") from None
-    except UnicodeDecodeError:
-        raise MeasurementError(f"{path} is not a text file") from None
+    lines = read_lines(path)
 
     # rows of numbers, after an optional line of names
     header = None
