@@ -23,7 +23,7 @@ XB2P x3 lived vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XB1N base sel vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XB2N base lived vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
-* delay and drive, the long first stage (L = 0.4 um) sets about 100 ps of dead time
+* delay and drive, the long first stage (L = 0.4 um) sets the dead time, 340 ps at typical (step bench)
 XDL1P livei live vdd vdd sg13_lv_pmos w=1u l=0.4u ng=1
 XDL1N livei live vss vss sg13_lv_nmos w=0.5u l=0.4u ng=1
 XDL2P lived livei vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
