@@ -16,37 +16,37 @@ The plan was reviewed before any circuit existed, by reading it against the spec
      - A 62-finger diode against a 46-finger unit gives K = 0.74, so the codes run from -6.4 to +3.6 dB and no row is measured at 10 dB.
      - blocks the 0 to 10 dB function
      - K set by the diode count. The first cut at 25 fingers still read -2.1 dB at code 0 because of the array's output conductance; the diode is now 19 fingers (K = 2.42).
-     - gain bench prints codes 0 and 5: -0.02 and 10.03 dB at typ, -0.36 and 9.69 dB at ss_hot, 0.59 and 10.66 dB at ss_cold.
+     - gain bench prints codes 0 and 5: -0.03 and 10.01 dB at typ, -0.36 and 9.67 dB at ss_hot, 0.60 and 10.65 dB at ss_cold.
    * - R2
      - With wcs rppd at 1.08 V, vc reaches 0.93 V and P_c runs in triode, so the common-mode loop gain moves 5 to 10 times over the corners.
      - blocks common-mode control at ss
      - I_t*Rd/2 lowered to 50 mV (I_t 100 uA, Rd 1 kohm, RL 500 ohm); P_c is 600/0.5 so it keeps gain at 0.19 V of V_SD.
-     - loop bench: vc 0.861, 0.879, 0.894, 0.831 V and phase margin 68.8, 73.0, 78.7, 65.1 deg at typ, ss_cold, ss_hot, ff_cold. vc stays above the plan's 0.87 V at both ss corners; the loop holds there.
+     - loop bench: vc 0.854, 0.875, 0.887, 0.822 V and phase margin 73.8, 77.4, 80.9, 70.9 deg at typ, ss_cold, ss_hot, ff_cold. vc stays above the plan's 0.87 V at both ss corners; the loop holds there.
    * - R3
      - The trim DAC's 30 uA a side is missing from the common-mode replica, so the outputs sit 20 mV low and the start-up row can never settle.
      - blocks the startup row
      - The sense replica carries half the DAC current over M, and the V_base replica runs at the live diode's density.
-     - startup bench: settled error 5.5, 9.7, 7.5, 4.2 mV at typ, ss_cold, ss_hot, ff_cold (own row cm_error, 10 mV). The V_base replica's tail runs at a higher V_SD than the live tails, and the 2-finger sense replica gives about 12 mV sigma under mismatch (loop bench, 20 samples, outside CI).
+     - startup bench: settled error -1.2, 5.7, 1.4, -3.5 mV at typ, ss_cold, ss_hot, ff_cold (own row cm_error, 10 mV). Under mismatch the spread is 8.3 mV sigma (startup bench, 20 samples at typ, run with signoff sim outside CI); no row bounds it yet.
    * - R4
      - A PMOS StrongARM resets its outputs low, which forces a NAND latch's outputs high at every reset, so every trial reads positive and the search ends at 111111.
      - blocks offset and calibration
      - NOR SR latch, behind two inverters a side; evaluate on the rising edge, sample on the falling edge.
-     - cal bench ends at code 31 at every corner with offsets of 0.24 to 0.38 mV; the search bench's decisions disagree with the sign of the DC output at most twice in six, in 20 samples, always on trials within the latch's offset.
+     - cal bench ends at code 31 at every corner with offsets of 0.24 to 0.38 mV. In the search bench's 20 samples at most two of the six decisions disagree with the sign of the DC output, which the latch's offset explains; a latch that read every trial as positive would end at code 63.
    * - R5
      - The DAC's levels leave the search 0 to 1.27 mV above threshold, and with the latch at 3.5 sigma the worst sample reaches 5.5 mV.
      - eats the offset margin
      - Half-unit cell that changes side when done rises; latch budgeted at 1.0 mV sigma.
-     - search bench, 20 samples at typ: residual before the move at most 1.64 mV, after it at most 2.03 mV (offset_mismatch row). Latch offset 0.97 mV sigma over 40 samples (block bench, outside CI). Decision noise from .noise is not estimated yet.
+     - search bench, 20 samples at typ: residual before the move at most 1.64 mV, after it at most 2.03 mV (offset_mismatch row). Latch offset 0.97 mV sigma over 40 samples from a scratch offset bench that the project does not keep. Decision noise from .noise is not estimated yet.
    * - R6
      - At ss_hot with 50 mV DC the low side's pair loses 34 mV of V_SD, and no single vicm fits both slow corners.
      - eats overshoot and gain margin at ss
      - Lower I_t*Rd/2 frees headroom; vicm stated at 0.30 V.
-     - step bench, pair's least V_SD: 0.212, 0.223, 0.179, 0.233 V at typ, ss_cold, ss_hot, ff_cold. Full scale at code 0 at the crossings is not run yet (pending).
+     - step bench, pair's least V_SD: 0.213, 0.223, 0.179, 0.233 V at typ, ss_cold, ss_hot, ff_cold; overshoot at most 0.35 mV. Full scale at code 0 at the crossings is not run yet (pending).
    * - R7
      - 84 calibration transients and a 4.8 us whole run need about 417 core-minutes, over 200 minutes on 2 cores.
      - blocks CI
      - Full calibration at the four nominal corners only; the mismatch offset row is a trim-search bench; the whole run is about 3.5 us.
-     - signoff run took 5 min 38 s of wall time (37 core-minutes) on 8 cores.
+     - signoff run took 5 min 34 s of wall time (36 core-minutes) on 8 cores.
    * - R8
      - With wcs Rd at 85 C, flicker at 10 MHz, the switches and the source, the noise estimate was 13.2 to 13.8 nV/rtHz against 15.
      - eats the noise margin
@@ -56,7 +56,7 @@ The plan was reviewed before any circuit existed, by reading it against the spec
      - The first step's sigma was 0.046 dB once the unit block and the beta, dW and dL terms are counted, so four sigma plus rounding is 0.197 dB.
      - eats the step margin
      - Finger 0.74/0.8 um, smallest block 12 fingers.
-     - gain_step row, 30 samples at typ: worst 0.037 dB.
+     - gain_step row, 30 samples at typ: worst 0.040 dB.
    * - R10
      - Nothing forces the 10 dB code during calibration, so a search made at 0 dB leaves about 5 mV sigma at 10 dB.
      - breaks the offset row in use
@@ -66,7 +66,7 @@ The plan was reviewed before any circuit existed, by reading it against the spec
      - A user may raise en as soon as the supply is up; the search then runs while vc and the outputs are still settling.
      - breaks calibration at start-up
      - en may rise no earlier than 2 us after vdd, ibias and the references are valid (README).
-     - run bench raises en exactly 2 us after its supply ramp: done after 345 ns, step error 0.034 dB (function_typ).
+     - run bench raises en exactly 2 us after its supply ramp: done after 345 ns, step error 0.039 dB (function_typ).
    * - R12
      - What en falling after done does is undefined, and a level-enable reading clears the trim while in use.
      - breaks the offset row in use

@@ -22,24 +22,24 @@ All figures below come from `signoff run signoff/hammock_gain.toml` (the run tha
 | Row | Limit | Worst figure | Where | Bench | Source |
 |---|---|---|---|---|---|
 | bandwidth at 10 dB | at least 80 MHz (extracted) | 105.1 MHz | ss_hot | ac | schematic |
-| gain step error, nominal | at most 0.2 dB | 0.023 dB | ss_cold | gain | schematic |
-| gain step error, 30 mismatch samples | at most 0.2 dB | 0.037 dB | typ, sample 23 | gain | schematic |
+| gain step error, nominal | at most 0.2 dB | 0.018 dB | ss_cold | gain | schematic |
+| gain step error, 30 mismatch samples | at most 0.2 dB | 0.040 dB | typ, sample 17 | gain | schematic |
 | offset after calibration, nominal | at most 6 mV | 0.38 mV | ss_cold | cal | schematic |
 | offset after the search, 20 mismatch samples | at most 6 mV | 2.03 mV | typ, sample 12 | search | schematic |
 | untrimmed offset, sigma of 30 samples | reported | 6.5 mV | typ | trim | schematic |
 | untrimmed offset over trim half range, sigma | at most 0.25 | 0.18 | typ | trim | schematic |
 | calibration time from enable | at most 1000 ns | 355 ns | ss_cold | cal | schematic |
-| overshoot on a one-step gain change | at most 5 mV | 0.96 mV | ff_cold | step | schematic |
+| overshoot on a one-step gain change | at most 5 mV | 0.35 mV | ff_cold | step | schematic |
 | input noise at 10 MHz, 10 dB | at most 15 nV/rtHz | 11.2 nV/rtHz | ss_hot | noise | schematic |
-| supply power at 10 dB | at most 3 mW (typical) | 2.31 mW | typ | power | schematic |
-| CMFB phase margin | at least 45 deg | 65.1 deg | ff_cold | loop | schematic |
-| start-up to output common mode within 20 mV | at most 2 us | 0.32 us | ss_hot | startup | schematic |
-| whole run, largest step error | at most 0.2 dB | 0.034 dB | typ | run | schematic |
+| supply power at 10 dB | at most 3 mW (typical) | 2.35 mW | typ | power | schematic |
+| CMFB phase margin | at least 45 deg | 70.9 deg | ff_cold | loop | schematic |
+| start-up to output common mode within 20 mV | at most 2 us | 0.33 us | ss_hot | startup | schematic |
+| whole run, largest step error | at most 0.2 dB | 0.039 dB | typ | run | schematic |
 | model gain against transistors | at most 0.15 dB | not measured | | model (not built) | |
 | extracted bandwidth (stretch) | at least 120 MHz | 105.1 MHz, missed | ss_hot | ac | schematic |
 | THD at 10 MHz (stretch) | at most -46 dBc | not measured | | model (not built) | |
 
-The gain bench reads -0.02 dB at code 0 and 10.03 dB at code 5 at typical. The calibration logic's own bench, its flow, the model, the layout and the planted faults are not built yet and stand in `signoff/pending`, so the sign-off ends SIGNOFF OPEN.
+The gain bench reads -0.03 dB at code 0 and 10.01 dB at code 5 at typical. The output common mode settles within 5.7 mV of vocm at every corner (startup bench); with mismatch it spreads by 8.3 mV sigma (20 samples at typical, `signoff sim` outside CI). The calibration logic's own bench, its flow, the model, the layout and the planted faults are not built yet and stand in `signoff/pending`, so the sign-off ends SIGNOFF OPEN.
 
 ## Use
 
