@@ -49,6 +49,8 @@ The project needs ngspice 45 with its Icarus bridge (ivlng), Icarus Verilog 13, 
     make typ      # every bench at typical, the whole run included
     make test     # measurement tests, then signoff run on each configuration in signoff/
 
+On this 8-core machine `make typ` took 9 min 49 s (one bench at a time, one core) and the `signoff run` inside `make test` took 5 min 34 s.
+
 `signoff` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. While items stand in `signoff/pending`, the run ends SIGNOFF OPEN, and `make test` prints that list.
 
 ## Operating conditions
