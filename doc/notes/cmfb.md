@@ -1,6 +1,6 @@
 # Common-mode feedback: failures met
 
-The error amplifier is a folded cascode with PMOS inputs at vocm and a PMOS mirror load, and it drives P_c's gate directly. Miller compensation from vc to that gate (0.5 pF) makes the gate the dominant node. The notes below record what failed on the way there, with the cause and the fix.
+The error amplifier is a folded cascode with PMOS inputs at vocm and a PMOS mirror load, and it drives P_c's gate directly. Miller compensation from vc to that gate (0.5 pF) makes the gate the dominant node. The figures below come from scratch benches around the block (a stand-in load, or the whole circuit with `signoff sim`), which the project does not keep. The notes below record what failed on the way there, with the cause and the fix.
 
 ## Systematic offset of a five-transistor amplifier
 

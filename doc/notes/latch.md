@@ -1,5 +1,7 @@
 # Latch
 
+The figures below come from scratch benches around the block (a stand-in load, or the whole circuit with `signoff sim`), which the project does not keep.
+
 ## Hysteresis from the SR latch
 
 The first hg_latch drove the NOR SR latch straight from the regenerating nodes lp and ln. With nominal devices the threshold moved by 0.46 mV towards the opposite decision of the one before, so the input offset depended on the previous result by 0.92 mV in all. The NOR gates' input devices see different drain voltages in the two stored states, and their gate charge lands on lp and ln while those are still small and regenerating.
