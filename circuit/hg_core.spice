@@ -76,7 +76,7 @@ XB5P outp gp5 vss vss sg13_lv_nmos w=22.2u l=0.8u ng=30
 XB5N outn gn5 vss vss sg13_lv_nmos w=22.2u l=0.8u ng=30
 
 * selects, 0.5 um of switch per finger: at ss_cold the live node sits at 0.52 V and a 2/0.13 switch is near 30 kohm,
-* so this width keeps the gate pole above 300 MHz there
+* so this width keeps the estimated gate pole (switch resistance times block gate capacitance) above 300 MHz there
 XS1 vdd vss g1 cal dp dn vbase gp1 gn1 hg_core_select wsw=6u
 XS2 vdd vss g2 cal dp dn vbase gp2 gn2 hg_core_select wsw=7.5u
 XS3 vdd vss g3 cal dp dn vbase gp3 gn3 hg_core_select wsw=9.5u
