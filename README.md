@@ -66,7 +66,7 @@ On this 8-core machine `make typ` took 9 min 49 s (one bench at a time, one core
 | source | 50 ohm differential | 25 ohm a side |
 | load | 0.5 pF | each output |
 
-The input common mode is 0.30 V. The tail, the pair and the diode stack up from the NMOS diode's V_GS (0.42 to 0.52 V over the corners), so the pair's gates must sit low for the tails to keep their V_SD. With vicm at 0.30 V and 50 mV of differential input the pair keeps at least 0.18 V of V_SD (step bench, ss_hot; 0.21 to 0.23 V at the other corners), and the tails keep their own V_SD above the gates' common mode plus the pair's V_SG.
+The input common mode is 0.30 V. The tail, the pair and the diode stack up from the NMOS diode's V_GS (0.42 to 0.52 V over the corners), so the pair's gates must sit low for the tails to keep their V_SD. With vicm at 0.30 V and 50 mV of differential input the pair keeps at least 0.18 V of V_SD (step bench, ss_hot; 0.21 to 0.23 V at the other corners).
 
 en may rise no earlier than 2 us after vdd, ibias, vicm and vocm are valid, because the start-up row allows the output common mode 2 us to settle and the search must see the settled amplifier. A rising edge of en starts a calibration, which ends with done high within 1 us. When en falls after done, the trim and done hold. Only rst_n or a new rising edge of en clears them and restarts the search. During calibration the amplifier runs at the 10 dB code whatever the gain pins say, because the offset limit applies there.
 
