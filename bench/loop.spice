@@ -13,7 +13,13 @@ Rsn vicm inn 25
 
 * blocks, with hg_cmfb's vrep on its own node for the probe
 Xpair vdd 0 inp inn vicm cal pbias sp sn dp dn hg_pair
-Xcore vdd 0 dp dn sp sn outp outn vc vrep pbias nbias g1 g2 g3 g4 g5 cal hg_core
+Xcore vdd 0 dp dn sp sn outp outn vc vrep pbias nbias
++ live1 live2 live3 live4 live5 base1 base2 base3 base4 base5 baseb1 baseb2 baseb3 baseb4 baseb5 hg_core
+Xsel1 vdd 0 g1 cal live1 base1 baseb1 hg_select
+Xsel2 vdd 0 g2 cal live2 base2 baseb2 hg_select
+Xsel3 vdd 0 g3 cal live3 base3 baseb3 hg_select
+Xsel4 vdd 0 g4 cal live4 base4 baseb4 hg_select
+Xsel5 vdd 0 g5 cal live5 base5 baseb5 hg_select
 Xcmfb vdd 0 ibias vocm vsense vc pbias nbias hg_cmfb
 Xtrim vdd 0 outp outn t0 t1 t2 t3 t4 t5 done nbias hg_trimdac
 Xlatch vdd 0 outp outn clk cal cmp hg_latch
