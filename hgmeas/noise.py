@@ -15,7 +15,7 @@ GROUPS = [
     ("mirrors", ["xdut.xcore.xup", "xdut.xcore.xun", "xdut.xcore.xb*"]),
     ("select", ["xdut.xcore.xs*"]),
     ("rd", ["xdut.xcore.xrd"]),
-    ("rl", ["xdut.xcore.xrlp", "xdut.xcore.xrln"]),
+    ("rl", ["xdut.xcore.xrlp*", "xdut.xcore.xrln*"]),
     ("replica", ["xdut.xcore.*"]),
     ("cmfb", ["xdut.xcmfb.*"]),
     ("source", ["rsp", "rsn"]),
