@@ -21,4 +21,4 @@ Wider switches made it worse. The switch is not the limit at ss_hot. The live di
 
 We took 0.56/0.6 um fingers (the old 0.74/0.8 um density) and kept the switches at 0.5 um of width per finger, because at ss_cold the narrower switches became the limit (94.8 MHz). With the partition, the dummy base switches and the V_base MIM in place, the ac bench gives 105.6 MHz at ss_hot, 105.4 MHz at ss_cold, 126.3 MHz at typical and 142.4 MHz at ff_cold. The 0.5 um fingers would give more bandwidth, but they cost more output conductance and matching than the margin needs.
 
-The shorter finger has two costs. The array's output conductance rises, so code 0 reads -0.21 dB and code 5 9.82 dB at typical (gain bench), against -0.03 and 10.01 dB before. The steps stay at 2.00 to 2.01 dB, and the gain_step row's worst sample over 30 is 0.050 dB. Mismatch rises as 1/L, and the untrimmed offset went from 6.5 to 8.1 mV sigma (trim bench, 30 samples at typical), which put the trim span at 0.23 against 0.25. We enlarged the trim DAC's unit by a quarter (1.25/4 um, 1.56 uA), and the span is back at 0.15.
+The shorter finger has two costs. The array's output conductance rises, so code 0 reads -0.21 dB and code 5 9.82 dB at typical (gain bench), against -0.03 and 10.01 dB before. The steps stay at 2.00 to 2.01 dB, and the gain_step row's worst sample over 30 is 0.050 dB. Mismatch rises as 1/L, and the untrimmed offset went from 6.5 to 8.1 mV sigma (trim bench, 30 samples at typical), which put the trim span at 0.23 against 0.25. We enlarged the trim DAC's unit by a quarter (1.25/4 um, 1.56 uA). After the partition the same bench gives 6.6 mV sigma and a span of 0.15. The two untrimmed figures differ by more than 30 samples explain, because the netlists differ and the seeds fall on other devices, so we size the DAC for the larger one.
