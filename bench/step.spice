@@ -20,12 +20,13 @@ Vg5 g5s 0 pwl(0 0 150n 0 150.1n {vdd} 180n {vdd} 180.1n 0)
 set num_threads=1
 tran 20p 330n
 let vd = v(outp)-v(outn)
+let cm = (v(outp)+v(outn))/2
 let vsdp = v(xdut.sp)-v(xdut.dp)
 let vsdn = v(xdut.sn)-v(xdut.dn)
 meas tran vsdpmin min vsdp
 meas tran vsdnmin min vsdn
 let vsdmin = min(vsdpmin, vsdnmin)
 echo "pair_vsd_min_v = $&vsdmin"
-wrdata step.txt vd
+wrdata step.txt vd cm
 .endc
 .end

@@ -3,7 +3,9 @@
 from hgmeas.wrdata import MeasurementError, read_wrdata
 from hgmeas.noise import device_group, group_noise, read_noise_summary
 from hgmeas.figures import (
+    against,
     bandwidth,
+    excursion,
     overshoot,
     phase_margin,
     settle_time,
@@ -15,8 +17,10 @@ from hgmeas.figures import (
 
 __all__ = [
     "MeasurementError",
+    "against",
     "bandwidth",
     "device_group",
+    "excursion",
     "group_noise",
     "overshoot",
     "phase_margin",

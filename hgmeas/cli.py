@@ -7,7 +7,9 @@ import sys
 import numpy as np
 
 from hgmeas.figures import (
+    against,
     bandwidth,
+    excursion,
     overshoot,
     phase_margin,
     settle_time,
@@ -54,19 +56,27 @@ def loop(arguments):
 
 
 def step(arguments):
-    t, (vdiff,) = read_wrdata(arguments.file)
+    t, (vdiff, common_mode) = read_wrdata(arguments.file, vectors=2)
     changes = arguments.changes
     ends = changes[1:] + [arguments.end]
     if any(end <= change for change, end in zip(changes, ends)):
         raise MeasurementError(f"changes {_list(changes)} and end {arguments.end:g} do not increase")
 
     overshoots = []
+    againsts = []
+    common_mode_steps = []
     finals = []
     for change, end in zip(changes, ends):
         overshoots.append(overshoot(t, vdiff, change, end))
+        againsts.append(against(t, vdiff, change, end))
+        common_mode_steps.append(excursion(t, common_mode, change, end))
         finals.append(step_levels(t, vdiff, change, end)[1])
 
-    figures = {"overshoot_mv": 1e3 * max(overshoots)}
+    figures = {
+        "overshoot_mv": 1e3 * max(overshoots),
+        "against_mv": 1e3 * max(againsts),
+        "cm_step_mv": 1e3 * max(common_mode_steps),
+    }
     for index, final in enumerate(finals):
         figures[f"step_final_mv_{index}"] = 1e3 * final
     return figures
@@ -187,8 +197,9 @@ def _parser():
     command.add_argument("file", help="wrdata of one complex return ratio")
     command.set_defaults(measure=loop)
 
-    command = commands.add_parser("step", help="overshoot and final value at gain changes")
-    command.add_argument("file", help="wrdata of vdiff")
+    command = commands.add_parser(
+        "step", help="overshoot, move against the step, common-mode excursion and final values")
+    command.add_argument("file", help="wrdata of vdiff and the output common mode")
     command.add_argument("--changes", type=_numbers, required=True, help="change times in s")
     command.add_argument("--end", type=_number, required=True, help="end of the last window in s")
     command.set_defaults(measure=step)

@@ -91,10 +91,30 @@ def overshoot(t, v, t_change, t_end, final_fraction=0.2, initial_span=5e-9):
         raise MeasurementError(f"no step at {t_change:g} s, so no direction for overshoot")
     direction = math.copysign(1.0, final - initial)
 
-    inside = (t >= t_change) & (t <= t_end)
-    if np.count_nonzero(inside) < 2:
-        raise MeasurementError(f"fewer than two samples from {t_change:g} to {t_end:g} s")
+    inside = _inside(t, t_change, t_end)
     return max(0.0, float(np.max((v[inside] - final) * direction)))
+
+
+def against(t, v, t_change, t_end, final_fraction=0.2, initial_span=5e-9):
+    """Largest move from the initial value against the direction of the step, in volts."""
+    t, v = _record(t, v)
+    initial, final = step_levels(t, v, t_change, t_end, final_fraction, initial_span)
+    if final == initial:
+        raise MeasurementError(f"no step at {t_change:g} s, so no direction to move against")
+    direction = math.copysign(1.0, final - initial)
+    inside = _inside(t, t_change, t_end)
+    return max(0.0, float(np.max((initial - v[inside]) * direction)))
+
+
+def excursion(t, v, t_change, t_end, initial_span=5e-9):
+    """Largest distance, either way, from the mean over `initial_span` before `t_change`, in volts."""
+    t, v = _record(t, v)
+    initial_span = _positive(initial_span, "initial span")
+    _window(t, t_change, t_end)
+    _window(t, t_change - initial_span, t_change)
+    initial = time_average(t, v, t_change - initial_span, t_change)
+    inside = _inside(t, t_change, t_end)
+    return float(np.max(np.abs(v[inside] - initial)))
 
 
 def settle_time(t, v, target, tol, t_from):
@@ -229,6 +249,13 @@ def _window(t, start, stop):
     if start < t[0] or stop > t[-1]:
         raise MeasurementError(
             f"window {start:g} to {stop:g} s is outside the record ({t[0]:g} to {t[-1]:g} s)")
+
+
+def _inside(t, start, stop):
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasurementError(f"fewer than two samples from {start:g} to {stop:g} s")
+    return inside
 
 
 def _target(target, shape):

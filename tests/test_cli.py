@@ -150,32 +150,67 @@ def test_loop_below_unity_fails(capsys, tmp_path, write_wrdata):
 
 # step
 
+KICK_DELAY = 0.5e-9
+RAMP_DELAY = 1.5e-9
+
+
 def steps_record(levels, peaks, changes, stop=700e-9):
-    """vdiff stepping between levels at each change, passing each new level by its peak."""
-    breakpoints = changes + [change + 1e-9 for change in changes]
+    """vdiff stepping between levels 1.5 ns after each change, passing each new level by its peak."""
+    starts = [change + RAMP_DELAY for change in changes]
+    breakpoints = starts + [start + 1e-9 for start in starts] + [change + KICK_DELAY for change in changes]
     t = np.union1d(jittered_grid(stop, 0.2e-9, seed=6), breakpoints)
     v = np.full(t.shape, levels[0])
-    for before, after, peak, change in zip(levels, levels[1:], peaks, changes):
+    for before, after, peak, start in zip(levels, levels[1:], peaks, starts):
         top = after + math.copysign(peak, after - before)
-        ramp = before + (top - before) * (t - change) / 1e-9
-        decay = after + (top - after) * np.exp(-(t - change - 1e-9) / 2e-9)
-        v = np.where(t < change, v, np.where(t < change + 1e-9, ramp, decay))
+        ramp = before + (top - before) * (t - start) / 1e-9
+        decay = after + (top - after) * np.exp(-(t - start - 1e-9) / 2e-9)
+        v = np.where(t < start, v, np.where(t < start + 1e-9, ramp, decay))
     return t, v
 
 
-@pytest.mark.parametrize("levels, peaks", [
-    ([0.10, 0.15, 0.12], [0.002, 0.004]),
-    ([0.10, 0.15, 0.12], [0.004, 0.002]),
-    ([-0.10, -0.15, -0.12], [0.0035, 0.001]),
+def kicks(t, changes, sizes):
+    """A narrow pulse of each size 0.5 ns after its change, before the ramp starts."""
+    pulses = np.zeros_like(t)
+    for change, size in zip(changes, sizes):
+        pulses += size * np.exp(-0.5 * ((t - change - KICK_DELAY) / 0.1e-9) ** 2)
+    return pulses
+
+
+STEP_CHANGES = [100e-9, 400e-9]
+STEP_OPTIONS = ["--changes", "100e-9,400e-9", "--end", "700e-9"]
+STEP_NAMES = ["overshoot_mv", "against_mv", "cm_step_mv", "step_final_mv_0", "step_final_mv_1"]
+
+
+@pytest.mark.parametrize("levels, peaks, dips, common_mode_kicks", [
+    ([0.10, 0.15, 0.12], [0.002, 0.004], [0.0006, 0.0011], [0.004, -0.009]),
+    ([0.10, 0.15, 0.12], [0.004, 0.002], [0.0011, 0.0006], [-0.009, 0.004]),
+    ([-0.10, -0.15, -0.12], [0.0035, 0.001], [0.0002, 0.0013], [0.0075, 0.003]),
 ])
-def test_step(capsys, tmp_path, write_wrdata, levels, peaks):
-    t, v = steps_record(levels, peaks, [100e-9, 400e-9])
-    path = write_wrdata(tmp_path / "step.txt", t, v)
-    result = figures(capsys, "step", path, "--changes", "100e-9,400e-9", "--end", "700e-9")
-    assert list(result) == ["overshoot_mv", "step_final_mv_0", "step_final_mv_1"]
+def test_step(capsys, tmp_path, write_wrdata, levels, peaks, dips, common_mode_kicks):
+    t, vdiff = steps_record(levels, peaks, STEP_CHANGES)
+    # each dip moves vdiff against its step before the ramp starts
+    directions = [math.copysign(1, after - before) for before, after in zip(levels, levels[1:])]
+    vdiff = vdiff - kicks(t, STEP_CHANGES, [dip * direction for dip, direction in zip(dips, directions)])
+    common_mode = 0.45 + kicks(t, STEP_CHANGES, common_mode_kicks)
+    path = write_wrdata(tmp_path / "step.txt", t, vdiff, common_mode)
+    result = figures(capsys, "step", path, *STEP_OPTIONS)
+    assert list(result) == STEP_NAMES
     assert result["overshoot_mv"] == pytest.approx(1e3 * max(peaks), abs=1e-4)
+    assert result["against_mv"] == pytest.approx(1e3 * max(dips), abs=1e-4)
+    assert result["cm_step_mv"] == pytest.approx(1e3 * max(map(abs, common_mode_kicks)), abs=1e-4)
     assert result["step_final_mv_0"] == pytest.approx(1e3 * levels[1], abs=1e-4)
     assert result["step_final_mv_1"] == pytest.approx(1e3 * levels[2], abs=1e-4)
+
+
+def test_step_common_mode_from_level_before_each_change(capsys, tmp_path, write_wrdata):
+    # After the first change the common mode kicks 3 mV up, then settles 6 mV down for good.
+    # Measured from the settled level, that kick would read 9 mV.
+    t, vdiff = steps_record([0.10, 0.15, 0.12], [0.002, 0.004], STEP_CHANGES)
+    common_mode = 0.45 - 0.006 * (t >= 110e-9) + kicks(t, STEP_CHANGES, [0.003, 0.002])
+    path = write_wrdata(tmp_path / "step.txt", t, vdiff, common_mode, single_scale=True)
+    result = figures(capsys, "step", path, *STEP_OPTIONS)
+    assert result["cm_step_mv"] == pytest.approx(6, abs=1e-4)
+    assert result["against_mv"] == 0
 
 
 @pytest.mark.parametrize("options, message", [
@@ -188,9 +223,25 @@ def test_step(capsys, tmp_path, write_wrdata, levels, peaks):
     (["--changes", "100e-9"], "required"),
 ])
 def test_step_bad_options_fail(capsys, tmp_path, write_wrdata, options, message):
-    t, v = steps_record([0.10, 0.15, 0.12], [0.002, 0.004], [100e-9, 400e-9])
-    path = write_wrdata(tmp_path / "step.txt", t, v)
+    t, vdiff = steps_record([0.10, 0.15, 0.12], [0.002, 0.004], STEP_CHANGES)
+    path = write_wrdata(tmp_path / "step.txt", t, vdiff, np.full(t.shape, 0.45))
     fails(capsys, "step", path, *options, message=message)
+
+
+def test_step_bad_file_fails(capsys, tmp_path, write_wrdata):
+    t, vdiff = steps_record([0.10, 0.15, 0.12], [0.002, 0.004], STEP_CHANGES)
+    common_mode = np.full(t.shape, 0.45)
+    fails(capsys, "step", write_wrdata(tmp_path / "one.txt", t, vdiff), *STEP_OPTIONS,
+          message="vector(s)")
+    fails(capsys, "step", tmp_path / "absent.txt", *STEP_OPTIONS, message="cannot read")
+    common_mode[500] = np.inf
+    fails(capsys, "step", write_wrdata(tmp_path / "inf.txt", t, vdiff, common_mode), *STEP_OPTIONS,
+          message="not finite")
+    path = write_wrdata(tmp_path / "cut.txt", t, vdiff, np.full(t.shape, 0.45))
+    lines = path.read_text().splitlines()
+    lines[200] = " ".join(lines[200].split()[:3])
+    path.write_text("\n".join(lines) + "\n")
+    fails(capsys, "step", path, *STEP_OPTIONS, message="columns")
 
 
 # run

@@ -5,7 +5,9 @@ import pytest
 
 from hgmeas import (
     MeasurementError,
+    against,
     bandwidth,
+    excursion,
     overshoot,
     phase_margin,
     settle_time,
@@ -163,6 +165,96 @@ def test_overshoot_without_step_fails():
     t = jittered_grid(300e-9, 1e-9)
     with pytest.raises(MeasurementError, match="no step"):
         overshoot(t, np.full(t.shape, 0.1), 50e-9, 250e-9)
+
+
+# moves against the step
+
+def kick_record(initial, final, kick, t_change=50e-9, earlier=None, later=None):
+    """A kick of `kick` 1 ns after t_change, then from 5 ns an exponential move to final."""
+    t = np.union1d(jittered_grid(300e-9, 0.1e-9, seed=5), [t_change + 1e-9])
+    spike = kick * np.exp(-0.5 * ((t - t_change - 1e-9) / 0.2e-9) ** 2)
+    move = (final - initial) * (1 - np.exp(-np.maximum(t - t_change - 5e-9, 0) / 3e-9))
+    v = initial + spike + move
+    if earlier is not None:
+        v = np.where(t < t_change - 10e-9, earlier, v)
+    if later is not None:
+        v = np.where(t > 260e-9, later, v)
+    return t, v
+
+
+@pytest.mark.parametrize("initial, final, kick, expected", [
+    (0.10, 0.15, -0.003, 0.003),
+    (0.10, 0.15, 0.003, 0.0),
+    (0.15, 0.10, 0.0015, 0.0015),
+    (0.15, 0.10, -0.0015, 0.0),
+    (-0.03, -0.01, -0.0007, 0.0007),
+])
+def test_against(initial, final, kick, expected):
+    t, v = kick_record(initial, final, kick)
+    assert against(t, v, 50e-9, 250e-9) == pytest.approx(expected, abs=1e-9)
+
+
+def test_against_is_not_overshoot():
+    # dips 2 mV first, then passes the final value by 5 mV 40 ns after the change
+    t, v = kick_record(0.10, 0.15, -0.002)
+    v = v + 0.005 * np.exp(-0.5 * ((t - 90e-9) / 2e-9) ** 2)
+    assert against(t, v, 50e-9, 250e-9) == pytest.approx(0.002, abs=1e-9)
+    assert overshoot(t, v, 50e-9, 250e-9) == pytest.approx(0.005, abs=1e-5)
+
+
+def test_against_measures_from_just_before_change():
+    t, v = kick_record(0.10, 0.15, -0.003, earlier=0.09, later=0.0)
+    assert against(t, v, 50e-9, 250e-9) == pytest.approx(0.003, abs=1e-9)
+
+
+def test_against_without_step_fails():
+    t = jittered_grid(300e-9, 1e-9)
+    with pytest.raises(MeasurementError, match="no step"):
+        against(t, np.full(t.shape, 0.1), 50e-9, 250e-9)
+
+
+# excursion
+
+@pytest.mark.parametrize("spike, tail, expected", [
+    (0.012, -0.004, 0.012),
+    (-0.007, 0.003, 0.007),
+    (0.002, -0.005, 0.005),
+    (-0.002, 0.0045, 0.0045),
+])
+def test_excursion(spike, tail, expected):
+    t = np.union1d(jittered_grid(300e-9, 0.1e-9, seed=6), [51e-9, 52e-9])
+    after = t - 50e-9
+    v = 0.45 + spike * np.exp(-0.5 * ((after - 1e-9) / 0.2e-9) ** 2)
+    v = v + tail * (after > 1.99e-9) * np.exp(-np.maximum(after - 2e-9, 0) / 10e-9)
+    assert excursion(t, v, 50e-9, 250e-9) == pytest.approx(expected, abs=1e-7)
+
+
+def test_excursion_measures_from_just_before_change():
+    # 10 mV off until 10 ns before the change, and 30 mV off after the window
+    t, v = kick_record(0.45, 0.45, 0.006, earlier=0.46, later=0.48)
+    assert excursion(t, v, 50e-9, 250e-9) == pytest.approx(0.006, abs=1e-9)
+    # over 20 ns the mean is 0.455 V, and the flat level after the kick is 5 mV from it
+    assert excursion(t, v, 50e-9, 250e-9, initial_span=20e-9) == pytest.approx(0.005, abs=1e-5)
+
+
+@pytest.mark.parametrize("t_change, t_end, message", [
+    (3e-9, 250e-9, "outside the record"),
+    (50e-9, 400e-9, "outside the record"),
+    (250e-9, 50e-9, "empty"),
+])
+def test_excursion_bad_window_fails(t_change, t_end, message):
+    t, v = kick_record(0.45, 0.45, 0.006)
+    with pytest.raises(MeasurementError, match=message):
+        excursion(t, v, t_change, t_end)
+
+
+def test_excursion_bad_record_fails():
+    t, v = kick_record(0.45, 0.45, 0.006)
+    v[100] = np.nan
+    with pytest.raises(MeasurementError, match="not finite"):
+        excursion(t, v, 50e-9, 250e-9)
+    with pytest.raises(MeasurementError, match="shape"):
+        excursion(t, v[:-1], 50e-9, 250e-9)
 
 
 # settling
