@@ -9,16 +9,16 @@ hammock-gain step: one-step gain changes with 50 mV DC at the input
 Vsp srcp vicm 25m
 Vsn srcn vicm -25m
 
-* code walk 0 1 2 3 4 5 4 3 2 1 0, a step every 30 ns, 100 ps edges
-Vg1 g1s 0 pwl(0 0 30n 0 30.1n {vdd} 300n {vdd} 300.1n 0)
-Vg2 g2s 0 pwl(0 0 60n 0 60.1n {vdd} 270n {vdd} 270.1n 0)
-Vg3 g3s 0 pwl(0 0 90n 0 90.1n {vdd} 240n {vdd} 240.1n 0)
-Vg4 g4s 0 pwl(0 0 120n 0 120.1n {vdd} 210n {vdd} 210.1n 0)
-Vg5 g5s 0 pwl(0 0 150n 0 150.1n {vdd} 180n {vdd} 180.1n 0)
+* code walk 0 1 2 3 4 5 4 3 2 1 0, a step every 20 ns, 100 ps edges
+Vg1 g1s 0 pwl(0 0 20n 0 20.1n {vdd} 200n {vdd} 200.1n 0)
+Vg2 g2s 0 pwl(0 0 40n 0 40.1n {vdd} 180n {vdd} 180.1n 0)
+Vg3 g3s 0 pwl(0 0 60n 0 60.1n {vdd} 160n {vdd} 160.1n 0)
+Vg4 g4s 0 pwl(0 0 80n 0 80.1n {vdd} 140n {vdd} 140.1n 0)
+Vg5 g5s 0 pwl(0 0 100n 0 100.1n {vdd} 120n {vdd} 120.1n 0)
 
 .control
 set num_threads=1
-tran 20p 330n
+tran 20p 220n
 let vd = v(outp)-v(outn)
 let cm = (v(outp)+v(outn))/2
 let vsdp = v(xdut.sp)-v(xdut.dp)

@@ -1,4 +1,4 @@
-* hg_select: break-before-make driver for one gain block's select switches
+* hg_select: select driver for one gain block's switches
 
 .subckt hg_select vdd vss g cal live base baseb
 
@@ -7,35 +7,32 @@ XN1P selb g x1 vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XN2P x1 cal vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XN1N selb g vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XN2N selb cal vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XI1P sel selb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XI1N sel selb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XI1P sel selb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
+XI1N sel selb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
-* live = nor(selb, base)
-XL1P livenor selb x2 vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XL2P x2 base vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XL1N livenor selb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XL2N livenor base vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* Live and base are driven with crossing edges and no interlock. A switch reaches 10 kohm only with
+* its gate at least 0.1 V above vdd/2 (ff_cold, live node at 0.39 V), so edges that cross near vdd/2
+* break before they make. A longer dead time lets the floating gate and the live node take more charge.
 
-* base = nor(sel, live)
-XB1P basenor sel x3 vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XB2P x3 live vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XB1N basenor sel vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XB2N basenor live vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* live path, two inverters
+XLAP la sel vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1
+XLAN la sel vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+XLBP live la vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1
+XLBN live la vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 
-* delay and drive, the long first stage (L = 0.4 um) sets the dead time
-XDL1P livei livenor vdd vdd sg13_lv_pmos w=1u l=0.4u ng=1
-XDL1N livei livenor vss vss sg13_lv_nmos w=0.5u l=0.4u ng=1
-XDL2P live livei vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XDL2N live livei vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XDB1P basei basenor vdd vdd sg13_lv_pmos w=1u l=0.4u ng=1
-XDB1N basei basenor vss vss sg13_lv_nmos w=0.5u l=0.4u ng=1
-XDB2P base basei vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XDB2N base basei vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* base path, a pass gate in place of the first inverter's delay
+XTGN sel vdd ta vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+XTGP sel vss ta vdd sg13_lv_pmos w=3u l=0.13u ng=1
+XBAP base ta vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1
+XBAN base ta vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 
-* complement of base for the dummy switches
-* An always-on transmission gate from basei stands in for the inverter's delay, so baseb turns as base does.
-XTGN basei vdd baseb vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XTGP basei vss baseb vdd sg13_lv_pmos w=1u l=0.13u ng=1
+* baseb = nand(selb, la) for the dummy switches
+* It rises from selb, ahead of base's fall, because the base switch gives up its charge early in
+* the fall and the dummy takes it late in its rise. It falls from la, with live.
+XDAP baseb selb vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
+XDBP baseb la vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
+XDAN baseb selb y1 vss sg13_lv_nmos w=2u l=0.13u ng=1
+XDBN y1 la vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 * wire estimates to the switches in hg_core
 Cw_live live vss 20f
