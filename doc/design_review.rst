@@ -72,3 +72,18 @@ The plan was reviewed before any circuit existed, by reading it against the spec
      - breaks the offset row in use
      - Trim and done hold when en falls; only rst_n or a new rising edge of en restarts.
      - cal bench drops en after done and measures the offset after that: done still high at every corner (own row trim_hold). The logic bench that checks it in Icarus is pending.
+   * - R13
+     - With 50 mV DC at the input, a one-step gain change moved V_base by 46 to 86 mV and the output common mode by 41 to 52 mV for a few ns, with a 5 mV tail for about 20 ns. The differential overshoot was only 0.35 mV, so no row caught it.
+     - a column ADC sees the spike
+     - Half-size dummy switches on V_base driven by baseb, a MIM on V_base, and a select driver with crossing edges. Own row cm_step, at most 10 mV at every corner.
+     - step bench prints cm_step_mv and against_mv: 28.7, 18.2, 16.4 and 38.9 mV at typ, ss_hot, ss_cold and ff_cold (`signoff sim`), so the row is missed and pending. The live switches' charge on dp and dn is left over (note on the gain-change common mode).
+   * - R16
+     - Block 5's gate floats through a 340 ps dead time and takes about 8 fC from its switches, so the 4 to 5 step lifts the output common mode by 25 to 30 mV.
+     - blocks the 10 mV target
+     - No interlock in hg_select. The switches conduct only well above vdd/2, so crossing edges leave the gap, and the dead time is now set by the final inverters' skew.
+     - Shortest gap at the level where a switch reaches 10 kohm: 18 ps at typ and 0 ps at ff_cold on the core as drawn, at least 5 ps at every corner with the live-node dummies (scratch runs of the step deck). The first cut's gap was 0.37 to 0.73 ns at vdd/2. cm_step as in R13.
+   * - R17
+     - At codes 0 and 1 about 90 unselected fingers a side turn a V_base step into 3.3 times as much output common mode, and 10 mV would need about 2.4 pF.
+     - eats the 10 mV target
+     - Half-size dummies on V_base (XSD) with baseb rising ahead of base, and the 20 x 20 um MIM (about 0.6 pF).
+     - V_base moves at most 11 mV on any step (ff_cold), and the 1 to 0 step gives 8.3 mV of output common mode there (scratch run of the step deck). The largest excursions are on the 4 to 5 and 5 to 4 steps, from the live nodes, as in R13.
