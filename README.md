@@ -29,7 +29,8 @@ All figures below come from `signoff run signoff/hammock_gain.toml` on this tree
 | untrimmed offset, sigma of 30 samples | reported | 6.5 mV | typ | trim | schematic |
 | untrimmed offset over trim half range, sigma | at most 0.25 | 0.18 | typ | trim | schematic |
 | calibration time from enable | at most 1000 ns | 355 ns | ss_cold | cal | schematic |
-| overshoot on a one-step gain change | at most 5 mV | 0.35 mV | ff_cold | step | schematic |
+| overshoot on a one-step gain change | at most 5 mV | 0.094 mV | ss_cold | step | schematic |
+| output common-mode excursion on a one-step gain change | at most 10 mV | 38.9 mV, missed | ff_cold | step | schematic |
 | input noise at 10 MHz, 10 dB | at most 15 nV/rtHz | 11.2 nV/rtHz | ss_hot | noise | schematic |
 | supply power at 10 dB | at most 3 mW (typical) | 2.35 mW | typ | power | schematic |
 | CMFB phase margin | at least 45 deg | 70.9 deg | ff_cold | loop | schematic |
@@ -39,7 +40,7 @@ All figures below come from `signoff run signoff/hammock_gain.toml` on this tree
 | extracted bandwidth (stretch) | at least 120 MHz | 105.1 MHz, missed | ss_hot | ac | schematic |
 | THD at 10 MHz (stretch) | at most -46 dBc | not measured | | model (not built) | |
 
-The gain bench reads -0.03 dB at code 0 and 10.01 dB at code 5 at typical. The output common mode settles within 5.7 mV of vocm at every corner (startup bench); with mismatch it spreads by 8.3 mV sigma (20 samples at typical, `signoff sim` outside CI). The calibration logic's own bench, its flow, the model, the layout and the planted faults are not built yet and stand in `signoff/pending`, so the sign-off ends SIGNOFF OPEN.
+The two step rows come from `signoff sim signoff/hammock_gain.toml step` at each corner, run after the select driver changed. The common-mode row is missed because nothing in the core takes back the live switches' charge on the diode nodes, and it stands in `signoff/pending` (design note on the gain-change common mode). The gain bench reads -0.03 dB at code 0 and 10.01 dB at code 5 at typical. The output common mode settles within 5.7 mV of vocm at every corner (startup bench); with mismatch it spreads by 8.3 mV sigma (20 samples at typical, `signoff sim` outside CI). The calibration logic's own bench, its flow, the model, the layout and the planted faults are not built yet and stand in `signoff/pending`, so the sign-off ends SIGNOFF OPEN.
 
 ## Use
 
@@ -66,7 +67,7 @@ On this 8-core machine `make typ` took 9 min 49 s (one bench at a time, one core
 | source | 50 ohm differential | 25 ohm a side |
 | load | 0.5 pF | each output |
 
-The input common mode is 0.30 V. The tail, the pair and the diode stack up from the NMOS diode's V_GS (0.42 to 0.52 V over the corners), so the pair's gates must sit low for the tails to keep their V_SD. With vicm at 0.30 V and 50 mV of differential input the pair keeps at least 0.18 V of V_SD (step bench, ss_hot; 0.21 to 0.23 V at the other corners).
+The input common mode is 0.30 V. The tail, the pair and the diode stack up from the NMOS diode's V_GS (0.42 to 0.52 V over the corners), so the pair's gates must sit low for the tails to keep their V_SD. With vicm at 0.30 V and 50 mV of differential input the pair keeps at least 0.157 V of V_SD (step bench, ss_hot; 0.196 to 0.219 V at the other corners, `signoff sim`).
 
 en may rise no earlier than 2 us after vdd, ibias, vicm and vocm are valid, because the start-up row allows the output common mode 2 us to settle and the search must see the settled amplifier. A rising edge of en starts a calibration, which ends with done high within 1 us. When en falls after done, the trim and done hold. Only rst_n or a new rising edge of en clears them and restarts the search. During calibration the amplifier runs at the 10 dB code whatever the gain pins say, because the offset limit applies there.
 
