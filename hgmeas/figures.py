@@ -85,24 +85,13 @@ def step_levels(t, v, t_change, t_end, final_fraction=0.2, initial_span=5e-9):
 
 def overshoot(t, v, t_change, t_end, final_fraction=0.2, initial_span=5e-9):
     """Largest excursion past the final value in the direction of the step, in volts."""
-    t, v = _record(t, v)
-    initial, final = step_levels(t, v, t_change, t_end, final_fraction, initial_span)
-    if final == initial:
-        raise MeasurementError(f"no step at {t_change:g} s, so no direction for overshoot")
-    direction = math.copysign(1.0, final - initial)
-
-    inside = _inside(t, t_change, t_end)
+    v, inside, initial, final, direction = _step(t, v, t_change, t_end, final_fraction, initial_span)
     return max(0.0, float(np.max((v[inside] - final) * direction)))
 
 
 def against(t, v, t_change, t_end, final_fraction=0.2, initial_span=5e-9):
     """Largest move from the initial value against the direction of the step, in volts."""
-    t, v = _record(t, v)
-    initial, final = step_levels(t, v, t_change, t_end, final_fraction, initial_span)
-    if final == initial:
-        raise MeasurementError(f"no step at {t_change:g} s, so no direction to move against")
-    direction = math.copysign(1.0, final - initial)
-    inside = _inside(t, t_change, t_end)
+    v, inside, initial, final, direction = _step(t, v, t_change, t_end, final_fraction, initial_span)
     return max(0.0, float(np.max((initial - v[inside]) * direction)))
 
 
@@ -249,6 +238,14 @@ def _window(t, start, stop):
     if start < t[0] or stop > t[-1]:
         raise MeasurementError(
             f"window {start:g} to {stop:g} s is outside the record ({t[0]:g} to {t[-1]:g} s)")
+
+
+def _step(t, v, t_change, t_end, final_fraction, initial_span):
+    t, v = _record(t, v)
+    initial, final = step_levels(t, v, t_change, t_end, final_fraction, initial_span)
+    if final == initial:
+        raise MeasurementError(f"no step at {t_change:g} s, so no direction")
+    return v, _inside(t, t_change, t_end), initial, final, math.copysign(1.0, final - initial)
 
 
 def _inside(t, start, stop):

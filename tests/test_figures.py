@@ -150,15 +150,16 @@ def test_overshoot_final_value_is_end_of_window():
     assert overshoot(t, v, 50e-9, 250e-9, final_fraction=0.5) == pytest.approx(0.004, rel=1e-6)
 
 
+@pytest.mark.parametrize("measure", [overshoot, against, excursion])
 @pytest.mark.parametrize("t_change, t_end, message", [
     (3e-9, 250e-9, "outside the record"),
     (50e-9, 400e-9, "outside the record"),
     (250e-9, 50e-9, "empty"),
 ])
-def test_overshoot_bad_window_fails(t_change, t_end, message):
+def test_bad_window_fails(measure, t_change, t_end, message):
     t, v = step_record(0.10, 0.15, 0.004)
     with pytest.raises(MeasurementError, match=message):
-        overshoot(t, v, t_change, t_end)
+        measure(t, v, t_change, t_end)
 
 
 def test_overshoot_without_step_fails():
@@ -235,17 +236,6 @@ def test_excursion_measures_from_just_before_change():
     assert excursion(t, v, 50e-9, 250e-9) == pytest.approx(0.006, abs=1e-9)
     # over 20 ns the mean is 0.455 V, and the flat level after the kick is 5 mV from it
     assert excursion(t, v, 50e-9, 250e-9, initial_span=20e-9) == pytest.approx(0.005, abs=1e-5)
-
-
-@pytest.mark.parametrize("t_change, t_end, message", [
-    (3e-9, 250e-9, "outside the record"),
-    (50e-9, 400e-9, "outside the record"),
-    (250e-9, 50e-9, "empty"),
-])
-def test_excursion_bad_window_fails(t_change, t_end, message):
-    t, v = kick_record(0.45, 0.45, 0.006)
-    with pytest.raises(MeasurementError, match=message):
-        excursion(t, v, t_change, t_end)
 
 
 def test_excursion_bad_record_fails():
