@@ -29,7 +29,7 @@ The committed tree meets the overshoot row but not the common-mode row. Figures 
 | ss_cold | 16.4 | 0.097 | 0.094 | 0.196 |
 | ff_cold | 38.9 | 0.093 | 0.036 | 0.219 |
 
-The step bench runs in 37 s at ss_hot. The walk steps every 20 ns, because the differential output settles to within 0.05 mV in 16 ns and the common-mode figure is taken from the level just before each change.
+The ac bench still gives 105.6 MHz at the 10 dB code at ss_hot (`signoff sim signoff/hammock_gain.toml ac --corner ss_hot`), because in .ac the driver only holds the switch gates at the rails. The step bench runs in 37 s at ss_hot. The walk steps every 20 ns, because the differential output settles to within 0.05 mV in 16 ns and the common-mode figure is taken from the level just before each change.
 
 The dead time is measured between the off-going gate falling and the on-going gate rising through the level at which the p-side switch reaches 10 kohm (about 0.83, 0.89, 0.99 and 0.76 V at typ, ss_hot, ss_cold and ff_cold). With the live-node dummies below, the shortest gap over blocks 1, 4 and 5 is 26 ps at typ, 79 ps at ss_hot, 109 ps at ss_cold and 5 ps at ff_cold (block 1, deselect). On the committed core it is 0 ps at ff_cold and 18 ps at typ, because the base nets carry less load there.
 
