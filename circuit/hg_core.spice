@@ -41,37 +41,48 @@ XB5N outn gn5 vss vss sg13_lv_nmos w=16.8u l=0.6u ng=30
 * select switches, 0.5 um of width per finger of the block
 * At ss_cold the live node sits near 0.52 V and the switches barely conduct, so narrower ones
 * starve the gate pole; wider ones load the live node and cost bandwidth at ss_hot.
-* Each base switch has a half-size dummy on V_base, driven by the complement, to take back its channel charge.
+* Each base switch has a half-size dummy on V_base (XSD), driven by baseb, and each live switch one on the
+* live node (XSE), driven by base, so a gain change leaves neither node a net channel charge.
 XSL1P dp live1 gp1 vss sg13_lv_nmos w=6u l=0.13u ng=1
 XSB1P vbase base1 gp1 vss sg13_lv_nmos w=6u l=0.13u ng=1
 XSD1P vbase baseb1 vbase vss sg13_lv_nmos w=3u l=0.13u ng=1
+XSE1P dp base1 dp vss sg13_lv_nmos w=3u l=0.13u ng=1
 XSL1N dn live1 gn1 vss sg13_lv_nmos w=6u l=0.13u ng=1
 XSB1N vbase base1 gn1 vss sg13_lv_nmos w=6u l=0.13u ng=1
 XSD1N vbase baseb1 vbase vss sg13_lv_nmos w=3u l=0.13u ng=1
+XSE1N dn base1 dn vss sg13_lv_nmos w=3u l=0.13u ng=1
 XSL2P dp live2 gp2 vss sg13_lv_nmos w=7.5u l=0.13u ng=1
 XSB2P vbase base2 gp2 vss sg13_lv_nmos w=7.5u l=0.13u ng=1
 XSD2P vbase baseb2 vbase vss sg13_lv_nmos w=3.75u l=0.13u ng=1
+XSE2P dp base2 dp vss sg13_lv_nmos w=3.75u l=0.13u ng=1
 XSL2N dn live2 gn2 vss sg13_lv_nmos w=7.5u l=0.13u ng=1
 XSB2N vbase base2 gn2 vss sg13_lv_nmos w=7.5u l=0.13u ng=1
 XSD2N vbase baseb2 vbase vss sg13_lv_nmos w=3.75u l=0.13u ng=1
+XSE2N dn base2 dn vss sg13_lv_nmos w=3.75u l=0.13u ng=1
 XSL3P dp live3 gp3 vss sg13_lv_nmos w=9.5u l=0.13u ng=1
 XSB3P vbase base3 gp3 vss sg13_lv_nmos w=9.5u l=0.13u ng=1
 XSD3P vbase baseb3 vbase vss sg13_lv_nmos w=4.75u l=0.13u ng=1
+XSE3P dp base3 dp vss sg13_lv_nmos w=4.75u l=0.13u ng=1
 XSL3N dn live3 gn3 vss sg13_lv_nmos w=9.5u l=0.13u ng=1
 XSB3N vbase base3 gn3 vss sg13_lv_nmos w=9.5u l=0.13u ng=1
 XSD3N vbase baseb3 vbase vss sg13_lv_nmos w=4.75u l=0.13u ng=1
+XSE3N dn base3 dn vss sg13_lv_nmos w=4.75u l=0.13u ng=1
 XSL4P dp live4 gp4 vss sg13_lv_nmos w=12u l=0.13u ng=1
 XSB4P vbase base4 gp4 vss sg13_lv_nmos w=12u l=0.13u ng=1
 XSD4P vbase baseb4 vbase vss sg13_lv_nmos w=6u l=0.13u ng=1
+XSE4P dp base4 dp vss sg13_lv_nmos w=6u l=0.13u ng=1
 XSL4N dn live4 gn4 vss sg13_lv_nmos w=12u l=0.13u ng=1
 XSB4N vbase base4 gn4 vss sg13_lv_nmos w=12u l=0.13u ng=1
 XSD4N vbase baseb4 vbase vss sg13_lv_nmos w=6u l=0.13u ng=1
+XSE4N dn base4 dn vss sg13_lv_nmos w=6u l=0.13u ng=1
 XSL5P dp live5 gp5 vss sg13_lv_nmos w=15u l=0.13u ng=1
 XSB5P vbase base5 gp5 vss sg13_lv_nmos w=15u l=0.13u ng=1
 XSD5P vbase baseb5 vbase vss sg13_lv_nmos w=7.5u l=0.13u ng=1
+XSE5P dp base5 dp vss sg13_lv_nmos w=7.5u l=0.13u ng=1
 XSL5N dn live5 gn5 vss sg13_lv_nmos w=15u l=0.13u ng=1
 XSB5N vbase base5 gn5 vss sg13_lv_nmos w=15u l=0.13u ng=1
 XSD5N vbase baseb5 vbase vss sg13_lv_nmos w=7.5u l=0.13u ng=1
+XSE5N dn base5 dn vss sg13_lv_nmos w=7.5u l=0.13u ng=1
 
 * V_base replica: a tail copy of 52.6 uA into a 10-finger diode, the live diode's 5.26 uA a finger
 * 10 fingers rather than 5 halve its share of the output common-mode error under mismatch
