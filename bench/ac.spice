@@ -1,19 +1,4 @@
 hammock-gain ac: differential response at the 10 dB code
 
-.param code=5 trim=32 calon=0 doneon=1 tclk=1
-.include bench/common/supply.spice
-.include bench/common/state.spice
-.include bench/common/code.spice
-.include bench/common/fixture.spice
-
-Vsig vsig 0 dc 0 ac 1
-Ecmp srcp vicm vsig 0 0.5
-Ecmn srcn vicm vsig 0 -0.5
-
-.control
-set num_threads=1
-ac dec 40 1e5 3e9
-let h = v(outp)-v(outn)
-wrdata ac.txt h
-.endc
+.include bench/common/ac.spice
 .end

@@ -114,25 +114,4 @@ XDMP2 vss vss vss vss sg13_lv_nmos w=1.12u l=0.6u ng=2
 XDMN1 vss vss vss vss sg13_lv_nmos w=1.12u l=0.6u ng=2
 XDMN2 vss vss vss vss sg13_lv_nmos w=1.12u l=0.6u ng=2
 
-* wire estimates, removed once drawn
-* 60 fF on each gate net is what a common-centroid gate bus can reach
-Cw_dp dp vss 30f
-Cw_dn dn vss 30f
-Cw_outp outp vss 40f
-Cw_outn outn vss 40f
-Cw_vbase vbase vss 40f
-Cw_vc vc vss 30f
-Cw_sp sp vss 10f
-Cw_sn sn vss 10f
-Cw_gp1 gp1 vss 60f
-Cw_gn1 gn1 vss 60f
-Cw_gp2 gp2 vss 60f
-Cw_gn2 gn2 vss 60f
-Cw_gp3 gp3 vss 60f
-Cw_gn3 gn3 vss 60f
-Cw_gp4 gp4 vss 60f
-Cw_gn4 gn4 vss 60f
-Cw_gp5 gp5 vss 60f
-Cw_gn5 gn5 vss 60f
-
 .ends hg_core

@@ -1,0 +1,564 @@
+# hg_core: drawn core of hammock-gain, run as klayout -zz -r layout/hg_core.py
+import math
+import os
+
+import klayout.db as db
+
+# sizes
+FINGER_W = 0.56
+FINGER_L = 0.6
+SWITCH_L = 0.13
+SWITCH_W = [6.0, 7.5, 9.5, 12.0, 15.0]
+DUMMY_SWITCH_W = [3.0, 3.75, 4.75, 6.0, 7.5]
+MIM_W = 20.0
+MIM_L = 20.0
+UNIT_W = 2.0
+UNIT_L = 7.45
+TAIL_W, TAIL_L, TAIL_FINGERS = 46.6, 1.0, 10
+SINK_W, SINK_L = 1.8, 4.0
+
+# fingers a side
+DIODE = 19
+UNIT = 46
+BLOCKS = [12, 15, 19, 24, 30]
+REPLICA_DIODE = 10
+SENSE = 8
+ROWS = 4
+
+# grid
+PITCH_X = 1.5
+PITCH_Y = 5.2
+TRACK = {"ga": 1.45, "gb": 2.15, "da": 2.85, "db": 3.55}
+TRACK_W = 0.24
+STRAP_W = 0.3
+RUN_W = 0.3
+PAD = 0.4
+
+OUTPUT = os.environ.get("HG_CORE_GDS", "build/gds/hg_core.gds")
+
+layout = db.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+top = layout.create_cell("hg_core")
+
+LAYERS = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
+    "m1": (8, 0), "v1": (19, 0), "m2": (10, 0), "v2": (29, 0), "m3": (30, 0),
+    "v3": (49, 0), "m4": (50, 0), "v4": (66, 0), "m5": (67, 0), "tv1": (125, 0), "tm1": (126, 0),
+}
+layer = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
+METALS = ["m1", "m2", "m3", "m4", "m5"]
+
+
+def rect(name, x1, y1, x2, y2):
+    top.shapes(layer[name]).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def hline(name, x1, x2, y, width):
+    rect(name, x1, y - width / 2, x2, y + width / 2)
+
+
+def vline(name, x, y1, y2, width):
+    rect(name, x - width / 2, y1, x + width / 2, y2)
+
+
+def via(x, y, bottom, high, pad=PAD, pads=None):
+    # 0.19 um cuts with square pads, on every metal between unless told which
+    first, last = METALS.index(bottom), METALS.index(high)
+    for index in range(first, last + 1):
+        if pads is None or METALS[index] in pads:
+            rect(METALS[index], x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2)
+    for index in range(first, last):
+        rect("v%d" % (index + 1), x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+def label(metal, text, x, y):
+    number = LAYERS[metal][0]
+    pin = layout.layer(number, 2)
+    top.shapes(pin).insert(db.DBox(x - 0.05, y - 0.05, x + 0.05, y + 0.05))
+    top.shapes(pin).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
+
+
+def pcell(name, params, x, y, rotation=0, mirror=False):
+    cell = layout.create_cell(name, "SG13_dev", params)
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(rotation, mirror, x, y)))
+    return cell.dbbox()
+
+
+def um(value):
+    return "%gu" % value
+
+
+# Array slots. Each group holds ceil(N / ROWS) fingers a half-row; p and n alternate in a
+# checkerboard that is mirrored about the centre, and the spare slots become dummies where
+# they disturb the group's centroid least.
+
+def group_slots(width, rows=ROWS):
+    return [(half, row, column) for half in (-1, 1) for row in range(rows) for column in range(width)]
+
+
+def finger_x(half, outward):
+    return outward * PITCH_X + 0.11 if half > 0 else -(outward + 1) * PITCH_X + 0.11
+
+
+def centroid_cost(slots, offset):
+    xs = [finger_x(h, offset + c) + 0.64 for h, r, c in slots]
+    ys = [r * PITCH_Y for h, r, c in slots]
+    return (sum(xs) / len(xs)) ** 2 + (sum(ys) / len(ys) - (ROWS - 1) * PITCH_Y / 2) ** 2
+
+
+def keep_best(slots, count, offset):
+    spare = len(slots) - count
+    best = None
+    for drop in combinations_limited(len(slots), spare):
+        kept = [slot for index, slot in enumerate(slots) if index not in drop]
+        cost = centroid_cost(kept, offset)
+        if best is None or cost < best[0] - 1e-9:
+            best = (cost, kept)
+    return best[1]
+
+
+def combinations_limited(size, spare):
+    from itertools import combinations
+    return [set(drop) for drop in combinations(range(size), spare)]
+
+
+SECTIONS = []
+offset = 0
+for name, first, second, pair in [("replica", REPLICA_DIODE, SENSE, False), ("diode", DIODE, DIODE, True),
+                                  ("unit", UNIT, UNIT, True)] + [("b%d" % (k + 1), n, n, True) for k, n in enumerate(BLOCKS)]:
+    width = math.ceil((first + second) / (2 * ROWS))
+    slots = group_slots(width)
+    even = [s for s in slots if (s[1] + s[2]) % 2 == 0]
+    odd = [s for s in slots if (s[1] + s[2]) % 2 == 1]
+    roles = {}
+    for slot in keep_best(even, first, offset):
+        roles[slot] = "p"
+    for slot in keep_best(odd, second, offset):
+        roles[slot] = "n"
+    SECTIONS.append((name, offset, width, roles))
+    offset += width
+HALF = offset + 1
+
+NETS = {"replica": ("vbase", "vrep"), "diode": ("dp", "dn"), "unit": ("dp", "dn")}
+for k in range(5):
+    NETS["b%d" % (k + 1)] = ("gp%d" % (k + 1), "gn%d" % (k + 1))
+
+# finger connections: gate track, drain track
+CONNECT = {
+    ("replica", "p"): ("ga", "ga"), ("replica", "n"): ("ga", "gb"),
+    ("diode", "p"): ("ga", "ga"), ("diode", "n"): ("gb", "gb"),
+}
+for name in ["unit"] + ["b%d" % (k + 1) for k in range(5)]:
+    CONNECT[(name, "p")] = ("ga", "da")
+    CONNECT[(name, "n")] = ("gb", "db")
+
+
+# Finger and row drawing
+
+def rail(y, x1, x2):
+    # substrate tie along a row, its Metal1 at y - 1.26 .. y - 0.76
+    length = x2 - x1
+    pcell("ptap1", {"w": um(0.78), "l": um(length)}, x1 + length, y - 1.40, rotation=1)
+
+
+def dummy_finger(x, y):
+    pcell("nmos", {"w": um(FINGER_W), "l": um(FINGER_L), "ng": 1}, x, y)
+    rect("poly", x + 0.34, y + 0.74, x + 0.94, y + 1.06)
+    rect("cont", x + 0.56, y + 0.83, x + 0.72, y + 0.99)
+    rect("m1", x + 0.54, y + 0.78, x + 1.23, y + 1.04)
+    rect("m1", x + 0.05, y - 0.9, x + 0.25, y + 0.56)
+    rect("m1", x + 1.03, y - 0.9, x + 1.23, y + 1.04)
+
+
+def live_finger(x, y, gate_track, drain_track):
+    pcell("nmos", {"w": um(FINGER_W), "l": um(FINGER_L), "ng": 1}, x, y)
+    rect("poly", x + 0.34, y + 0.74, x + 0.94, y + 1.06)
+    rect("cont", x + 0.56, y + 0.83, x + 0.72, y + 0.99)
+    rect("m1", x + 0.05, y - 0.9, x + 0.25, y + 0.56)
+    gate_y = y + TRACK[gate_track]
+    drain_y = y + TRACK[drain_track]
+    rect("m1", x + 0.54, y + 0.78, x + 0.74, gate_y)
+    via(x + 0.64, gate_y, "m1", "m2", pads={"m1"})
+    rect("m1", x + 1.03, y, x + 1.23, drain_y)
+    via(x + 1.13, drain_y, "m1", "m2", pads={"m1"})
+    if gate_track == drain_track:
+        rect("m1", x + 0.44, gate_y - 0.2, x + 1.33, gate_y + 0.2)
+
+
+ROW_X2 = finger_x(1, HALF - 1) + 1.28 + 1.6
+ROW_X1 = -ROW_X2
+ARRAY_ROWS = ROWS + 2
+
+# one more rail over the top dummy row
+rail(ARRAY_ROWS * PITCH_Y, ROW_X1, ROW_X2)
+TOP_RAIL = ARRAY_ROWS * PITCH_Y - 1.01
+
+for row in range(ARRAY_ROWS):
+    y = row * PITCH_Y
+    rail(y, ROW_X1, ROW_X2)
+    data = 0 < row <= ROWS
+    for half in (-1, 1):
+        for outward in range(HALF):
+            x = finger_x(half, outward)
+            role = None
+            if data:
+                for name, start, width, roles in SECTIONS:
+                    if start <= outward < start + width:
+                        role = roles.get((half, row - 1, outward - start))
+                        section = name
+            if role is None:
+                dummy_finger(x, y)
+            else:
+                gate_track, drain_track = CONNECT[(section, role)]
+                live_finger(x, y, gate_track, drain_track)
+
+# vss bars joining the rails at both ends
+ARRAY_TOP = (ARRAY_ROWS - 1) * PITCH_Y + 1.06
+BOTTOM_RAIL = -37.0
+END_BAR = ROW_X2 - 0.6
+for side in (-1, 1):
+    rect("m1", side * END_BAR - 0.5, BOTTOM_RAIL - 1.26, side * END_BAR + 0.5, TOP_RAIL + 0.25)
+label("m1", "vss", END_BAR, 0.5)
+
+
+def section_span(half, start, width):
+    xs = [finger_x(half, start), finger_x(half, start + width - 1)]
+    return min(xs), max(xs) + 1.28
+
+
+# tracks
+for row in range(1, ROWS + 1):
+    y = row * PITCH_Y
+    spans = {}
+    for name, start, width, roles in SECTIONS:
+        for half in (-1, 1):
+            spans[(name, half)] = section_span(half, start, width)
+    # the replica group is one piece across the centre, diode and unit share their gate tracks
+    replica = (spans[("replica", -1)][0], spans[("replica", 1)][1])
+    for gate_track in ("ga", "gb"):
+        hline("m2", replica[0], replica[1], y + TRACK[gate_track], TRACK_W)
+        for half in (-1, 1):
+            x1 = min(spans[("diode", half)][0], spans[("unit", half)][0])
+            x2 = max(spans[("diode", half)][1], spans[("unit", half)][1])
+            hline("m2", x1, x2, y + TRACK[gate_track], TRACK_W)
+            for k in range(5):
+                x1, x2 = spans[("b%d" % (k + 1), half)]
+                hline("m2", x1, x2, y + TRACK[gate_track], TRACK_W)
+    for drain_track in ("da", "db"):
+        for half in (-1, 1):
+            x1 = min(spans[("unit", half)][0], spans[("b5", half)][0])
+            x2 = max(spans[("unit", half)][1], spans[("b5", half)][1])
+            hline("m2", x1, x2, y + TRACK[drain_track], TRACK_W)
+
+
+def strap(x, track, y_end, going_up=True):
+    # Metal3 over every data row, with a via on one track a row, then on to y_end
+    ys = [row * PITCH_Y + TRACK[track] for row in range(1, ROWS + 1)]
+    for y in ys:
+        via(x, y, "m2", "m3", pads={"m3"})
+    y1 = ys[0] if going_up else y_end
+    y2 = y_end if going_up else ys[-1]
+    vline("m3", x, y1, y2, STRAP_W)
+
+
+def group_centre(name):
+    for section, start, width, roles in SECTIONS:
+        if section == name:
+            return start + width / 2.0
+    raise KeyError(name)
+
+
+# Run channel over the array: dp, dn, then gp1 gn1 .. gp5 gn5 in Metal4
+RUN_Y0 = ARRAY_TOP + 1.5
+RUN_PITCH = 1.0
+RUNS = ["dp", "dn"] + [net for k in range(5) for net in ("gp%d" % (k + 1), "gn%d" % (k + 1))]
+run_y = {net: RUN_Y0 + index * RUN_PITCH for index, net in enumerate(RUNS)}
+run_span = {}
+
+
+def on_run(net, x):
+    low, high = run_span.get(net, (x, x))
+    run_span[net] = (min(low, x), max(high, x))
+    via(x, run_y[net], "m3", "m4")
+
+
+# Switches over the run channel, p side mirrored left of the centre and n side right
+SWITCH_Y = run_y[RUNS[-1]] + 3.0
+UNIT_PITCH = 3.6
+BUS_LIVE = SWITCH_Y - 0.8
+BUS_BASE = SWITCH_Y - 1.5
+BUS_GATE = SWITCH_Y - 2.2
+CONTROL_Y0 = SWITCH_Y + max(SWITCH_W) + 1.4
+CONTROL_PITCH = 0.6
+control_x = {}
+live_span = {-1: [], 1: []}
+base_span = []
+stub_x = []
+
+for k in range(5):
+    for side in (-1, 1):
+        anchor = side * (0.6 + k * UNIT_PITCH)
+        width = SWITCH_W[k]
+
+        def gx(local):
+            return anchor + side * local
+
+        # live and base switch share the gate-net diffusion in the middle
+        pcell("nmos", {"w": um(2 * width), "l": um(SWITCH_L), "ng": 2}, anchor, SWITCH_Y, mirror=side < 0, rotation=2 if side < 0 else 0)
+        pcell("nmos", {"w": um(DUMMY_SWITCH_W[k]), "l": um(SWITCH_L), "ng": 1}, gx(1.92), SWITCH_Y,
+              mirror=side < 0, rotation=2 if side < 0 else 0)
+        columns = {"live": gx(0.15), "gate": gx(0.66), "base": gx(1.17), "dummy_a": gx(2.07), "dummy_b": gx(2.58)}
+        gates = {"live": (gx(0.405), width), "base": (gx(0.915), width), "baseb": (gx(2.325), DUMMY_SWITCH_W[k])}
+
+        vline("m1", columns["live"], BUS_LIVE, SWITCH_Y, 0.16)
+        via(columns["live"], BUS_LIVE, "m1", "m2", pad=0.29)
+        live_span[side].append(columns["live"])
+        for column in ("base", "dummy_a", "dummy_b"):
+            top_y = SWITCH_Y + (DUMMY_SWITCH_W[k] if column.startswith("dummy") else width)
+            vline("m1", columns[column], BUS_BASE, SWITCH_Y, 0.16)
+            via(columns[column], BUS_BASE, "m1", "m2", pad=0.29)
+            base_span.append(columns[column])
+        vline("m1", columns["gate"], BUS_GATE, SWITCH_Y, 0.16)
+        via(columns["gate"], BUS_GATE, "m1", "m3")
+        net = ("gn%d" if side > 0 else "gp%d") % (k + 1)
+        vline("m3", columns["gate"], run_y[net], BUS_GATE, STRAP_W)
+        on_run(net, columns["gate"])
+        stub_x.append(columns["gate"])
+
+        for index, (control, (x, height)) in enumerate(gates.items()):
+            y = SWITCH_Y + height
+            rect("poly", x - 0.065, y + 0.1, x + 0.065, y + 0.35)
+            rect("poly", x - 0.15, y + 0.3, x + 0.15, y + 0.6)
+            rect("cont", x - 0.08, y + 0.37, x + 0.08, y + 0.53)
+            rect("m1", x - 0.15, y + 0.29, x + 0.15, y + 0.61)
+            via(x, y + 0.45, "m1", "m2", pad=0.26, pads={"m2"})
+            level = CONTROL_Y0 + (3 * k + index) * CONTROL_PITCH
+            vline("m2", x, y + 0.3, level + 0.15, 0.26)
+            via(x, level, "m2", "m3", pads=())
+            control_x.setdefault(control + str(k + 1), []).append((x, level))
+
+# buses under the switches
+for side in (-1, 1):
+    xs = live_span[side]
+    hline("m2", min(xs) - 0.2, max(xs) + 0.2, BUS_LIVE, TRACK_W)
+hline("m2", min(base_span) - 0.2, max(base_span) + 0.2, BUS_BASE, TRACK_W)
+
+# control lines, labelled
+for net, points in control_x.items():
+    (x1, level), (x2, _) = points
+    hline("m3", x1 - 0.3, x2 + 0.3, level, 0.3)
+    label("m3", net, (x1 + x2) / 2, level)
+
+# substrate ties beside the switches, joined to the top rail
+SWITCH_X = 0.6 + 4 * UNIT_PITCH + 2.73
+for side in (-1, 1):
+    x = side * (SWITCH_X + 1.5)
+    pcell("ptap1", {"w": um(0.78), "l": um(max(SWITCH_W))}, x - 0.39, SWITCH_Y)
+    rect("m1", x - 0.25, TOP_RAIL - 0.25, x + 0.25, SWITCH_Y + max(SWITCH_W) - 0.2)
+
+
+# Straps from the array
+def pick(x, going_up=True):
+    # straps share the array with each other and the run channel with the switch stubs
+    for other in taken + (stub_x if going_up else []):
+        if abs(other - x) < 0.65:
+            raise ValueError("strap at %.2f too close to %.2f" % (x, other))
+    taken.append(x)
+    return x
+
+
+taken = []
+# gate buses fed at each group's centre
+for k in range(5):
+    centre = group_centre("b%d" % (k + 1))
+    for half in (-1, 1):
+        for net, track, shift in (("gp%d" % (k + 1), "ga", -0.5), ("gn%d" % (k + 1), "gb", 0.5)):
+            x = pick(half * (centre + shift) * PITCH_X)
+            strap(x, track, run_y[net])
+            on_run(net, x)
+
+# dp and dn, each half joined on its run, one strap a side carried on to its switch bus
+for net, track, position in (("dp", "ga", 4.5), ("dn", "gb", 7.0)):
+    for half in (-1, 1):
+        x = pick(half * position * PITCH_X)
+        goes_on = (net == "dp" and half < 0) or (net == "dn" and half > 0)
+        strap(x, track, BUS_LIVE if goes_on else run_y[net])
+        on_run(net, x)
+        if goes_on:
+            via(x, BUS_LIVE, "m2", "m3")
+    label("m4", net, 0.0, run_y[net])
+
+for net, (x1, x2) in run_span.items():
+    hline("m4", x1 - 0.2, x2 + 0.2, run_y[net], RUN_W)
+
+
+# Resistors under the array: 23 unit segments, the loads and Rd in the middle
+RES_PITCH = 3.0
+RES_Y = -13.5
+RES_ORDER = [
+    ("dummy", "vss", "vss"),
+    ("RQ1", "rr9", "vrep"), ("RQ2", "rr9", "vrep"), ("RQ3", "rr9", "vrep"), ("RQ4", "rr9", "vrep"),
+    ("RR4", "rr3", "rr4"), ("RR3", "rr3", "rr2"), ("RR2", "rr1", "rr2"), ("RR1", "rr1", "vc"),
+    ("RLP1", "outp", "vc"), ("RLN1", "outn", "vc"), ("RD", "sp", "sn"), ("RLN2", "outn", "vc"), ("RLP2", "outp", "vc"),
+    ("RR5", "rr5", "rr4"), ("RR6", "rr5", "rr6"), ("RR7", "rr7", "rr6"), ("RR8", "rr7", "rr8"), ("RR9", "rr9", "rr8"),
+    ("RQ5", "rr9", "vrep"), ("RQ6", "rr9", "vrep"), ("RQ7", "rr9", "vrep"),
+    ("dummy", "vss", "vss"),
+]
+HEAD_TOP = RES_Y + 7.73
+HEAD_BOTTOM = RES_Y - 0.28
+res_x = []
+for index, (name, high, low) in enumerate(RES_ORDER):
+    x = (index - len(RES_ORDER) // 2) * RES_PITCH - UNIT_W / 2
+    pcell("rppd", {"w": um(UNIT_W), "l": um(UNIT_L), "b": 0}, x, RES_Y)
+    res_x.append(x + UNIT_W / 2)
+
+
+def join_heads(y, indices):
+    for first, second in zip(indices, indices[1:]):
+        rect("m1", res_x[first] - 0.98, y - 0.15, res_x[second] + 0.98, y + 0.15)
+
+
+for end, y in ((1, HEAD_TOP), (2, HEAD_BOTTOM)):
+    for index in range(len(RES_ORDER) - 1):
+        if RES_ORDER[index][end] == RES_ORDER[index + 1][end] and RES_ORDER[index][end] != "vss":
+            join_heads(y, [index, index + 1])
+
+TOP_TRACKS = {"outn": HEAD_TOP + 0.8, "outp": HEAD_TOP + 1.5, "rr9": HEAD_TOP + 2.2}
+BOTTOM_TRACKS = {"vc": HEAD_BOTTOM - 0.8, "rr4": HEAD_BOTTOM - 1.5, "vrep": HEAD_BOTTOM - 2.2, "vbase": HEAD_BOTTOM - 2.9}
+
+
+def head_stub(index, y_head, y_track):
+    vline("m1", res_x[index], y_head, y_track, 0.3)
+    via(res_x[index], y_track, "m1", "m2")
+
+
+track_span = {}
+
+
+def on_track(net, x):
+    low, high = track_span.get(net, (x, x))
+    track_span[net] = (min(low, x), max(high, x))
+
+
+for index in (4, 9, 10, 12, 13, 18):
+    net = RES_ORDER[index][1]
+    head_stub(index, HEAD_TOP, TOP_TRACKS[net])
+    on_track(net, res_x[index])
+for index in (4, 5, 9, 12, 14, 19):
+    net = RES_ORDER[index][2]
+    head_stub(index, HEAD_BOTTOM, BOTTOM_TRACKS[net])
+    on_track(net, res_x[index])
+
+# Rd ends come out as sp above and sn below
+centre = len(RES_ORDER) // 2
+vline("m1", res_x[centre], HEAD_TOP, TOP_TRACKS["rr9"] + 0.8, 0.3)
+label("m1", "sp", res_x[centre], TOP_TRACKS["rr9"] + 0.6)
+vline("m1", res_x[centre], HEAD_BOTTOM, BOTTOM_TRACKS["vbase"] - 0.8, 0.3)
+label("m1", "sn", res_x[centre], BOTTOM_TRACKS["vbase"] - 0.6)
+
+# dummy segments tied to vss and down to the bottom rail
+for index, side in ((0, -1), (len(RES_ORDER) - 1, 1)):
+    x = res_x[index] + side * 1.5
+    rect("m1", res_x[index], HEAD_TOP - 0.15, x + side * 0.25, HEAD_TOP + 0.15)
+    rect("m1", res_x[index], HEAD_BOTTOM - 0.15, x + side * 0.25, HEAD_BOTTOM + 0.15)
+    vline("m1", x, BOTTOM_RAIL - 1.26, HEAD_TOP + 0.15, 0.5)
+
+# outputs down from the unit group, two straps a side for each
+for net, track, positions in (("outp", "da", (group_centre("unit") - 3.5, group_centre("unit") + 1.5)),
+                              ("outn", "db", (group_centre("unit") - 1.5, group_centre("unit") + 3.5))):
+    for half in (-1, 1):
+        for position in positions:
+            x = pick(half * position * PITCH_X, going_up=False)
+            strap(x, track, TOP_TRACKS[net], going_up=False)
+            via(x, TOP_TRACKS[net], "m2", "m3")
+            on_track(net, x)
+
+# vbase: up to the switches' base bus and down to the tail copy and the MIM; vrep down
+x = pick(0.0)
+strap(x, "ga", BUS_BASE)
+via(x, BUS_BASE, "m2", "m3")
+vline("m3", x, BOTTOM_TRACKS["vbase"], PITCH_Y + TRACK["ga"], STRAP_W)
+via(x, BOTTOM_TRACKS["vbase"], "m2", "m3")
+on_track("vbase", x)
+x = pick(PITCH_X, going_up=False)
+strap(x, "gb", BOTTOM_TRACKS["vrep"], going_up=False)
+via(x, BOTTOM_TRACKS["vrep"], "m2", "m3")
+on_track("vrep", x)
+
+
+# V_base tail copy with its n-well tie, left of the resistors
+TAIL_X = -66.0
+TAIL_Y = BOTTOM_TRACKS["vbase"] - 2.33
+finger_w = TAIL_W / TAIL_FINGERS
+box = pcell("pmos", {"w": um(TAIL_W), "l": um(TAIL_L), "ng": TAIL_FINGERS}, TAIL_X, TAIL_Y)
+pcell("ntap1", {"w": um(1.0), "l": um(finger_w)}, TAIL_X - 2.5, TAIL_Y)
+rect("nwell", TAIL_X - 2.8, TAIL_Y - 0.31, box.right + TAIL_X, TAIL_Y + finger_w + 0.31)
+step = TAIL_L + 0.38
+VDD_Y = TAIL_Y - 1.4
+for column in range(TAIL_FINGERS + 1):
+    x = TAIL_X + 0.15 + column * step
+    if column % 2 == 0:
+        vline("m1", x, VDD_Y, TAIL_Y, 0.16)
+    else:
+        via(x, TAIL_Y + finger_w / 2, "m1", "m2", pad=0.29)
+hline("m2", TAIL_X, TAIL_X + 0.3 + TAIL_FINGERS * step, TAIL_Y + finger_w / 2, TRACK_W)
+on_track("vbase", TAIL_X + 0.3 + TAIL_FINGERS * step)
+vline("m1", TAIL_X - 2.0, VDD_Y, TAIL_Y + 0.5, 0.5)
+hline("m1", TAIL_X - 2.25, TAIL_X + 0.3 + TAIL_FINGERS * step, VDD_Y, 0.4)
+label("m1", "vdd", TAIL_X + 2.0, VDD_Y)
+gate_y = TAIL_Y + finger_w
+rect("poly", TAIL_X + 0.34, gate_y + 0.08, TAIL_X + 0.34 + TAIL_FINGERS * step - 0.38, gate_y + 0.64)
+for finger in range(TAIL_FINGERS):
+    x = TAIL_X + 0.34 + TAIL_L / 2 + finger * step
+    rect("cont", x - 0.08, gate_y + 0.41, x + 0.08, gate_y + 0.57)
+hline("m1", TAIL_X + 0.5, TAIL_X + TAIL_FINGERS * step - 0.2, gate_y + 0.49, 0.26)
+label("m1", "pbias", TAIL_X + 3.0, gate_y + 0.49)
+
+# sink for half the trim DAC current into vrep
+SINK_X = -48.0
+SINK_Y = BOTTOM_TRACKS["vbase"] - 3.0
+box = pcell("nmos", {"w": um(SINK_W), "l": um(SINK_L), "ng": 1}, SINK_X, SINK_Y)
+drain_x = SINK_X + box.right - 0.15
+vline("m1", drain_x, SINK_Y, BOTTOM_TRACKS["vrep"], 0.2)
+via(drain_x, BOTTOM_TRACKS["vrep"], "m1", "m2")
+on_track("vrep", drain_x)
+vline("m1", SINK_X + 0.15, BOTTOM_RAIL - 1.0, SINK_Y + SINK_W, 0.2)
+gate_x = SINK_X + 0.34 + SINK_L / 2
+rect("poly", gate_x - 0.3, SINK_Y + SINK_W, gate_x + 0.3, SINK_Y + SINK_W + 0.6)
+rect("cont", gate_x - 0.08, SINK_Y + SINK_W + 0.32, gate_x + 0.08, SINK_Y + SINK_W + 0.48)
+rect("m1", gate_x - 0.5, SINK_Y + SINK_W + 0.25, gate_x + 0.5, SINK_Y + SINK_W + 0.55)
+label("m1", "nbias", gate_x, SINK_Y + SINK_W + 0.4)
+
+
+# V_base MIM right of the resistors; top plate reaches vbase through an island of Metal5
+MIM_X = 40.0
+MIM_Y = BOTTOM_TRACKS["vbase"] - MIM_L + 2.0
+pcell("cmim", {"w": um(MIM_W), "l": um(MIM_L)}, MIM_X, MIM_Y)
+island_x, island_y = MIM_X - 3.0, BOTTOM_TRACKS["vbase"]
+rect("tm1", island_x - 1.5, island_y - 1.5, MIM_X + 1.0, island_y + 1.5)
+rect("m5", island_x - 1.0, island_y - 1.0, island_x + 1.0, island_y + 1.0)
+rect("tv1", island_x - 0.21, island_y - 0.21, island_x + 0.21, island_y + 0.21)
+via(island_x, island_y, "m2", "m5")
+on_track("vbase", island_x)
+# bottom plate to vss
+tab_x = MIM_X + MIM_W + 0.6
+rect("m5", tab_x - 0.1, MIM_Y + 2.0, tab_x + 2.0, MIM_Y + 4.0)
+via(tab_x + 1.0, MIM_Y + 3.0, "m1", "m5")
+rect("m1", tab_x + 0.8, BOTTOM_RAIL - 1.26, tab_x + 1.2, MIM_Y + 3.2)
+
+# tracks over and under the resistors
+for net, y in list(TOP_TRACKS.items()) + list(BOTTOM_TRACKS.items()):
+    x1, x2 = track_span[net]
+    hline("m2", x1 - 0.2, x2 + 0.2, y, TRACK_W)
+label("m2", "outp", track_span["outp"][0], TOP_TRACKS["outp"])
+label("m2", "outn", track_span["outn"][0], TOP_TRACKS["outn"])
+label("m2", "vc", track_span["vc"][0], BOTTOM_TRACKS["vc"])
+label("m2", "vrep", track_span["vrep"][0], BOTTOM_TRACKS["vrep"])
+
+# bottom substrate tie and rail
+rail(BOTTOM_RAIL, ROW_X1, ROW_X2)
+
+os.makedirs(os.path.dirname(OUTPUT) or ".", exist_ok=True)
+layout.write(OUTPUT)
+print("hg_core: %s, %.1f x %.1f um" % (OUTPUT, top.dbbox().width(), top.dbbox().height()))
