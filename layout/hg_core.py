@@ -27,11 +27,12 @@ ROWS = 4
 
 # grid
 PITCH_X = 1.5
-PITCH_Y = 5.2
-TRACK = {"ga": 1.45, "gb": 2.15, "da": 2.85, "db": 3.55}
+PITCH_Y = 6.6
+TRACK = {"ga": 1.45, "shield_gate": 2.15, "gb": 2.85, "da": 3.55, "shield_drain": 4.25, "db": 4.95}
+SWAP = {"ga": "gb", "gb": "ga", "da": "db", "db": "da"}
 TRACK_W = 0.24
 STRAP_W = 0.3
-RUN_W = 0.3
+RUN_W = 0.2
 PAD = 0.4
 
 OUTPUT = os.environ.get("HG_CORE_GDS", "build/gds/hg_core.gds")
@@ -171,13 +172,21 @@ def dummy_finger(x, y):
     rect("m1", x + 1.03, y - 0.9, x + 1.23, y + 1.04)
 
 
-def live_finger(x, y, gate_track, drain_track):
+def track_y(row, name):
+    # even rows swap p and n tracks, so both sides see the same neighbours over the array
+    if row % 2 == 0:
+        name = SWAP.get(name, name)
+    return row * PITCH_Y + TRACK[name]
+
+
+def live_finger(x, row, gate_track, drain_track):
+    y = row * PITCH_Y
     pcell("nmos", {"w": um(FINGER_W), "l": um(FINGER_L), "ng": 1}, x, y)
     rect("poly", x + 0.34, y + 0.74, x + 0.94, y + 1.06)
     rect("cont", x + 0.56, y + 0.83, x + 0.72, y + 0.99)
     rect("m1", x + 0.05, y - 0.9, x + 0.25, y + 0.56)
-    gate_y = y + TRACK[gate_track]
-    drain_y = y + TRACK[drain_track]
+    gate_y = track_y(row, gate_track)
+    drain_y = track_y(row, drain_track)
     rect("m1", x + 0.54, y + 0.78, x + 0.74, gate_y)
     via(x + 0.64, gate_y, "m1", "m2", pads={"m1"})
     rect("m1", x + 1.03, y, x + 1.23, drain_y)
@@ -211,7 +220,7 @@ for row in range(ARRAY_ROWS):
                 dummy_finger(x, y)
             else:
                 gate_track, drain_track = CONNECT[(section, role)]
-                live_finger(x, y, gate_track, drain_track)
+                live_finger(x, row, gate_track, drain_track)
 
 # vss bars joining the rails at both ends
 ARRAY_TOP = (ARRAY_ROWS - 1) * PITCH_Y + 1.06
@@ -237,28 +246,33 @@ for row in range(1, ROWS + 1):
     # the replica group is one piece across the centre, diode and unit share their gate tracks
     replica = (spans[("replica", -1)][0], spans[("replica", 1)][1])
     for gate_track in ("ga", "gb"):
-        hline("m2", replica[0], replica[1], y + TRACK[gate_track], TRACK_W)
+        hline("m2", replica[0], replica[1], track_y(row, gate_track), TRACK_W)
         for half in (-1, 1):
             x1 = min(spans[("diode", half)][0], spans[("unit", half)][0])
             x2 = max(spans[("diode", half)][1], spans[("unit", half)][1])
-            hline("m2", x1, x2, y + TRACK[gate_track], TRACK_W)
+            hline("m2", x1, x2, track_y(row, gate_track), TRACK_W)
             for k in range(5):
                 x1, x2 = spans[("b%d" % (k + 1), half)]
-                hline("m2", x1, x2, y + TRACK[gate_track], TRACK_W)
+                hline("m2", x1, x2, track_y(row, gate_track), TRACK_W)
     for drain_track in ("da", "db"):
         for half in (-1, 1):
             x1 = min(spans[("unit", half)][0], spans[("b5", half)][0])
             x2 = max(spans[("unit", half)][1], spans[("b5", half)][1])
-            hline("m2", x1, x2, y + TRACK[drain_track], TRACK_W)
+            hline("m2", x1, x2, track_y(row, drain_track), TRACK_W)
+    # vss shields between the gate tracks and between the drain tracks
+    for shield in ("shield_gate", "shield_drain"):
+        hline("m2", -END_BAR - 0.3, END_BAR + 0.3, track_y(row, shield), TRACK_W)
+        for side in (-1, 1):
+            via(side * END_BAR, track_y(row, shield), "m1", "m2", pads=())
 
 
 def strap(x, track, y_end, going_up=True):
     # Metal3 over every data row, with a via on one track a row, then on to y_end
-    ys = [row * PITCH_Y + TRACK[track] for row in range(1, ROWS + 1)]
+    ys = [track_y(row, track) for row in range(1, ROWS + 1)]
     for y in ys:
         via(x, y, "m2", "m3", pads={"m3"})
-    y1 = ys[0] if going_up else y_end
-    y2 = y_end if going_up else ys[-1]
+    y1 = min(ys) if going_up else y_end
+    y2 = y_end if going_up else max(ys)
     vline("m3", x, y1, y2, STRAP_W)
 
 
@@ -269,11 +283,13 @@ def group_centre(name):
     raise KeyError(name)
 
 
-# Run channel over the array: dp, dn, then gp1 gn1 .. gp5 gn5 in Metal4
+# Run channel over the array in Metal4. The p side's runs are kept together and apart from
+# the n side's, because p and n runs side by side add twice their coupling to each gate net.
 RUN_Y0 = ARRAY_TOP + 1.5
-RUN_PITCH = 1.0
-RUNS = ["dp", "dn"] + [net for k in range(5) for net in ("gp%d" % (k + 1), "gn%d" % (k + 1))]
-run_y = {net: RUN_Y0 + index * RUN_PITCH for index, net in enumerate(RUNS)}
+RUN_PITCH = 1.6
+RUN_GAP = 3.0
+RUNS = ["gp5", "gp4", "gp3", "gp2", "gp1", "dp", "dn", "gn1", "gn2", "gn3", "gn4", "gn5"]
+run_y = {net: RUN_Y0 + index * RUN_PITCH + (RUN_GAP if index >= 6 else 0.0) for index, net in enumerate(RUNS)}
 run_span = {}
 
 
@@ -478,7 +494,7 @@ for net, track, positions in (("outp", "da", (group_centre("unit") - 3.5, group_
 x = pick(0.0)
 strap(x, "ga", BUS_BASE)
 via(x, BUS_BASE, "m2", "m3")
-vline("m3", x, BOTTOM_TRACKS["vbase"], PITCH_Y + TRACK["ga"], STRAP_W)
+vline("m3", x, BOTTOM_TRACKS["vbase"], track_y(1, "ga"), STRAP_W)
 via(x, BOTTOM_TRACKS["vbase"], "m2", "m3")
 on_track("vbase", x)
 x = pick(PITCH_X, going_up=False)
