@@ -1,6 +1,7 @@
 # hg_core: drawn core of hammock-gain, run as klayout -zz -r layout/hg_core.py
 import math
 import os
+from itertools import combinations
 
 import klayout.db as db
 
@@ -109,9 +110,8 @@ def centroid_cost(slots, offset):
 
 
 def keep_best(slots, count, offset):
-    spare = len(slots) - count
     best = None
-    for drop in combinations_limited(len(slots), spare):
+    for drop in combinations(range(len(slots)), len(slots) - count):
         kept = [slot for index, slot in enumerate(slots) if index not in drop]
         cost = centroid_cost(kept, offset)
         if best is None or cost < best[0] - 1e-9:
@@ -119,24 +119,21 @@ def keep_best(slots, count, offset):
     return best[1]
 
 
-def combinations_limited(size, spare):
-    from itertools import combinations
-    return [set(drop) for drop in combinations(range(size), spare)]
-
-
 SECTIONS = []
 offset = 0
-for name, first, second, pair in [("replica", REPLICA_DIODE, SENSE, False), ("diode", DIODE, DIODE, True),
-                                  ("unit", UNIT, UNIT, True)] + [("b%d" % (k + 1), n, n, True) for k, n in enumerate(BLOCKS)]:
-    width = math.ceil((first + second) / (2 * ROWS))
+GROUPS = [("replica", (("vbase", REPLICA_DIODE), ("sense", SENSE))), ("diode", (("p", DIODE), ("n", DIODE))),
+          ("unit", (("p", UNIT), ("n", UNIT)))]
+GROUPS += [("b%d" % (k + 1), (("p", n), ("n", n))) for k, n in enumerate(BLOCKS)]
+for name, ((first, first_count), (second, second_count)) in GROUPS:
+    width = math.ceil((first_count + second_count) / (2 * ROWS))
     slots = group_slots(width)
     even = [s for s in slots if (s[1] + s[2]) % 2 == 0]
     odd = [s for s in slots if (s[1] + s[2]) % 2 == 1]
     roles = {}
-    for slot in keep_best(even, first, offset):
-        roles[slot] = "p"
-    for slot in keep_best(odd, second, offset):
-        roles[slot] = "n"
+    for slot in keep_best(even, first_count, offset):
+        roles[slot] = first
+    for slot in keep_best(odd, second_count, offset):
+        roles[slot] = second
     SECTIONS.append((name, offset, width, roles))
     offset += width
 HALF = offset + 1
@@ -147,7 +144,7 @@ for k in range(5):
 
 # finger connections: gate track, drain track
 CONNECT = {
-    ("replica", "p"): ("ga", "ga"), ("replica", "n"): ("ga", "gb"),
+    ("replica", "vbase"): ("ga", "ga"), ("replica", "sense"): ("ga", "gb"),
     ("diode", "p"): ("ga", "ga"), ("diode", "n"): ("gb", "gb"),
 }
 for name in ["unit"] + ["b%d" % (k + 1) for k in range(5)]:
