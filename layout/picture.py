@@ -1,0 +1,52 @@
+# picture of the drawn core for the docs, run as klayout -zz -r layout/picture.py
+import os
+import struct
+import zlib
+
+import pya
+
+GDS = "build/gds/hg_core.gds"
+PNG = "doc/hg_core_layout.png"
+TARGET = "make layout-png"
+WIDTH, HEIGHT = 480, 420
+CAPTION_HEIGHT = 5.0
+LAYERS = os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp")
+
+view = pya.LayoutView()
+view.load_layout(GDS, True)
+view.load_layer_props(LAYERS)
+view.max_hier()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "false")
+
+# caption drawn as polygons under the core, in the view only (Qt has no fonts in batch mode)
+cellview = view.active_cellview()
+box = cellview.cell.dbbox()
+caption = "hg_core %.0f x %.0f um, drawn by %s" % (box.width(), box.height(), TARGET)
+generator = pya.TextGenerator.default_generator()
+text = generator.text(caption, cellview.layout().dbu, CAPTION_HEIGHT / generator.dheight())
+text_box = text.bbox().to_dtype(cellview.layout().dbu)
+shift = pya.DVector(box.center().x - text_box.center().x, box.bottom - 3.0 - text_box.top)
+caption_layer = cellview.layout().layer(250, 0)
+cellview.cell.shapes(caption_layer).insert(text.transformed(pya.DTrans(shift).to_itype(cellview.layout().dbu)))
+properties = pya.LayerPropertiesNode()
+properties.source = "250/0@1"
+properties.fill_color = 0x000000
+properties.frame_color = 0x000000
+properties.dither_pattern = 0
+view.insert_layer(view.end_layers(), properties)
+
+view.zoom_fit()
+os.makedirs(os.path.dirname(PNG), exist_ok=True)
+view.save_image(PNG, WIDTH, HEIGHT)
+
+# the same note as a PNG text chunk, right after the header
+with open(PNG, "rb") as handle:
+    data = handle.read()
+text = b"Comment\0" + ("written by %s from %s" % (TARGET, GDS)).encode()
+chunk = struct.pack(">I", len(text)) + b"tEXt" + text + struct.pack(">I", zlib.crc32(b"tEXt" + text))
+header_end = 8 + 8 + 13 + 4
+with open(PNG, "wb") as handle:
+    handle.write(data[:header_end] + chunk + data[header_end:])
+print("hg_core picture: %s" % PNG)
