@@ -184,12 +184,15 @@ def live_finger(x, row, gate_track, drain_track):
     rect("m1", x + 0.05, y - 0.9, x + 0.25, y + 0.56)
     gate_y = track_y(row, gate_track)
     drain_y = track_y(row, drain_track)
-    rect("m1", x + 0.54, y + 0.78, x + 0.74, gate_y)
-    via(x + 0.64, gate_y, "m1", "m2", pads={"m1"})
+    # The gate strip rises midway between this drain and the last finger's, which keeps
+    # gate-to-own-drain coupling (Miller-multiplied) down.
+    rect("m1", x + 0.28, y + 0.78, x + 0.74, y + 1.04)
+    rect("m1", x + 0.28, y + 0.78, x + 0.48, gate_y)
+    via(x + 0.38, gate_y, "m1", "m2", pads={"m1"})
     rect("m1", x + 1.03, y, x + 1.23, drain_y)
     via(x + 1.13, drain_y, "m1", "m2", pads={"m1"})
     if gate_track == drain_track:
-        rect("m1", x + 0.44, gate_y - 0.2, x + 1.33, gate_y + 0.2)
+        rect("m1", x + 0.18, gate_y - 0.2, x + 1.33, gate_y + 0.2)
 
 
 ROW_X2 = finger_x(1, HALF - 1) + 1.28 + 1.6
