@@ -91,32 +91,52 @@ def um(value):
     return "%gu" % value
 
 
-# Array slots. Each group holds ceil(N / ROWS) fingers a half-row; p and n alternate in a
-# checkerboard that is mirrored about the centre, and the spare slots become dummies where
-# they disturb the group's centroid least.
+# Array slots. Each group holds ceil(N / ROWS) fingers a half-row. p and n alternate along
+# the row and mirror about the centre (ABBA), the rows mirror about the array's middle, and
+# the spare slots become dummies where they disturb the group's centroid least.
 
 def group_slots(width, rows=ROWS):
     return [(half, row, column) for half in (-1, 1) for row in range(rows) for column in range(width)]
+
+
+def fold(row):
+    # the pattern is mirrored about the middle of the rows as well as about the centre column
+    return min(row, ROWS - 1 - row)
 
 
 def finger_x(half, outward):
     return outward * PITCH_X + 0.11 if half > 0 else -(outward + 1) * PITCH_X + 0.11
 
 
-def centroid_cost(slots, offset):
+def centroid(slots, offset):
     xs = [finger_x(h, offset + c) + 0.64 for h, r, c in slots]
     ys = [r * PITCH_Y for h, r, c in slots]
-    return (sum(xs) / len(xs)) ** 2 + (sum(ys) / len(ys) - (ROWS - 1) * PITCH_Y / 2) ** 2
+    return sum(xs) / len(xs), sum(ys) / len(ys) - (ROWS - 1) * PITCH_Y / 2
 
 
-def keep_best(slots, count, offset):
-    best = None
+def choices(slots, count, offset):
+    found = []
     for drop in combinations(range(len(slots)), len(slots) - count):
         kept = [slot for index, slot in enumerate(slots) if index not in drop]
-        cost = centroid_cost(kept, offset)
-        if best is None or cost < best[0] - 1e-9:
-            best = (cost, kept)
-    return best[1]
+        found.append((centroid(kept, offset), kept))
+    return found
+
+
+def keep_best(first, first_count, second, second_count, offset):
+    # An odd count leaves one spare slot per side. We drop them on opposite sides of the
+    # centre, so the p and n errors cancel in the differential gain.
+    first_choices = choices(first, first_count, offset)
+    second_choices = choices(second, second_count, offset)
+    if len(first_choices) * len(second_choices) > 100000:
+        first_choices = [min(first_choices, key=lambda item: item[0][0] ** 2 + item[0][1] ** 2)]
+        second_choices = [min(second_choices, key=lambda item: item[0][0] ** 2 + item[0][1] ** 2)]
+    best = None
+    for (x1, y1), kept_first in first_choices:
+        for (x2, y2), kept_second in second_choices:
+            cost = ((x1 + x2) / 2) ** 2 + ((y1 + y2) / 2) ** 2 + 0.01 * (x1 * x1 + y1 * y1 + x2 * x2 + y2 * y2)
+            if best is None or cost < best[0] - 1e-9:
+                best = (cost, kept_first, kept_second)
+    return best[1], best[2]
 
 
 SECTIONS = []
@@ -127,13 +147,11 @@ GROUPS += [("b%d" % (k + 1), (("p", n), ("n", n))) for k, n in enumerate(BLOCKS)
 for name, ((first, first_count), (second, second_count)) in GROUPS:
     width = math.ceil((first_count + second_count) / (2 * ROWS))
     slots = group_slots(width)
-    even = [s for s in slots if (s[1] + s[2]) % 2 == 0]
-    odd = [s for s in slots if (s[1] + s[2]) % 2 == 1]
-    roles = {}
-    for slot in keep_best(even, first_count, offset):
-        roles[slot] = first
-    for slot in keep_best(odd, second_count, offset):
-        roles[slot] = second
+    even = [s for s in slots if (fold(s[1]) + s[2]) % 2 == 0]
+    odd = [s for s in slots if (fold(s[1]) + s[2]) % 2 == 1]
+    kept_first, kept_second = keep_best(even, first_count, odd, second_count, offset)
+    roles = {slot: first for slot in kept_first}
+    roles.update({slot: second for slot in kept_second})
     SECTIONS.append((name, offset, width, roles))
     offset += width
 HALF = offset + 1
