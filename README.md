@@ -48,6 +48,10 @@ The project needs ngspice 45 with its Icarus bridge (ivlng), Icarus Verilog 13, 
     python3 -m pip install -r requirements.txt
     make typ      # every bench at typical, the whole run included
     make test     # measurement tests, then signoff run on each configuration in signoff/
+    make layout extract   # the core's GDS, then its ac bench on the extracted core at each corner
+    make layout-png       # doc/hg_core_layout.png from the GDS
+
+The drawn core needs KLayout with IHP's PCells (`KLAYOUT_PATH`, which the Makefile sets from `PDK_ROOT`). Its floorplan and extracted figures are in `doc/notes/core-layout.md`.
 
 On this 8-core machine `make typ` took 9 min 49 s (one bench at a time, one core) and the `signoff run` inside `make test` took 5 min 34 s.
 
@@ -94,6 +98,7 @@ The controller `rtl/hg_cal.sv` (ports clk, rst_n, en, cmp to cal, trim[5:0], don
 | Folder | Contents |
 |---|---|
 | circuit/ | one subcircuit a block, joined by hg_pga.spice |
+| layout/ | the drawn core's klayout.db script and the script that draws its picture |
 | rtl/ | the calibration controller |
 | bench/ | ngspice benches, one a figure group, and their shared fixture |
 | hgmeas/ | measurements on the benches' records, with tests in tests/ |
