@@ -100,7 +100,6 @@ def group_slots(width, rows=ROWS):
 
 
 def fold(row):
-    # the pattern is mirrored about the middle of the rows as well as about the centre column
     return min(row, ROWS - 1 - row)
 
 
@@ -156,11 +155,8 @@ for name, ((first, first_count), (second, second_count)) in GROUPS:
     offset += width
 HALF = offset + 1
 
-NETS = {"replica": ("vbase", "vrep"), "diode": ("dp", "dn"), "unit": ("dp", "dn")}
-for k in range(5):
-    NETS["b%d" % (k + 1)] = ("gp%d" % (k + 1), "gn%d" % (k + 1))
-
-# finger connections: gate track, drain track
+# finger connections: gate track, drain track (ga and gb carry vbase and vrep over the replica
+# group, dp and dn over the diode and unit, gpk and gnk over gain block k)
 CONNECT = {
     ("replica", "vbase"): ("ga", "ga"), ("replica", "sense"): ("ga", "gb"),
     ("diode", "p"): ("ga", "ga"), ("diode", "n"): ("gb", "gb"),
@@ -240,9 +236,10 @@ for row in range(ARRAY_ROWS):
                 gate_track, drain_track = CONNECT[(section, role)]
                 live_finger(x, row, gate_track, drain_track)
 
-# vss bars joining the rails at both ends
 ARRAY_TOP = (ARRAY_ROWS - 1) * PITCH_Y + 1.06
 BOTTOM_RAIL = -37.0
+
+# vss bars joining the rails at both ends
 END_BAR = ROW_X2 - 0.6
 for side in (-1, 1):
     rect("m1", side * END_BAR - 0.5, BOTTOM_RAIL - 1.26, side * END_BAR + 0.5, TOP_RAIL + 0.25)
@@ -255,12 +252,12 @@ def section_span(half, start, width):
 
 
 # tracks
+spans = {}
+for name, start, width, roles in SECTIONS:
+    for half in (-1, 1):
+        spans[(name, half)] = section_span(half, start, width)
+
 for row in range(1, ROWS + 1):
-    y = row * PITCH_Y
-    spans = {}
-    for name, start, width, roles in SECTIONS:
-        for half in (-1, 1):
-            spans[(name, half)] = section_span(half, start, width)
     # the replica group is one piece across the centre, diode and unit share their gate tracks
     replica = (spans[("replica", -1)][0], spans[("replica", 1)][1])
     for gate_track in ("ga", "gb"):
@@ -349,7 +346,6 @@ for k in range(5):
         via(columns["live"], BUS_LIVE, "m1", "m2", pad=0.29)
         live_span[side].append(columns["live"])
         for column in ("base", "dummy_a", "dummy_b"):
-            top_y = SWITCH_Y + (DUMMY_SWITCH_W[k] if column.startswith("dummy") else width)
             vline("m1", columns[column], BUS_BASE, SWITCH_Y, 0.16)
             via(columns[column], BUS_BASE, "m1", "m2", pad=0.29)
             base_span.append(columns[column])

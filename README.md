@@ -51,7 +51,7 @@ The project needs ngspice 45 with its Icarus bridge (ivlng), Icarus Verilog 13, 
     make layout extract   # the core's GDS, then its ac bench on the extracted core at each corner
     make layout-png       # doc/hg_core_layout.png from the GDS
 
-The drawn core needs KLayout with IHP's PCells (`KLAYOUT_PATH`, which the Makefile sets from `PDK_ROOT`). Its floorplan and extracted figures are in `doc/notes/core-layout.md`.
+The drawn core needs KLayout with IHP's PCells (`KLAYOUT_PATH`, which the Makefile sets from `PDK_ROOT`). The design note on the drawn core, under doc/notes/, gives its floorplan and extracted figures.
 
 On this 8-core machine `make typ` took 9 min 49 s (one bench at a time, one core) and the `signoff run` inside `make test` took 5 min 34 s.
 
