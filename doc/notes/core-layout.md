@@ -27,7 +27,7 @@ Each data row carries six Metal2 tracks over its fingers: the p gate, a vss shie
 
 ## Results
 
-DRC, LVS and the bandwidth row come from `signoff run signoff/hg_core.toml` on this tree. It passed with SIGNOFF PASS in 24 s of wall time on 8 cores. The extracted netlist has 629 devices, 216 of them dummy fingers.
+DRC, LVS and the bandwidth row come from `signoff run signoff/hg_core.toml` on this tree. It passed with SIGNOFF PASS, taking 15 to 24 s of wall time in two runs on this 8-core machine, which other runs shared. The extracted netlist has 629 devices, 216 of them dummy fingers.
 
 | Check | Result |
 |---|---|
