@@ -316,7 +316,7 @@ def on_run(net, x):
 
 # Switches over the run channel, p side mirrored left of the centre and n side right
 SWITCH_Y = run_y[RUNS[-1]] + 3.0
-UNIT_PITCH = 3.6
+UNIT_PITCH = 4.2
 BUS_LIVE = SWITCH_Y - 0.8
 BUS_BASE = SWITCH_Y - 1.5
 BUS_GATE = SWITCH_Y - 2.2
@@ -337,14 +337,17 @@ for k in range(5):
 
         # live and base switch share the gate-net diffusion in the middle
         pcell("nmos", {"w": um(2 * width), "l": um(SWITCH_L), "ng": 2}, anchor, SWITCH_Y, mirror=side < 0, rotation=2 if side < 0 else 0)
-        pcell("nmos", {"w": um(DUMMY_SWITCH_W[k]), "l": um(SWITCH_L), "ng": 1}, gx(1.92), SWITCH_Y,
-              mirror=side < 0, rotation=2 if side < 0 else 0)
-        columns = {"live": gx(0.15), "gate": gx(0.66), "base": gx(1.17), "dummy_a": gx(2.07), "dummy_b": gx(2.58)}
+        for origin in (1.92, 3.0):
+            pcell("nmos", {"w": um(DUMMY_SWITCH_W[k]), "l": um(SWITCH_L), "ng": 1}, gx(origin), SWITCH_Y,
+                  mirror=side < 0, rotation=2 if side < 0 else 0)
+        columns = {"live": gx(0.15), "gate": gx(0.66), "base": gx(1.17), "dummy_a": gx(2.07), "dummy_b": gx(2.58),
+                   "live_dummy_a": gx(3.15), "live_dummy_b": gx(3.66)}
         gates = {"live": (gx(0.405), width), "base": (gx(0.915), width), "baseb": (gx(2.325), DUMMY_SWITCH_W[k])}
 
-        vline("m1", columns["live"], BUS_LIVE, SWITCH_Y, 0.16)
-        via(columns["live"], BUS_LIVE, "m1", "m2", pad=0.29)
-        live_span[side].append(columns["live"])
+        for column in ("live", "live_dummy_a", "live_dummy_b"):
+            vline("m1", columns[column], BUS_LIVE, SWITCH_Y, 0.16)
+            via(columns[column], BUS_LIVE, "m1", "m2", pad=0.29)
+            live_span[side].append(columns[column])
         for column in ("base", "dummy_a", "dummy_b"):
             vline("m1", columns[column], BUS_BASE, SWITCH_Y, 0.16)
             via(columns[column], BUS_BASE, "m1", "m2", pad=0.29)
@@ -368,6 +371,19 @@ for k in range(5):
             via(x, level, "m2", "m3", pads=())
             control_x.setdefault(control + str(k + 1), []).append((x, level))
 
+        # the live-node dummy takes base's level, one pitch out
+        x, height = gx(3.405), DUMMY_SWITCH_W[k]
+        y = SWITCH_Y + height
+        rect("poly", x - 0.065, y + 0.1, x + 0.065, y + 0.35)
+        rect("poly", x - 0.15, y + 0.3, x + 0.15, y + 0.6)
+        rect("cont", x - 0.08, y + 0.37, x + 0.08, y + 0.53)
+        rect("m1", x - 0.15, y + 0.29, x + 0.15, y + 0.61)
+        via(x, y + 0.45, "m1", "m2", pad=0.26, pads={"m2"})
+        level = CONTROL_Y0 + (3 * k + 1) * CONTROL_PITCH
+        vline("m2", x, y + 0.3, level + 0.15, 0.26)
+        via(x, level, "m2", "m3", pads=())
+        control_x["base" + str(k + 1)].append((x, level))
+
 # buses under the switches
 for side in (-1, 1):
     xs = live_span[side]
@@ -376,16 +392,17 @@ hline("m2", min(base_span) - 0.2, max(base_span) + 0.2, BUS_BASE, TRACK_W)
 
 # control lines, labelled
 for net, points in control_x.items():
-    (x1, level), (x2, _) = points
-    hline("m3", x1 - 0.3, x2 + 0.3, level, 0.3)
-    label("m3", net, (x1 + x2) / 2, level)
+    xs = [x for x, _ in points]
+    level = points[0][1]
+    hline("m3", min(xs) - 0.3, max(xs) + 0.3, level, 0.3)
+    label("m3", net, (min(xs) + max(xs)) / 2, level)
 
 # substrate ties beside the switches, joined to the top rail
-SWITCH_X = 0.6 + 4 * UNIT_PITCH + 2.73
-for side in (-1, 1):
-    x = side * (SWITCH_X + 1.5)
-    pcell("ptap1", {"w": um(0.78), "l": um(max(SWITCH_W))}, x - 0.39, SWITCH_Y)
-    rect("m1", x - 0.25, TOP_RAIL - 0.25, x + 0.25, SWITCH_Y + max(SWITCH_W) - 0.2)
+SWITCH_X = 0.6 + 4 * UNIT_PITCH + 3.81
+# The centre tie keeps the inner switches within 20 um of a tie (LU.b).
+for x, width in ((-(SWITCH_X + 1.5), 0.78), (0.0, 0.5), (SWITCH_X + 1.5, 0.78)):
+    pcell("ptap1", {"w": um(width), "l": um(max(SWITCH_W))}, x - width / 2, SWITCH_Y)
+    rect("m1", x - 0.2, TOP_RAIL - 0.25, x + 0.2, SWITCH_Y + max(SWITCH_W) - 0.2)
 
 
 # Straps from the array
