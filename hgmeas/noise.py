@@ -5,8 +5,9 @@ from fnmatch import fnmatchcase
 
 from hgmeas.wrdata import MeasurementError, read_lines
 
-# Patterns on the instance path, tried in order. The first match wins, so replica
-# takes the xcore devices left over and other takes everything else.
+# Patterns on the instance path, tried in order. The first match wins, and other takes
+# everything left. An extracted core keeps none of the schematic's device names, so its
+# devices all fall in core and the split inside the core needs a run on the schematic.
 GROUPS = [
     ("pair", ["xdut.xpair.xmp", "xdut.xpair.xmn"]),
     ("tails", ["xdut.xpair.xtp", "xdut.xpair.xtn"]),
@@ -16,7 +17,9 @@ GROUPS = [
     ("select", ["xdut.xcore.xs*"]),
     ("rd", ["xdut.xcore.xrd"]),
     ("rl", ["xdut.xcore.xrlp*", "xdut.xcore.xrln*"]),
-    ("replica", ["xdut.xcore.*"]),
+    ("replica", ["xdut.xcore.xrt", "xdut.xcore.xrd1", "xdut.xcore.xcr", "xdut.xcore.xrr*",
+                 "xdut.xcore.xrq*", "xdut.xcore.xct", "xdut.xcore.xcb", "xdut.xcore.xdm*"]),
+    ("core", ["xdut.xcore.*"]),
     ("cmfb", ["xdut.xcmfb.*"]),
     ("source", ["rsp", "rsn"]),
     ("other", ["*"]),

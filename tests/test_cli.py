@@ -365,7 +365,7 @@ def test_startup_needs_three_vectors(capsys, tmp_path, write_wrdata):
 # noise
 
 NOISE_GROUPS = ["pair", "tails", "inswitch", "diodes", "mirrors", "select", "rd", "rl", "replica",
-                "cmfb", "source", "other"]
+                "core", "cmfb", "source", "other"]
 NOISE_NAMES = ["vn_nv"] + [f"noise_{group}_{unit}" for group in NOISE_GROUPS for unit in ("nv", "pct")]
 
 # output densities in V/rtHz, pair 12 nV (9.6 and 7.2), diodes 9 nV, source 8 nV, total 17 nV
@@ -410,6 +410,7 @@ def test_noise_from_amplifier(capsys, cases):
     assert result["noise_diodes_pct"] == pytest.approx(31.9157, abs=1e-4)
     assert result["noise_rd_pct"] == pytest.approx(18.2454, abs=1e-4)
     assert result["noise_other_pct"] == 0
+    assert result["noise_core_pct"] == 0
 
 
 def test_noise_source_resistor_from_ngspice(capsys, cases):
