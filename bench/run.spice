@@ -12,7 +12,10 @@ Vdig vddd 0 pwl(0 0 100n {vdd})
 Vicm vicm 0 pwl(0 0 100n 0.30)
 Vocm vocm 0 pwl(0 0 100n 0.45)
 Ib ibias 0 pwl(0 0 100n 10u)
-Vrst rst_n 0 pwl(0 0 150n 0 150.1n {vdd})
+
+* rst_n comes up with the supply and then pulses low, because the flops reset only on an edge of
+* rst_n in Icarus and would otherwise hold unknowns, which the bridge passes to the DAC as trim 0
+Vrst rst_n 0 pwl(0 0 100n {vdd} 120n {vdd} 120.1n 0 150n 0 150.1n {vdd})
 Ven en 0 pwl(0 0 2.1u 0 2.1001u {vdd})
 Vclk clks 0 pulse(0 {vdd} 2.005u 100p 100p 9.9n 20n)
 
@@ -29,11 +32,23 @@ Vg5 g5s 0 pwl(0 0 3.35u 0 3.3501u {vdd})
 
 .control
 set num_threads=1
-tran 50p 3.5u uic
+tran 200p 3.5u uic
 let vd = v(outp)-v(outn)
 wrdata run.txt vd v(done)
 meas tran tdone when v(done)=0.6 rise=1
 let done_ns = (tdone-2.1e-6)*1e9
 echo "done_ns = $&done_ns"
+
+* trim code held from reset until en
+meas tran vtop find v(vdd) at=2.09u
+meas tran t0v find v(t0) at=2.09u
+meas tran t1v find v(t1) at=2.09u
+meas tran t2v find v(t2) at=2.09u
+meas tran t3v find v(t3) at=2.09u
+meas tran t4v find v(t4) at=2.09u
+meas tran t5v find v(t5) at=2.09u
+let th = vtop/2
+let code = (t0v gt th) + 2*(t1v gt th) + 4*(t2v gt th) + 8*(t3v gt th) + 16*(t4v gt th) + 32*(t5v gt th)
+echo "trim_before_en = $&code"
 .endc
 .end

@@ -17,9 +17,9 @@ Vsn srcn vicm 0
 
 .control
 set num_threads=1
-tran 0.2n 3u uic
+tran 0.2n 1u uic
 wrdata startup.txt v(outp) v(outn) v(vocm)
-meas tran vc_end find v(xdut.vc) at=3u
+meas tran vc_end find v(xdut.vc) at=1u
 echo "vc_v = $&vc_end"
 .endc
 .end
