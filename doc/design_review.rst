@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reading it against the specification and working concrete cases through it by hand. Each finding below names the failing case, how bad it was, what the design does about it, and the test or run that covers it. R10 to R12 came from a second reading of the plan. Results are from `signoff run signoff/hammock_gain.toml` on the schematic with estimated wire loads, unless a row says otherwise.
+The plan was reviewed before any circuit existed, by reading it against the specification and working concrete cases through it by hand. Each finding below names the failing case, how bad it was, what the design does about it, and the test or run that covers it. R10 to R12 came from a second reading of the plan, and R14, R15 and R18 from the reviews of the first cut and of the layout plan. Results are from `signoff run signoff/hammock_gain.toml` on the schematic with estimated wire loads, unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -72,3 +72,18 @@ The plan was reviewed before any circuit existed, by reading it against the spec
      - breaks the offset row in use
      - Trim and done hold when en falls; only rst_n or a new rising edge of en restarts.
      - cal bench drops en after done and measures the offset after that: done still high at every corner (own row trim_hold). The logic bench that checks it in Icarus is pending.
+   * - R14
+     - In the whole run rst_n starts low with no edge and the clock starts 2 us later, so the controller's flops stay unknown in Icarus and the DAC sees trim 000000 until en: 35.9 mV at code 0 before calibration, against 0.3 mV at the reset code.
+     - hides pre-calibration behaviour
+     - rst_n rises with the supply and pulses low at 120 ns, before the clock starts.
+     - run bench prints trim_before_en: 32 at typ (own row trim_reset). done_ns and the six gains are unchanged.
+   * - R15
+     - The latch's 0.97 mV sigma, on which the offset margin rests, came from a scratch bench that was not kept.
+     - the offset margin is unverifiable
+     - Latch offset bench kept: hg_latch fed through the load segments, clocked through kit buffers, cmp into a kit flop, thresholds by bisection after a high and after a low decision.
+     - latch bench, 20 samples at typ (own row latch_offset): 1.15 mV sigma against 1.0 mV, missed and pending. Hysteresis within 16 uV in every sample.
+   * - R18
+     - Once the core is extracted, the whole circuit grows from about 290 to about 720 devices and every transient costs about 2.5 times as much, so about 95 core-minutes of sign-off become about 240.
+     - eats the CI aim
+     - The whole run no longer forces a 50 ps step (200 ps at most, the clock's edges are breakpoints of its source), and the start-up transient is 1 us instead of 3 us.
+     - Each transient bench timed once at typ with ``signoff sim ... -j 1`` on the schematic: run 347 s before, 158 s after; startup 56 s before, 28 s after; cal 104 s; step 57 s; power 4 s; latch 31 s a sample. The run's gains moved by at most 0.0001 dB and done_ns not at all, and startup's settle_us and cm_error_mv are the same to 0.001. Not yet timed on the extracted core.
