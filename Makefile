@@ -3,8 +3,10 @@
 CONFIG := signoff/hammock_gain.toml
 BENCHES := gain ac noise power step trim search loop startup cal run
 PYTHON ?= python3
+comma := ,
+space := $(subst ,, )
 
-.PHONY: all build typ test clean
+.PHONY: all build typ test corners crossings clean
 
 all: build
 
@@ -19,6 +21,53 @@ typ: build
 	@for bench in $(BENCHES); do \
 	  signoff sim $(CONFIG) $$bench --corner typ --samples 0 || exit 1; \
 	done
+
+# every bench at the four corners, then the mismatch rows at typical; doc/corners.md
+CORES ?= 2
+CORNERS := typ,ss_cold,ss_hot,ff_cold
+SAMPLED := gain search trim latch
+CORNER_BENCHES := $(BENCHES) latch
+
+corners: build
+	@mkdir -p build/corners
+	@date +%s > build/corners/started
+	signoff sim $(CONFIG) $(CORNER_BENCHES) --corner $(CORNERS) --samples 0 -j $(CORES) \
+	  --out build/corners/nominal > build/corners/nominal.log 2>&1; echo $$? > build/corners/nominal.status
+	signoff sim $(CONFIG) $(SAMPLED) --corner typ -j $(CORES) \
+	  --out build/corners/mismatch > build/corners/mismatch.log 2>&1; echo $$? > build/corners/mismatch.status
+	@date +%s > build/corners/ended
+	$(PYTHON) tools/results_table.py --config $(CONFIG) --target "make corners" \
+	  --title "Results over the corners" --corners $(CORNERS) \
+	  --benches $(subst $(space),$(comma),$(CORNER_BENCHES)) \
+	  --started build/corners/started --ended build/corners/ended \
+	  --run "build/corners/nominal|build/corners/nominal.log|build/corners/nominal.status|signoff sim $(CONFIG) $(CORNER_BENCHES) --corner $(CORNERS) --samples 0 -j $(CORES)" \
+	  --run "build/corners/mismatch|build/corners/mismatch.log|build/corners/mismatch.status|signoff sim $(CONFIG) $(SAMPLED) --corner typ -j $(CORES)" \
+	  --out doc/corners.md
+
+# each block's shortest bench at the crossings, and full scale at code 0; doc/crossings.md
+CROSSINGS_CONFIG := signoff/crossings/crossings.toml
+CROSSINGS := ss_cold_bcs,ff_hot_low_wcs,ff_cold_wcs,ss_hot_high_bcs
+CROSSING_BENCHES := gain ac step loop startup latch trim cal
+CROSSINGS_INTRO := Each block's shortest bench runs once at the crossings (hg_pair and hg_core: gain, ac; \
+  hg_select: step; hg_cmfb: loop, startup; hg_latch: latch; hg_trimdac: trim; hg_cal with every block: cal). \
+  The fullscale bench sweeps code 0 to 75 mV on each gate at ss_cold and ss_hot.
+
+crossings: build
+	@mkdir -p build/crossings
+	@date +%s > build/crossings/started
+	signoff sim $(CROSSINGS_CONFIG) $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(CORES) \
+	  --out build/crossings/blocks > build/crossings/blocks.log 2>&1; echo $$? > build/crossings/blocks.status
+	signoff sim $(CROSSINGS_CONFIG) fullscale --corner ss_cold,ss_hot -j $(CORES) \
+	  --out build/crossings/fullscale > build/crossings/fullscale.log 2>&1; echo $$? > build/crossings/fullscale.status
+	@date +%s > build/crossings/ended
+	$(PYTHON) tools/results_table.py --config $(CROSSINGS_CONFIG) --target "make crossings" \
+	  --title "Results at the crossings" --intro "$(CROSSINGS_INTRO)" --corners $(CROSSINGS) \
+	  --benches $(subst $(space),$(comma),$(CROSSING_BENCHES)),fullscale \
+	  --bench-corners fullscale=ss_cold,ss_hot \
+	  --started build/crossings/started --ended build/crossings/ended \
+	  --run "build/crossings/blocks|build/crossings/blocks.log|build/crossings/blocks.status|signoff sim $(CROSSINGS_CONFIG) $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(CORES)" \
+	  --run "build/crossings/fullscale|build/crossings/fullscale.log|build/crossings/fullscale.status|signoff sim $(CROSSINGS_CONFIG) fullscale --corner ss_cold,ss_hot -j $(CORES)" \
+	  --out doc/crossings.md
 
 # what CI runs
 test: build

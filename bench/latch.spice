@@ -7,7 +7,7 @@ Vdd vdd 0 {vdd}
 Vdig vddd 0 {vdd}
 Vcm vcm 0 0.45
 
-* amplifier output seen from the latch: the two load segments a side from vc, 0.5 pF of column ADC
+* amplifier output as the latch sees it: two load segments a side and the column ADC's 0.5 pF
 Vip srcp vcm pwl(0 {vpre/2} 12n {vpre/2} 13n {vin/2})
 Vin srcn vcm pwl(0 {-vpre/2} 12n {-vpre/2} 13n {-vin/2})
 XRP1 srcp outp 0 rppd w=2u l=7.45u
