@@ -1,7 +1,7 @@
 # hammock-gain
 
 CONFIG := signoff/hammock_gain.toml
-BENCHES := gain ac noise power step trim search loop startup cal run
+BENCHES := gain ac noise power step trim search latch loop startup cal run
 PYTHON ?= python3
 comma := ,
 space := $(subst ,, )
@@ -26,21 +26,20 @@ typ: build
 CORES ?= 2
 CORNERS := typ,ss_cold,ss_hot,ff_cold
 SAMPLED := gain search trim latch
-CORNER_BENCHES := $(BENCHES) latch
 
 corners: build
 	@mkdir -p build/corners
 	@date +%s > build/corners/started
-	signoff sim $(CONFIG) $(CORNER_BENCHES) --corner $(CORNERS) --samples 0 -j $(CORES) \
+	signoff sim $(CONFIG) $(BENCHES) --corner $(CORNERS) --samples 0 -j $(CORES) \
 	  --out build/corners/nominal > build/corners/nominal.log 2>&1; echo $$? > build/corners/nominal.status
 	signoff sim $(CONFIG) $(SAMPLED) --corner typ -j $(CORES) \
 	  --out build/corners/mismatch > build/corners/mismatch.log 2>&1; echo $$? > build/corners/mismatch.status
 	@date +%s > build/corners/ended
 	$(PYTHON) tools/results_table.py --config $(CONFIG) --target "make corners" \
 	  --title "Results over the corners" --corners $(CORNERS) \
-	  --benches $(subst $(space),$(comma),$(CORNER_BENCHES)) \
+	  --benches $(subst $(space),$(comma),$(BENCHES)) \
 	  --started build/corners/started --ended build/corners/ended \
-	  --run "build/corners/nominal|build/corners/nominal.log|build/corners/nominal.status|signoff sim $(CONFIG) $(CORNER_BENCHES) --corner $(CORNERS) --samples 0 -j $(CORES)" \
+	  --run "build/corners/nominal|build/corners/nominal.log|build/corners/nominal.status|signoff sim $(CONFIG) $(BENCHES) --corner $(CORNERS) --samples 0 -j $(CORES)" \
 	  --run "build/corners/mismatch|build/corners/mismatch.log|build/corners/mismatch.status|signoff sim $(CONFIG) $(SAMPLED) --corner typ -j $(CORES)" \
 	  --out doc/corners.md
 

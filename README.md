@@ -98,4 +98,5 @@ The controller `rtl/hg_cal.sv` (ports clk, rst_n, en, cmp to cal, trim[5:0], don
 | bench/ | ngspice benches, one a figure group, and their shared fixture |
 | hgmeas/ | measurements on the benches' records, with tests in tests/ |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review and design notes |
+| doc/ | design review, design notes and the generated corner and crossing tables |
+| tools/ | the generator of those tables |
