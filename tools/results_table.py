@@ -115,6 +115,15 @@ def read_printed(log, corners):
     return printed
 
 
+def describe(status):
+    if status is None:
+        return "no status"
+    if not status["worst"]:
+        return status["status"]
+    unit = f" {status['unit']}" if status["unit"] else ""
+    return f"{status['status']}, worst {status['worst']}{unit} at {status['where']}"
+
+
 def format_value(value):
     return f"{value:.4g}"
 
@@ -138,8 +147,7 @@ def row_table(names, rows, values, statuses, corners):
         specified = ", ".join(row.get("corners", [])) or "every corner"
         limit = status["limit"] if status else "?"
         unit = row.get("unit", "")
-        verdict = f"{status['status']} (worst {status['worst']} at {status['where']})" if status \
-            else "no status"
+        verdict = describe(status)
         lines.append(f"| {name} | {limit} {unit} | {specified} | " + " | ".join(cells)
                      + f" | {verdict} |")
     return lines, missing
@@ -298,9 +306,8 @@ def write(arguments):
              "These are the figures that each bench printed, as the run's log gives them.", ""]
     text += lines
 
-    misses = [f"{name}: {statuses[name]['status']}, worst {statuses[name]['worst']} "
-              f"{statuses[name]['unit']} at {statuses[name]['where']}"
-              for name in statuses if not statuses[name]["status"].startswith("met")]
+    misses = [f"{name}: {describe(status)}" for name, status in statuses.items()
+              if not status["status"].startswith("met")]
     misses += [f"{item}: no figure" for item in missing + unprinted]
     text += ["", "## Misses", ""]
     text += [f"- {miss}" for miss in misses] if misses else ["None."]
