@@ -98,7 +98,7 @@ def test_rows_and_figures_land_in_their_corners(tmp_path):
     assert "met on the schematic" in power[5]
 
     offset = table_line(text, "latch_offset")
-    assert offset[3] == "1.15" and "missed" in offset[5]
+    assert offset[3:5] == ["20", "1.15"] and "missed" in offset[8]
 
     latch = [line for line in text.splitlines() if line.startswith("| latch | offset_mv |")][0]
     assert latch.split("|")[3:5] == [" 0.004 ", " 0.012 "]
@@ -114,6 +114,18 @@ def test_corner_without_a_figure_is_a_miss(tmp_path):
     text = (tmp_path / "out.md").read_text()
     assert table_line(text, "power")[3:5] == ["2.1", "no figure"]
     assert "- power at ss_hot: no figure" in text
+
+
+def test_unmeasured_row_is_one_miss(tmp_path):
+    table = TABLE.replace("| 2.6 | mW | ss_hot | 2.1 | 2.6 | met on the schematic |",
+                          "|  | mW |  |  |  | not measured |")
+    values = VALUES.replace("power,typ,2.1,mW,schematic\npower,ss_hot,2.6,mW,schematic\n", "")
+    log = LOG.replace("row power, met on the schematic: 2.6 mW (at most 3) at ss_hot",
+                      "row power, not measured: power_mw is 2600 against at most 3 mW")
+    assert results_table.main(make_run(tmp_path, values=values, table=table, log=log)) == 0
+    misses = (tmp_path / "out.md").read_text().split("## Misses")[1]
+    assert "- power: not measured: power_mw is 2600 against at most 3 mW" in misses
+    assert "no figure" not in misses
 
 
 def test_missing_values_fail(tmp_path, capsys):
@@ -132,3 +144,19 @@ def test_unknown_row_in_table_fails(tmp_path, capsys):
 def test_garbled_values_fail(tmp_path, capsys, bad):
     assert results_table.main(make_run(tmp_path, values=VALUES + bad)) == 1
     assert "unreadable record" in capsys.readouterr().err
+
+
+def test_bench_at_its_own_corners(tmp_path):
+    log = LOG.replace("latch ss_hot: vtop=1.08, offset_mv=0.012, hysteresis_mv=0.008\n", "")
+    log += "trim ss_cold: untrimmed_mv=-0.49\n"
+    arguments = make_run(tmp_path, log=log)
+    arguments[arguments.index("latch")] = "latch,trim"
+    with (tmp_path / "config.toml").open("a") as config:
+        config.write('[[corner]]\nname = "ss_cold"\nprocess = "ss"\nvdd = 1.08\ntemp = -20\n')
+    assert results_table.main(arguments + ["--bench-corners", "trim=ss_cold"]) == 0
+    text = (tmp_path / "out.md").read_text()
+    assert "| Bench | Figure | typ | ss_hot | ss_cold |" in text
+    assert "| latch | offset_mv | 0.004 | no figure |  |" in text
+    assert "| trim | untrimmed_mv |  |  | -0.49 |" in text
+    assert "- latch.offset_mv at ss_hot: no figure" in text
+    assert "trim.untrimmed_mv at" not in text

@@ -26,6 +26,7 @@ BENCH_FIGURES = {
 }
 
 NOMINAL_LINE = re.compile(r"^(\w+) (\w+): (\w+=\S+(?:, \w+=\S+)*)$")
+ROW_LINE = re.compile(r"^row (\w+), (.+)$")
 
 
 class TableError(Exception):
@@ -90,11 +91,11 @@ def read_statuses(folder, rows):
         cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
         if len(cells) != 8:
             raise TableError(f"{path}: unreadable line {line!r}")
-        about, limit, worst, unit, where, _, _, status = cells
+        about, limit, worst, unit, where, least, greatest, status = cells
         if about not in by_about:
             raise TableError(f"{path}: no row is about {about!r}")
-        statuses[by_about[about]] = {"limit": limit, "worst": worst, "unit": unit,
-                                     "where": where, "status": status}
+        statuses[by_about[about]] = {"limit": limit, "worst": worst, "unit": unit, "where": where,
+                                     "least": least, "greatest": greatest, "status": status}
     return statuses
 
 
@@ -124,6 +125,23 @@ def describe(status):
     return f"{status['status']}, worst {status['worst']}{unit} at {status['where']}"
 
 
+def with_unit(limit, unit):
+    return f"{limit} {unit}" if unit and limit != "no limit" else limit
+
+
+def met(status):
+    return status is not None and status["status"].startswith(("met", "measured"))
+
+
+def read_verdicts(log):
+    """signoff's own line on each row in a run's log, by row."""
+    try:
+        lines = Path(log).read_text().splitlines()
+    except OSError as error:
+        raise TableError(f"{log}: {error}") from None
+    return {match.group(1): match.group(2) for match in map(ROW_LINE.match, lines) if match}
+
+
 def format_value(value):
     return f"{value:.4g}"
 
@@ -143,31 +161,26 @@ def row_table(names, rows, values, statuses, corners):
                 cells.append(format_value(value))
             else:
                 cells.append("no figure")
-                missing.append(f"{name} at {corner}")
+                if met(status):
+                    missing.append(f"{name} at {corner}")
         specified = ", ".join(row.get("corners", [])) or "every corner"
-        limit = status["limit"] if status else "?"
-        unit = row.get("unit", "")
-        verdict = describe(status)
-        lines.append(f"| {name} | {limit} {unit} | {specified} | " + " | ".join(cells)
-                     + f" | {verdict} |")
+        limit = with_unit(status["limit"], row.get("unit", "")) if status else "no limit found"
+        lines.append(f"| {name} | {limit} | {specified} | " + " | ".join(cells)
+                     + f" | {describe(status)} |")
     return lines, missing
 
 
 def sample_table(names, rows, values, statuses):
-    lines = ["| Row | Limit | Statistic | Value | Where | Status |", "|---|---|---|---|---|---|"]
+    lines = ["| Row | Limit | Statistic | Samples | Figure | Where | Least | Greatest | Status |",
+             "|---|---|---|---|---|---|---|---|---|"]
     for name in names:
         row = rows[name]
-        status = statuses.get(name)
-        figures = values.get(name, {})
-        if not figures:
-            lines.append(f"| {name} | | {row.get('statistic', 'every sample')} | no figure | | "
-                         f"{status['status'] if status else 'no status'} |")
-            continue
-        for where, (value, unit, _) in figures.items():
-            limit = status["limit"] if status else "?"
-            lines.append(f"| {name} | {limit} {unit} | {row.get('statistic', 'every sample')} | "
-                         f"{format_value(value)} | {where} | "
-                         f"{status['status'] if status else 'no status'} |")
+        status = statuses[name]
+        statistic = row.get("statistic", "every sample")
+        count = len(values.get(name, {})) if statistic == "every sample" else row["samples"]
+        lines.append(f"| {name} | {with_unit(status['limit'], row.get('unit', ''))} | {statistic} | "
+                     f"{count} | {status['worst'] or 'no figure'} | {status['where']} | "
+                     f"{status['least']} | {status['greatest']} | {status['status']} |")
     return lines
 
 
@@ -183,7 +196,7 @@ def corner_table(names, corners):
     return lines
 
 
-def printed_table(printed, benches, corners, bench_corners):
+def printed_table(printed, benches, corners, row_corners, bench_corners):
     lines = ["| Bench | Figure | " + " | ".join(corners) + " |",
              "|---|---|" + "---|" * len(corners)]
     missing = []
@@ -192,7 +205,7 @@ def printed_table(printed, benches, corners, bench_corners):
             cells = []
             for corner in corners:
                 text = printed.get(bench, {}).get(corner, {}).get(figure)
-                if corner not in bench_corners.get(bench, corners):
+                if corner not in bench_corners.get(bench, row_corners):
                     cells.append("")
                 elif text is None:
                     missing.append(f"{bench}.{figure} at {corner}")
@@ -258,7 +271,7 @@ def write(arguments):
         raise TableError(f"run times: {error}") from None
     date = datetime.datetime.fromtimestamp(started, datetime.timezone.utc)
 
-    values, statuses, printed, runs = {}, {}, {}, []
+    values, statuses, printed, verdicts, runs = {}, {}, {}, {}, []
     for folder, log, status_file, command in arguments.run:
         try:
             status = Path(status_file).read_text().strip()
@@ -271,6 +284,8 @@ def write(arguments):
                 values.setdefault(name, {}).setdefault(where, figure)
         for name, status in read_statuses(folder, rows).items():
             statuses.setdefault(name, status)
+        for name, verdict in read_verdicts(log).items():
+            verdicts.setdefault(name, verdict)
         for bench, by_corner in read_printed(log, printed_corners).items():
             for corner, figures in by_corner.items():
                 printed.setdefault(bench, {}).setdefault(corner, figures)
@@ -301,13 +316,14 @@ def write(arguments):
     if sampled:
         text += ["", "## Mismatch rows", ""] + sample_table(sampled, rows, values, statuses)
 
-    lines, unprinted = printed_table(printed, benches, printed_corners, bench_corners)
+    lines, unprinted = printed_table(printed, benches, printed_corners, corners,
+                                      bench_corners)
     text += ["", "## Printed figures at nominal devices", "",
              "These are the figures that each bench printed, as the run's log gives them.", ""]
     text += lines
 
-    misses = [f"{name}: {describe(status)}" for name, status in statuses.items()
-              if not status["status"].startswith("met")]
+    misses = [f"{name}: {verdicts.get(name, describe(status))}"
+              for name, status in statuses.items() if not met(status)]
     misses += [f"{item}: no figure" for item in missing + unprinted]
     text += ["", "## Misses", ""]
     text += [f"- {miss}" for miss in misses] if misses else ["None."]
