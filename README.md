@@ -39,6 +39,8 @@ All figures below come from `signoff run signoff/hammock_gain.toml` on this tree
 | extracted bandwidth (stretch) | at least 120 MHz | 105.1 MHz, missed | ss_hot | ac | schematic |
 | THD at 10 MHz (stretch) | at most -46 dBc | not measured | | model (not built) | |
 
+Two own rows were added after that run and come from `signoff sim` on the schematic at typical. The whole run holds trim code 32 from reset until en (trim_reset, run bench). The latch alone has 1.15 mV of input offset sigma over 20 samples (latch_offset, latch bench), which misses the plan's 1.0 mV and stands in `signoff/pending`. `make corners` and `make crossings` write their latest runs to `doc/corners.md` and `doc/crossings.md`.
+
 The gain bench reads -0.03 dB at code 0 and 10.01 dB at code 5 at typical. The output common mode settles within 5.7 mV of vocm at every corner (startup bench); with mismatch it spreads by 8.3 mV sigma (20 samples at typical, `signoff sim` outside CI). The calibration logic's own bench, its flow, the model, the layout and the planted faults are not built yet and stand in `signoff/pending`, so the sign-off ends SIGNOFF OPEN.
 
 ## Use
