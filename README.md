@@ -41,6 +41,9 @@ All figures below come from `signoff run signoff/hammock_gain.toml` on this tree
 | THD at 10 MHz (stretch) | at most -46 dBc | not measured | | model (not built) | |
 
 The two step rows come from `signoff sim signoff/hammock_gain.toml step` at each corner, run after the select driver changed. The common-mode row is missed because nothing in the core takes back the live switches' charge on the diode nodes, and it stands in `signoff/pending` (design note on the gain-change common mode). The gain bench reads -0.03 dB at code 0 and 10.01 dB at code 5 at typical. The output common mode settles within 5.7 mV of vocm at every corner (startup bench); with mismatch it spreads by 8.3 mV sigma (20 samples at typical, `signoff sim` outside CI). The calibration logic's own bench, its flow, the model, the layout and the planted faults are not built yet and stand in `signoff/pending`, so the sign-off ends SIGNOFF OPEN.
+Two own rows were added after that run and come from `signoff sim` on the schematic at typical. The whole run holds trim code 32 from reset until en (trim_reset, run bench). The latch alone has 1.15 mV of input offset sigma over 20 samples (latch_offset, latch bench), which misses the plan's 1.0 mV and stands in `signoff/pending`. `make corners` and `make crossings` write their latest runs to `doc/corners.md` and `doc/crossings.md`.
+
+The gain bench reads -0.03 dB at code 0 and 10.01 dB at code 5 at typical. The output common mode settles within 5.7 mV of vocm at every corner (startup bench); with mismatch it spreads by 8.3 mV sigma (20 samples at typical, `signoff sim` outside CI). The calibration logic's own bench, its flow, the model, the layout and the planted faults are not built yet and stand in `signoff/pending`, so the sign-off ends SIGNOFF OPEN.
 
 ## Use
 
@@ -104,4 +107,5 @@ The controller `rtl/hg_cal.sv` (ports clk, rst_n, en, cmp to cal, trim[5:0], don
 | bench/ | ngspice benches, one a figure group, and their shared fixture |
 | hgmeas/ | measurements on the benches' records, with tests in tests/ |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review and design notes |
+| doc/ | design review, design notes and the generated corner and crossing tables |
+| tools/ | the generator of those tables |
