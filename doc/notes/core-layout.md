@@ -19,7 +19,7 @@ Inside a band p and n fingers alternate along the row and mirror about the centr
 
 Each data row carries six Metal2 tracks over its fingers: the p gate, a vss shield, the n gate, the p drain, a second shield and the n drain. Alternate rows swap the p and n tracks, so both sides see the same neighbours. Gate tracks are cut at each band's edge, so a gain block's tracks carry only its own gate net. A finger's gate strip rises midway between its own drain and its neighbour's, which keeps the Miller-multiplied coupling to its own drain low. Metal3 straps join the rows. Each gain block's gate bus is fed by one strap a side at the centre of its band, and the two sides meet on a Metal4 run in the channel above the array. The runs are 1.6 um apart, and the p runs (gp5 to gp1, dp) are kept 4.6 um from the n runs (dn, gn1 to gn5), because a p run next to an n run adds its coupling twice to each gate net in differential operation.
 
-**Switches.** The select switches sit over the middle of the channel, with the p side mirrored left of the centre and the n side right. Each block side is one two-finger PCell (live switch and base switch sharing the gate-net diffusion in the middle) and the half-size dummy switch beside it. The gate net leaves the shared diffusion through a short Metal3 stub down to its run. Metal2 buses under the switches carry dp (left), dn (right) and vbase. The 15 control nets (live1..5, base1..5, baseb1..5) run on Metal3 over the switches and are labelled there. Substrate ties on both sides of the switches are joined to the array's top rail.
+**Switches.** The select switches sit over the middle of the channel, with the p side mirrored left of the centre and the n side right. Each block side is one two-finger PCell (live switch and base switch sharing the gate-net diffusion in the middle) and two half-size dummy switches beside it, the V_base dummy (XSD) and the live-node dummy (XSE), at a pitch of 4.2 um a block. XSE's gate joins its block's base control line. The gate net leaves the shared diffusion through a short Metal3 stub down to its run. Metal2 buses under the switches carry dp (left), dn (right) and vbase. The 15 control nets (live1..5, base1..5, baseb1..5) run on Metal3 over the switches and are labelled there. Substrate ties on both sides of the switches, and a narrow one at the centre between the two inner blocks, are joined to the array's top rail.
 
 **Resistors.** The 21 unit rppd segments (2 x 7.45 um) and a dummy segment at each end stand in one row under the array. Rd is in the middle, with RLP1, RLN1 and RLN2, RLP2 around it, so RL and Rd share a centroid. The replica resistor's nine series segments sit on both sides next to the loads, and its seven parallel segments at the outer ends. Neighbouring segments of the series string are joined head to head in Metal1. Metal2 tracks over the row carry outn, outp and rr9, and tracks under it carry vc, rr4, vrep and vbase.
 
@@ -27,38 +27,41 @@ Each data row carries six Metal2 tracks over its fingers: the p gate, a vss shie
 
 ## Results
 
-DRC, LVS and the bandwidth row come from `signoff run signoff/hg_core.toml` on this tree. It passed with SIGNOFF PASS, taking 15 to 24 s of wall time in two runs on this 8-core machine, which other runs shared. The extracted netlist has 629 devices, 216 of them dummy fingers.
+DRC, LVS and the bandwidth row come from `signoff run signoff/hg_core.toml` on this tree, which ends SIGNOFF PASS in about 17 s of wall time on this 8-core machine.
 
 | Check | Result |
 |---|---|
 | drc (KLayout's deck, one thread) | no errors; density and antenna rules are not run |
-| lvs (Magic and netgen) | 74 devices and 27 ports match |
-| pex | 994 fF of wiring (`hg_core.wiring_fF`) |
+| lvs (Magic and netgen) | every device and the 27 ports match |
 | faults | the sense replica fault fails lvs |
 
 | Corner | core_bandwidth, extracted core (limit 80 MHz) |
 |---|---|
-| typ | 133.9 MHz |
-| ss_cold | 117.6 MHz |
-| ss_hot | 113.5 MHz |
-| ff_cold | 150.8 MHz |
+| typ | 123.1 MHz |
+| ss_cold | 110.8 MHz |
+| ss_hot | 104.1 MHz |
+| ff_cold | 139.6 MHz |
 
-The capacitances below were summed over the capacitors on each net of `build/extracted/hg_core.spice`, as written by `signoff extract signoff/hg_core.toml hg_core` from the same GDS, with a few lines of Python that the project does not keep. The total includes coupling to other nets, and the last column is the part to vss. The schematic margin was set with 60 fF on each gate net, and the largest gate net is 55.5 fF.
+The capacitances below were summed over the capacitors on each net of `build/extracted/hg_core.spice`, as written by `signoff extract signoff/hg_core.toml hg_core` from the same GDS, with a few lines of Python that the project does not keep. The total includes coupling to other nets, and the last column is the part to vss. The schematic margin was set with 60 fF on each gate net, and the largest gate net is 55.6 fF.
 
 | Net | Total (fF) | To vss (fF) | Net | Total (fF) | To vss (fF) |
 |---|---|---|---|---|---|
-| gp1 | 28.5 | 11.5 | gn1 | 28.7 | 11.5 |
-| gp2 | 33.7 | 13.1 | gn2 | 33.9 | 13.6 |
-| gp3 | 39.7 | 15.9 | gn3 | 39.8 | 16.6 |
-| gp4 | 46.4 | 19.0 | gn4 | 47.3 | 20.6 |
-| gp5 | 54.9 | 27.8 | gn5 | 55.5 | 29.1 |
-| dp | 94.2 | 52.1 | dn | 94.4 | 51.9 |
+| gp1 | 28.5 | 11.6 | gn1 | 28.7 | 11.5 |
+| gp2 | 33.9 | 13.1 | gn2 | 33.9 | 13.7 |
+| gp3 | 40.0 | 16.0 | gn3 | 40.0 | 16.6 |
+| gp4 | 46.3 | 19.2 | gn4 | 47.3 | 20.7 |
+| gp5 | 54.9 | 27.9 | gn5 | 55.6 | 29.0 |
+| dp | 98.3 | 53.5 | dn | 99.1 | 53.3 |
 | outp | 209.2 | 113.7 | outn | 206.2 | 111.9 |
-| vbase | 69.1 | 31.7 | vc | 3.8 | 2.0 |
+| vbase | 73.1 | 31.0 | vc | 3.8 | 2.0 |
 
-The outputs carry about five times the 40 fF that the schematic estimated, mostly the drain tracks along the rows, and dp and dn about three times their 30 fF. The bandwidth row still holds with 33 MHz to spare at ss_hot. Note that vc is only the track under the resistor row here, because P_c sits in hg_cmfb.
+The outputs carry about five times the 40 fF that the schematic estimated, mostly the drain tracks along the rows, and dp and dn about three times their 30 fF. Note that vc is only the track under the resistor row here, because P_c sits in hg_cmfb.
+
+The live-node dummies came after the first drawn cut, which gave 133.9, 117.6, 113.5 and 150.8 MHz at typ, ss_cold, ss_hot and ff_cold. Their diffusion and overlap sit on dp and dn, and ss_hot fell to 104.4 MHz. The larger latch input pair then took it to 104.1 MHz. The dummies are needed for the common-mode row on a gain change (design note on the gain-change common mode).
 
 The schematic needed no change of form for LVS. Only its wire-estimate capacitors went, because an ideal capacitor fails lvs.
+
+**Inner switches too far from a tie.** Spreading the switch clusters to 4.2 um for the live-node dummies put the inner blocks' diffusion more than 20 um from the ties at the ends (LU.b, two errors). A 0.5 um tie at the centre mends it.
 
 ## Failures met
 
