@@ -59,8 +59,8 @@ row power, met on the schematic: 2.6 mW (at most 3) at ss_hot
 """
 
 
-def make_run(tmp_path, values=VALUES, table=TABLE, log=LOG):
-    (tmp_path / "config.toml").write_text(CONFIG)
+def make_run(tmp_path, values=VALUES, table=TABLE, log=LOG, config=CONFIG):
+    (tmp_path / "config.toml").write_text(config)
     spec = tmp_path / "run" / "spec"
     spec.mkdir(parents=True)
     if values is not None:
@@ -106,6 +106,14 @@ def test_rows_and_figures_land_in_their_corners(tmp_path):
     misses = text.split("## Misses")[1]
     assert "latch_offset: missed on the schematic, worst 1.15 mV" in misses
     assert "power" not in misses
+
+
+def test_drawn_cell_is_named_as_extracted(tmp_path):
+    config = CONFIG + '\n[[cell]]\nname = "hg_core"\nlayout = "build/gds/hg_core.gds"\n'
+    assert results_table.main(make_run(tmp_path, config=config)) == 0
+    text = (tmp_path / "out.md").read_text()
+    assert "a run with hg_core simulated from its extracted layout" in text
+    assert "Every figure comes from the schematic" not in text
 
 
 def test_corner_without_a_figure_is_a_miss(tmp_path):

@@ -34,9 +34,10 @@ class TableError(Exception):
 
 
 def read_config(config):
-    """Rows and corners of a configuration and the files it includes, by name."""
+    """Rows, corners and drawn cells of a configuration and the files it includes, by name."""
     rows = {}
     corners = {}
+    drawn = []
     seen = set()
 
     def visit(path):
@@ -54,9 +55,10 @@ def read_config(config):
             rows[row["name"]] = row
         for corner in data.get("corner", []):
             corners[corner["name"]] = corner
+        drawn.extend(cell["name"] for cell in data.get("cell", []) if cell.get("layout"))
 
     visit(Path(config))
-    return rows, corners
+    return rows, corners, drawn
 
 
 def read_values(folder):
@@ -263,7 +265,7 @@ def write(arguments):
     printed_corners = list(corners)
     for names in bench_corners.values():
         printed_corners += [name for name in names if name not in printed_corners]
-    rows, corner_definitions = read_config(arguments.config)
+    rows, corner_definitions, drawn = read_config(arguments.config)
     try:
         started = float(Path(arguments.started).read_text())
         ended = float(Path(arguments.ended).read_text())
@@ -303,7 +305,15 @@ def write(arguments):
             f"{(ended - started) / 60:.0f} min of wall time and made these calls:", ""]
     for command, status in runs:
         text.append(f"    {command}    (exit {status})")
-    text += ["", f"Every figure comes from the {' and '.join(netlists)}, as signoff reported it. "
+    if drawn:
+        # signoff's status words name the schematic for a models configuration even where a
+        # listed cell has its layout, so the netlists are named from the configuration instead
+        source = (f"a run with {', '.join(drawn)} simulated from its extracted layout (capacitance only) and "
+                  "every other block from its schematic. The status words below are signoff's, "
+                  "which say 'schematic' for this configuration")
+    else:
+        source = f"the {' and '.join(netlists)}, as signoff reported it"
+    text += ["", f"Every figure comes from {source}. "
              "Exit 1 means that a row was missed or a run failed, and the tables show which."]
     if arguments.intro:
         text += ["", arguments.intro]
