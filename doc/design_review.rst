@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reading it against the specification and working concrete cases through it by hand. Each finding below names the failing case, how bad it was, what the design does about it, and the test or run that covers it. R10 to R12 came from a second reading of the plan, and R14, R15 and R18 from the reviews of the first cut and of the layout plan. Results are from `signoff run signoff/hammock_gain.toml` on the schematic with estimated wire loads, unless a row says otherwise.
+The plan was reviewed before any circuit existed, by reading it against the specification and working concrete cases through it by hand. Each finding below names the failing case, how bad it was, what the design does about it, and the test or run that covers it. R10 to R12 came from a second reading of the plan, R13 to R15 from the review of the first cut and R16 to R20 from the review of the layout plan. Results are from the `make corners` run in `doc/corners.md`, with hg_core extracted from its layout and the other blocks as schematics with estimated wire loads, unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -16,57 +16,57 @@ The plan was reviewed before any circuit existed, by reading it against the spec
      - A 62-finger diode against a 46-finger unit gives K = 0.74, so the codes run from -6.4 to +3.6 dB and no row is measured at 10 dB.
      - blocks the 0 to 10 dB function
      - K set by the diode count. The first cut at 25 fingers still read -2.1 dB at code 0 because of the array's output conductance; the diode is now 19 fingers (K = 2.42).
-     - gain bench prints codes 0 and 5: -0.03 and 10.01 dB at typ, -0.36 and 9.67 dB at ss_hot, 0.60 and 10.65 dB at ss_cold.
+     - gain bench prints codes 0 and 5: -0.21 and 9.82 dB at typ, -0.60 and 9.43 dB at ss_hot, 0.40 and 10.45 dB at ss_cold, 0.07 and 10.10 dB at ff_cold. The 0.6 um fingers cost 0.2 dB of absolute gain against the first cut, and the steps stay at 2.00 to 2.02 dB.
    * - R2
      - With wcs rppd at 1.08 V, vc reaches 0.93 V and P_c runs in triode, so the common-mode loop gain moves 5 to 10 times over the corners.
      - blocks common-mode control at ss
      - I_t*Rd/2 lowered to 50 mV (I_t 100 uA, Rd 1 kohm, RL 500 ohm); P_c is 600/0.5 so it keeps gain at 0.19 V of V_SD.
-     - loop bench: vc 0.854, 0.875, 0.887, 0.822 V and phase margin 73.8, 77.4, 80.9, 70.9 deg at typ, ss_cold, ss_hot, ff_cold. vc stays above the plan's 0.87 V at both ss corners; the loop holds there.
+     - loop bench: vc 0.853, 0.872, 0.885, 0.824 V and phase margin 71.6, 75.3, 79.5, 68.3 deg at typ, ss_cold, ss_hot, ff_cold. vc stays above the plan's 0.87 V at both ss corners, and the loop holds there.
    * - R3
      - The trim DAC's 30 uA a side is missing from the common-mode replica, so the outputs sit 20 mV low and the start-up row can never settle.
      - blocks the startup row
      - The sense replica carries half the DAC current over M, and the V_base replica runs at the live diode's density.
-     - startup bench: settled error -1.2, 5.7, 1.4, -3.5 mV at typ, ss_cold, ss_hot, ff_cold (own row cm_error, 10 mV). Under mismatch the spread is 8.3 mV sigma (startup bench, 20 samples at typ, run with signoff sim outside CI); no row bounds it yet.
+     - startup bench: settled error -3.0, 2.7, -2.4, -3.4 mV at typ, ss_cold, ss_hot, ff_cold (own row cm_error, 10 mV). The spread under mismatch was 8.3 mV sigma on the first cut (startup bench, 20 samples at typ, `signoff sim` outside CI) and was not run again; no row bounds it.
    * - R4
      - A PMOS StrongARM resets its outputs low, which forces a NAND latch's outputs high at every reset, so every trial reads positive and the search ends at 111111.
      - blocks offset and calibration
      - NOR SR latch, behind two inverters a side; evaluate on the rising edge, sample on the falling edge.
-     - cal bench ends at code 31 at every corner with offsets of 0.24 to 0.38 mV. In the search bench's 20 samples at most two of the six decisions disagree with the sign of the DC output, which the latch's offset explains; a latch that read every trial as positive would end at code 63.
+     - cal bench ends at code 31 at every corner with offsets of 0.31 to 0.49 mV. In the search bench's 20 samples at most two of the six decisions disagree with the sign of the DC output, which the latch's offset explains; a latch that read every trial as positive would end at code 63.
    * - R5
      - The DAC's levels leave the search 0 to 1.27 mV above threshold, and with the latch at 3.5 sigma the worst sample reaches 5.5 mV.
      - eats the offset margin
      - Half-unit cell that changes side when done rises; latch budgeted at 1.0 mV sigma.
-     - search bench, 20 samples at typ: residual before the move at most 1.64 mV, after it at most 2.03 mV (offset_mismatch row). Latch offset 0.97 mV sigma over 40 samples from a scratch offset bench that the project does not keep. Decision noise from .noise is not estimated yet.
+     - search bench, 20 samples at typ: residual before the move at most 4.20 mV, after it at most 3.49 mV (offset_mismatch row). The larger figures against the first cut come from the trim DAC's unit, a quarter larger. Latch offset 0.91 mV sigma over 20 samples (latch bench, own row latch_offset, see R15). Decision noise from .noise is not estimated yet.
    * - R6
      - At ss_hot with 50 mV DC the low side's pair loses 34 mV of V_SD, and no single vicm fits both slow corners.
      - eats overshoot and gain margin at ss
      - Lower I_t*Rd/2 frees headroom; vicm stated at 0.30 V.
-     - step bench, pair's least V_SD: 0.213, 0.223, 0.179, 0.233 V at typ, ss_cold, ss_hot, ff_cold; overshoot at most 0.35 mV. Full scale at code 0 at the crossings is not run yet (pending).
+     - step bench, pair's least V_SD: 0.203, 0.210, 0.168, 0.226 V at typ, ss_cold, ss_hot, ff_cold, and overshoot at most 0.022 mV. Full scale at code 0 (fullscale bench, `make crossings`, ±75 mV on each gate) compresses by 0.58 dB at ss_cold and 0.65 dB at ss_hot, with the pair's least V_SD at 0.146 and 0.105 V and the tails' at 0.275 and 0.342 V. No row bounds it (note on the crossings).
    * - R7
      - 84 calibration transients and a 4.8 us whole run need about 417 core-minutes, over 200 minutes on 2 cores.
      - blocks CI
      - Full calibration at the four nominal corners only; the mismatch offset row is a trim-search bench; the whole run is about 3.5 us.
-     - signoff run took 5 min 34 s of wall time (36 core-minutes) on 8 cores.
+     - The sign-off runs the calibration transient at the four corners only. With the core extracted, `signoff run signoff/hammock_gain.toml` took 16 min 25 s of wall time (96 core-minutes) on 8 cores, before the latch was resized, and `signoff run signoff/hg_core.toml` about 17 s (see R18).
    * - R8
      - With wcs Rd at 85 C, flicker at 10 MHz, the switches and the source, the noise estimate was 13.2 to 13.8 nV/rtHz against 15.
      - eats the noise margin
      - Pair 200/0.3, tails 90/1 at L = 1 um, target 13 nV/rtHz at ss_hot.
-     - noise bench: 11.2 nV/rtHz at ss_hot (diodes 30%, pair 26%, Rd 18%, tails 14%), 9.6 at typ.
+     - noise bench: 11.42 nV/rtHz at ss_hot and 9.72 at typ with the core extracted. The split at ss_hot, from the same bench on the schematic (`signoff sim ... noise --corner ss_hot --schematic`, 11.42 nV/rtHz): diodes 31%, pair 25%, Rd 17%, tails 13%.
    * - R9
      - The first step's sigma was 0.046 dB once the unit block and the beta, dW and dL terms are counted, so four sigma plus rounding is 0.197 dB.
      - eats the step margin
-     - Finger 0.74/0.8 um, smallest block 12 fingers.
-     - gain_step row, 30 samples at typ: worst 0.040 dB.
+     - One finger size for the whole array, smallest block 12 fingers. The finger is now 0.56/0.6 um (R20).
+     - gain_step row, 30 samples at typ: worst 0.059 dB with the 0.56/0.6 um finger (0.040 dB with 0.74/0.8 um).
    * - R10
      - Nothing forces the 10 dB code during calibration, so a search made at 0 dB leaves about 5 mV sigma at 10 dB.
      - breaks the offset row in use
-     - Each gain bit is ORed with cal at the select drivers in hg_core.
-     - trim, search and cal benches hold the gain pins at 0 dB while cal is high and measure the offset at 10 dB: offset_mismatch 2.03 mV worst, offset 0.38 mV worst.
+     - Each gain bit is ORed with cal at its select driver (hg_select).
+     - trim, search and cal benches hold the gain pins at 0 dB while cal is high and measure the offset at 10 dB: offset_mismatch 3.49 mV worst, offset 0.49 mV worst. The OR now sits in hg_select.
    * - R11
      - A user may raise en as soon as the supply is up; the search then runs while vc and the outputs are still settling.
      - breaks calibration at start-up
      - en may rise no earlier than 2 us after vdd, ibias and the references are valid (README).
-     - run bench raises en exactly 2 us after its supply ramp: done after 345 ns, step error 0.039 dB (function_typ).
+     - run bench raises en exactly 2 us after its supply ramp: done after 345 ns, step error 0.031 dB (function_typ).
    * - R12
      - What en falling after done does is undefined, and a level-enable reading clears the trim while in use.
      - breaks the offset row in use
@@ -75,18 +75,8 @@ The plan was reviewed before any circuit existed, by reading it against the spec
    * - R13
      - With 50 mV DC at the input, a one-step gain change moved V_base by 46 to 86 mV and the output common mode by 41 to 52 mV for a few ns, with a 5 mV tail for about 20 ns. The differential overshoot was only 0.35 mV, so no row caught it.
      - a column ADC sees the spike
-     - Half-size dummy switches on V_base driven by baseb, a MIM on V_base, and a select driver with crossing edges. Own row cm_step, at most 10 mV at every corner.
-     - step bench prints cm_step_mv and against_mv: 28.7, 18.2, 16.4 and 38.9 mV at typ, ss_hot, ss_cold and ff_cold (`signoff sim`), so the row is missed and pending. The live switches' charge on dp and dn is left over (note on the gain-change common mode).
-   * - R16
-     - Block 5's gate floats through a 340 ps dead time and takes about 8 fC from its switches, so the 4 to 5 step lifts the output common mode by 25 to 30 mV.
-     - blocks the 10 mV target
-     - No interlock in hg_select. The switches conduct only well above vdd/2, so crossing edges leave the gap, and the dead time is now set by the final inverters' skew.
-     - Shortest gap at the level where a switch reaches 10 kohm: 18 ps at typ and 0 ps at ff_cold on the core as drawn, at least 5 ps at every corner with the live-node dummies (scratch runs of the step deck). The first cut's gap was 0.37 to 0.73 ns at vdd/2. cm_step as in R13.
-   * - R17
-     - At codes 0 and 1 about 90 unselected fingers a side turn a V_base step into 3.3 times as much output common mode, and 10 mV would need about 2.4 pF.
-     - eats the 10 mV target
-     - Half-size dummies on V_base (XSD) with baseb rising ahead of base, and the 20 x 20 um MIM (about 0.6 pF).
-     - V_base moves at most 11 mV on any step (ff_cold), and the 1 to 0 step gives 8.3 mV of output common mode there (scratch run of the step deck). The largest excursions are on the 4 to 5 and 5 to 4 steps, from the live nodes, as in R13.
+     - Half-size dummy switches on V_base driven by baseb (XSD) and on the live nodes driven by base (XSE), a MIM on V_base, and a select driver with crossing edges. Own row cm_step, at most 10 mV at every corner.
+     - step bench prints cm_step_mv and against_mv. With the live-node dummies as well (XSE, see the note on the gain-change common mode) cm_step_mv is 4.9, 5.1, 4.5 and 4.6 mV at typ, ss_cold, ss_hot and ff_cold with the core extracted (own row cm_step), against_mv at most 0.54 mV and overshoot at most 0.022 mV. Without XSE it was 16 to 39 mV.
    * - R14
      - In the whole run rst_n starts low with no edge and the clock starts 2 us later, so the controller's flops stay unknown in Icarus and the DAC sees trim 000000 until en: 35.9 mV at code 0 before calibration, against 0.3 mV at the reset code.
      - hides pre-calibration behaviour
@@ -96,9 +86,29 @@ The plan was reviewed before any circuit existed, by reading it against the spec
      - The latch's 0.97 mV sigma, on which the offset margin rests, came from a scratch bench that was not kept.
      - the offset margin is unverifiable
      - Latch offset bench kept: hg_latch fed through the load segments, clocked through kit buffers, cmp into a kit flop, thresholds by bisection after a high and after a low decision.
-     - latch bench, 20 samples at typ (own row latch_offset): 1.15 mV sigma against 1.0 mV, missed and pending. Hysteresis within 16 uV in every sample.
+     - latch bench, 20 samples at typ (own row latch_offset): 1.15 mV sigma as first kept, 0.91 mV after the tail went to 1 um and the input pair to 4 x 8/0.625 um (latch note). Hysteresis within 16 uV in every sample.
+   * - R16
+     - Block 5's gate floats through a 340 ps dead time and takes about 8 fC from its switches, so the 4 to 5 step lifts the output common mode by 25 to 30 mV.
+     - blocks the 10 mV target
+     - No interlock in hg_select. The switches conduct only well above vdd/2, so crossing edges leave the gap, and the dead time is now set by the final inverters' skew.
+     - Shortest gap at the level where a switch reaches 10 kohm, with the live-node dummies: 26 ps at typ, 79 ps at ss_hot, 109 ps at ss_cold and 5 ps at ff_cold (scratch runs of the step deck, not kept). The first cut's gap was 0.37 to 0.73 ns at vdd/2. cm_step as in R13.
+   * - R17
+     - At codes 0 and 1 about 90 unselected fingers a side turn a V_base step into 3.3 times as much output common mode, and 10 mV would need about 2.4 pF.
+     - eats the 10 mV target
+     - Half-size dummies on V_base (XSD) with baseb rising ahead of base, and the 20 x 20 um MIM (about 0.6 pF).
+     - V_base moves at most 8 mV on any step with the live-node dummies (scratch runs of the step deck). The cm_step row covers the 1 to 0 step with the others, as in R13.
    * - R18
      - Once the core is extracted, the whole circuit grows from about 290 to about 720 devices and every transient costs about 2.5 times as much, so about 95 core-minutes of sign-off become about 240.
      - eats the CI aim
      - The whole run no longer forces a 50 ps step (200 ps at most, the clock's edges are breakpoints of its source), and the start-up transient is 1 us instead of 3 us.
-     - Each transient bench timed once at typ with ``signoff sim ... -j 1`` on the schematic: run 347 s before, 158 s after; startup 56 s before, 28 s after; cal 104 s; step 57 s; power 4 s; latch 31 s a sample. The run's gains moved by at most 0.0001 dB and done_ns not at all, and startup's settle_us and cm_error_mv are the same to 0.001. Not yet timed on the extracted core.
+     - Each transient bench timed once at typ with the core extracted, `signoff sim ... -j 1` while other runs shared the machine: run 409 s, cal 263 s, step 124 s, startup 67 s, power 12 s, latch 36 s a sample (latch alone). On the schematic before the change the run took 347 s and startup 56 s, after it 158 s and 28 s, with the run's gains moved by at most 0.0001 dB. The whole sign-off as in R7.
+   * - R19
+     - The tuned replica resistor is 9.14 kohm (18.25 RL). Nine units give 9.0 kohm and move the settled common mode by about 6 mV (ff_cold about 9 mV off), and ten give about +37 mV.
+     - eats the cm_error margin
+     - Every resistor is the one 2 x 7.45 um rppd unit. RL is two in parallel, Rd one, the replica nine in series with seven in parallel (9.14 kohm). The sense replica's DAC share (XCT, 1.8/4 um) re-centres what is left over the corners.
+     - startup bench, cm_error row: -3.0, 2.7, -2.4 and -3.4 mV at typ, ss_cold, ss_hot, ff_cold with the core extracted. The unit segments pass lvs as drawn.
+   * - R20
+     - The gate nets gp1..gp5, gn1..gn5 had no wire estimate. With 60 fF on each, the first cut's bandwidth at ss_hot fell from 105.1 to 84.1 MHz, and wider switches made it worse (78.3 MHz at twice the width).
+     - blocks the bandwidth row on the extracted core
+     - Fingers 0.56/0.6 um instead of 0.74/0.8 um at the same density, switches kept at 0.5 um a finger, trim DAC unit a quarter larger for the higher untrimmed offset. Gate buses fed at each group's centre in the layout, MIM off the array.
+     - ac bench with 60 fF on each gate net, schematic: 105.6 MHz at ss_hot and 105.4 at ss_cold (note on gate nets and bandwidth). Extracted gate nets 28.5 to 55.6 fF (design note on the drawn core). ac with the core extracted: 123.1, 110.8, 104.1 and 139.6 MHz at typ, ss_cold, ss_hot, ff_cold (bandwidth and core_bandwidth rows).

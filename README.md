@@ -70,7 +70,7 @@ The project needs ngspice 45 with its Icarus bridge (ivlng), Icarus Verilog 13, 
 
 The drawn core needs KLayout with IHP's PCells (`KLAYOUT_PATH`, which the Makefile sets from `PDK_ROOT`), and its sign-off needs Magic and netgen. The design note on the drawn core, under doc/notes/, gives its floorplan and extracted figures. `make corners` and `make crossings` run `CORES` jobs at once (2 unless set).
 
-TIMES
+On this 8-core machine, with the core extracted, `signoff run signoff/hammock_gain.toml` took 16 min 25 s (before the latch was resized), `signoff run signoff/hg_core.toml` about 17 s, `make corners` 18 min with `CORES=8` and `make crossings` 12 min. `make typ` was not timed on this tree. Its transient benches alone take about 15 min of one core (R18 in the design review).
 
 `signoff` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. While items stand in `signoff/pending`, the run ends SIGNOFF OPEN, and `make test` prints that list.
 
