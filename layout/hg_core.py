@@ -359,7 +359,10 @@ for k in range(5):
         on_run(net, columns["gate"])
         stub_x.append(columns["gate"])
 
-        for index, (control, (x, height)) in enumerate(gates.items()):
+        # the live-node dummy's gate joins base's control line
+        contacts = [(control, x, height, index) for index, (control, (x, height)) in enumerate(gates.items())]
+        contacts.append(("base", gx(3.405), DUMMY_SWITCH_W[k], 1))
+        for control, x, height, index in contacts:
             y = SWITCH_Y + height
             rect("poly", x - 0.065, y + 0.1, x + 0.065, y + 0.35)
             rect("poly", x - 0.15, y + 0.3, x + 0.15, y + 0.6)
@@ -370,19 +373,6 @@ for k in range(5):
             vline("m2", x, y + 0.3, level + 0.15, 0.26)
             via(x, level, "m2", "m3", pads=())
             control_x.setdefault(control + str(k + 1), []).append((x, level))
-
-        # the live-node dummy takes base's level, one pitch out
-        x, height = gx(3.405), DUMMY_SWITCH_W[k]
-        y = SWITCH_Y + height
-        rect("poly", x - 0.065, y + 0.1, x + 0.065, y + 0.35)
-        rect("poly", x - 0.15, y + 0.3, x + 0.15, y + 0.6)
-        rect("cont", x - 0.08, y + 0.37, x + 0.08, y + 0.53)
-        rect("m1", x - 0.15, y + 0.29, x + 0.15, y + 0.61)
-        via(x, y + 0.45, "m1", "m2", pad=0.26, pads={"m2"})
-        level = CONTROL_Y0 + (3 * k + 1) * CONTROL_PITCH
-        vline("m2", x, y + 0.3, level + 0.15, 0.26)
-        via(x, level, "m2", "m3", pads=())
-        control_x["base" + str(k + 1)].append((x, level))
 
 # buses under the switches
 for side in (-1, 1):
