@@ -91,6 +91,7 @@ XRT vbase pbias vdd vdd sg13_lv_pmos w=46.6u l=1u ng=10
 XRD1 vbase vbase vss vss sg13_lv_nmos w=5.6u l=0.6u ng=10
 
 * V_base decoupling, off the array
+* 20/20 um (about 0.6 pF) holds V_base within 8 mV on a gain change once the dummies take the switch charge
 XCB vbase vss cap_cmim w=20u l=20u
 
 * CMFB sense replica: 8 of one side's 146 fingers into 18.3 RL

@@ -7,6 +7,7 @@ XN1P selb g x1 vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XN2P x1 cal vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XN1N selb g vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XN2N selb cal vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* sel drives both paths and the pass gate, so it is four times the logic size
 XI1P sel selb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
 XI1N sel selb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
@@ -15,6 +16,8 @@ XI1N sel selb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 * break before they make. A longer dead time lets the floating gate and the live node take more charge.
 
 * live path, two inverters
+* The 5/4 um final stages drive up to 30 um (live) and 45 um (base) of switch gate. Their pull-down is the stronger, so the
+* crossing sits below vdd/2 and the off-going switch leads.
 XLAP la sel vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1
 XLAN la sel vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
 XLBP live la vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1

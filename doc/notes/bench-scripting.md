@@ -1,7 +1,9 @@
 # ngspice control-language traps met in the benches
 
-Three bench faults of this first cut, each found because a run failed rather than printed a wrong figure.
+Bench faults met so far, each found because a run failed or printed a figure that could not be right.
 
 - In a `.control` block, `>` is output redirection, so `let high = vcmp > vtop/2` wrote a file and left `high` undefined (search bench). Comparisons are written `gt`, `lt` and `ne`.
 - A `let` vector belongs to the plot that was current when it was made. After `reset` and a new analysis it is gone, so the trim bench lost its three offsets. Values that must outlive an analysis are kept with `set` and read back as `$name`.
 - `wrdata` and `echo` files are read by hgmeas, which refuses a header it cannot parse. The gain bench's first header line started with `*` and was read as names; comment lines start with `#`.
+- Once the select driver stopped leaving a dead time, the step bench's overshoot fell to 0.07 mV at typical, and signoff reported the overshoot row as not measured, because a figure that small against a 5 mV limit looks unprefixed. The step bench lists `overshoot_mv` under `as_printed`, which tells signoff that the figure is in mV as printed.
+- With the core extracted, the noise bench's split by block put 58 % of the noise in the replica group, because Magic's devices (x18, x28, ...) keep none of the schematic's names and the replica group took every hg_core device that no other pattern matched. The replica now matches its own devices by name, and an extracted core's devices fall in their own group, core. The split inside the core comes from the same bench with `--schematic`.

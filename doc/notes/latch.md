@@ -22,7 +22,7 @@ With both changes the cell gives 0.87 mV sigma over 20 samples and 0.97 mV over 
 
 The latch bench drives hg_latch alone from what it sees in the amplifier: each input is fed through the two load segments (1 kohm rppd units in parallel, as RL) from a common mode of 0.45 V, with 0.5 pF of column ADC on each side. The clock and cal come through kit buffers at 50 MHz, and cmp drives a kit flop clocked on the falling edge, as the controller samples it. Each trial is one decision on a preset input of 20 mV of one sign, which sets the SR latch's state, and then a decision on the trial input. The bisection halves a 16 mV range 11 times (8 uV), once after a high and once after a low decision. It prints both thresholds, their mean as `offset_mv` and their difference as `hysteresis_mv`. One sample costs 22 transients of 32 ns, about 31 s of one core.
 
-The own row latch_offset holds the sigma of `offset_mv` over 20 samples at typical to the plan's 1.0 mV for the whole latch. It is missed (`signoff sim signoff/hammock_gain.toml latch --corner typ --samples 20`, schematic):
+The own row latch_offset holds the sigma of `offset_mv` over 20 samples at typical to the plan's 1.0 mV for the whole latch. With the cell as first kept it was missed (`signoff sim signoff/hammock_gain.toml latch --corner typ --samples 20`, schematic):
 
 | Figure | Value |
 |---|---|
@@ -32,7 +32,7 @@ The own row latch_offset holds the sigma of `offset_mv` over 20 samples at typic
 | hysteresis, every sample | within 16 uV (two bisection steps) |
 | nominal threshold | 4 uV |
 
-The same 20 samples with the source segments shrunk to a few ohms (a scratch copy of the bench, not kept) give 1.12 mV, so kickback through the real source adds little and the spread is the cell's own. The 0.87 mV and 0.97 mV of the scratch bench came from other draws. Twenty samples only pin a sigma to about 16 %, so this run does not show that the cell is above budget, but it does not show that it is within it either. The row stays as a listed miss until the cell is resized. The input pair is the first lever, because it accounts for about 0.8 mV.
+The same 20 samples with the source segments shrunk to a few ohms (a scratch copy of the bench, not kept) give 1.12 mV, so kickback through the real source adds little and the spread is the cell's own. The 0.87 mV and 0.97 mV of the scratch bench came from other draws. Twenty samples only pin a sigma to about 16 %, so this run does not show that the cell is above budget, but it does not show that it is within it either. The input pair was the first lever, because it accounts for about 0.8 mV. The next section resizes the cell.
 
 ## Offset brought within budget
 
