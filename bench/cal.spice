@@ -29,6 +29,8 @@ meas tran tdone when v(done)=half rise=1
 let done_ns = (tdone-50.05e-9)*1e9
 echo "done_ns = $&done_ns"
 let vd = v(outp)-v(outn)
+set wr_singlescale
+wrdata cal.txt vd v(cal) v(done) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
 meas tran vdavg avg vd from=700n to=800n
 let offset = abs(vdavg)*1e3
 echo "offset_mv = $&offset"
