@@ -8,7 +8,7 @@ export KLAYOUT_PATH
 comma := ,
 space := $(subst ,, )
 
-.PHONY: all build typ test corners crossings clean layout extract layout-png
+.PHONY: all build typ test corners crossings datasheet clean layout extract layout-png
 
 all: build
 
@@ -87,6 +87,23 @@ crossings: build
 	  --run "build/crossings/blocks|build/crossings/blocks.log|build/crossings/blocks.status|signoff sim $(CROSSINGS_CONFIG) $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(CORES)" \
 	  --run "build/crossings/fullscale|build/crossings/fullscale.log|build/crossings/fullscale.status|signoff sim $(CROSSINGS_CONFIG) fullscale --corner ss_cold,ss_hot -j $(CORES)" \
 	  --out doc/crossings.md
+
+# the datasheet's curves, then doc/datasheet.md from the latest sign-off run and the model
+DATASHEET_CONFIG := signoff/datasheet/datasheet.toml
+DATASHEET_CURVES := signoff sim $(DATASHEET_CONFIG) curves --corner $(CORNERS) --samples 0 -j $(CORES) \
+  --out build/datasheet/curves
+DATASHEET_CAL := signoff sim $(DATASHEET_CONFIG) cal --corner typ --samples 0 --out build/datasheet/cal
+
+datasheet: build
+	@for corner in $(subst $(comma),$(space),$(CORNERS)); do \
+	  test -f build/model/$$corner.json || \
+	    { echo "datasheet: build/model/$$corner.json is missing, run make model first" >&2; exit 1; }; \
+	done
+	@test -f build/signoff/hammock_gain/report.json || \
+	  { echo "datasheet: no report in build/signoff/hammock_gain, run signoff run $(CONFIG) first" >&2; exit 1; }
+	$(DATASHEET_CURVES)
+	$(DATASHEET_CAL)
+	$(PYTHON) tools/datasheet.py --curves-command "$(DATASHEET_CURVES)" --cal-command "$(DATASHEET_CAL)"
 
 # what CI runs
 test: build

@@ -11,6 +11,7 @@ NOMINAL_STEP_DB = 2.0
 SAMPLES_PER_PERIOD = 64
 MINIMUM_RECORD_SAMPLES_PER_PERIOD = 8
 MAXIMUM_GRID_POINTS = 1 << 20
+LEAST_STEP = 1e-9
 
 
 def tone_amplitude(t, v, freq, t0, t1):
@@ -93,6 +94,25 @@ def against(t, v, t_change, t_end, final_fraction=0.2, initial_span=5e-9):
     """Largest move from the initial value against the direction of the step, in volts."""
     v, inside, initial, final, direction = _step(t, v, t_change, t_end, final_fraction, initial_span)
     return max(0.0, float(np.max((initial - v[inside]) * direction)))
+
+
+def settling_time(t, v, t_change, t_end, fraction, final_fraction=0.2, initial_span=5e-9):
+    """Time from `t_change` until v stays within `fraction` of the step of its final value to `t_end`.
+
+    The step and the final value are those of step_levels. Only [t_change, t_end] is
+    searched, so the next change in the record does not count as leaving the band.
+    """
+    t, v = _record(t, v)
+    fraction = _positive(fraction, "band fraction")
+    initial, final = step_levels(t, v, t_change, t_end, final_fraction, initial_span)
+    if abs(final - initial) < LEAST_STEP:
+        raise MeasurementError(f"no step at {t_change:g} s, so no band")
+
+    inside = (t > t_change) & (t < t_end)
+    times = np.concatenate([[t_change], t[inside], [t_end]])
+    values = np.concatenate([[np.interp(t_change, t, v)], v[inside], [np.interp(t_end, t, v)]])
+    band = fraction * abs(final - initial)
+    return settle_time(times, values, final, band, t_change) - t_change
 
 
 def excursion(t, v, t_change, t_end, initial_span=5e-9):

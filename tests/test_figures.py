@@ -11,6 +11,7 @@ from hgmeas import (
     overshoot,
     phase_margin,
     settle_time,
+    settling_time,
     step_error_db,
     step_levels,
     time_average,
@@ -434,3 +435,65 @@ def test_time_average():
     assert time_average(t, 1 - t, 0.0, 1.0) == pytest.approx(0.5)
     with pytest.raises(MeasurementError, match="outside the record"):
         time_average(t, t, 0.5, 1.5)
+
+
+# settling after a gain change
+
+def exponential_steps(tau, levels, changes, stop, step=20e-12):
+    """A record that moves to each level at its change time with time constant tau."""
+    t = np.arange(0, stop + step / 2, step)
+    v = np.full_like(t, levels[0])
+    for change, before, after in zip(changes, levels, levels[1:]):
+        later = t > change
+        v[later] += (after - before) * (1 - np.exp(-(t[later] - change) / tau))
+    return t, v
+
+
+def test_settling_of_an_exponential():
+    t, v = exponential_steps(1e-9, [0.05, 0.08], [20e-9], 40e-9)
+    # 1 % of the step is reached after tau ln 100
+    assert settling_time(t, v, 20e-9, 40e-9, 0.01) == pytest.approx(1e-9 * math.log(100), rel=2e-3)
+
+
+def test_settling_scales_with_tau():
+    t, v = exponential_steps(2e-9, [0.05, 0.08], [20e-9], 60e-9)
+    assert settling_time(t, v, 20e-9, 60e-9, 0.01) == pytest.approx(2e-9 * math.log(100), rel=2e-3)
+
+
+def test_settling_of_a_falling_step():
+    t, v = exponential_steps(1e-9, [0.08, 0.05], [20e-9], 40e-9)
+    assert settling_time(t, v, 20e-9, 40e-9, 0.01) == pytest.approx(1e-9 * math.log(100), rel=2e-3)
+
+
+def test_settling_ignores_the_next_change():
+    t, v = exponential_steps(1e-9, [0.05, 0.08, 0.03], [20e-9, 40e-9], 60e-9)
+    assert settling_time(t, v, 20e-9, 40e-9, 0.01) == pytest.approx(1e-9 * math.log(100), rel=2e-3)
+    assert settling_time(t, v, 40e-9, 60e-9, 0.01) == pytest.approx(1e-9 * math.log(100), rel=2e-3)
+
+
+def test_settling_counts_ringing():
+    t, v = exponential_steps(1e-9, [0.05, 0.08], [20e-9], 40e-9)
+    # a 0.6 mV bump 10 ns after the change is above the 0.3 mV band until 0.3 ns sqrt(ln 2) later
+    v = v + 0.6e-3 * np.exp(-((t - 30e-9) / 0.3e-9) ** 2)
+    expected = 10e-9 + 0.3e-9 * math.sqrt(math.log(2))
+    assert settling_time(t, v, 20e-9, 40e-9, 0.01) == pytest.approx(expected, abs=0.02e-9)
+
+
+def test_settling_fails_without_a_step():
+    t = np.linspace(0, 40e-9, 2001)
+    with pytest.raises(MeasurementError, match="no step"):
+        settling_time(t, np.full_like(t, 0.05), 20e-9, 40e-9, 0.01)
+
+
+def test_settling_fails_when_still_moving():
+    t, v = exponential_steps(1e-9, [0.05, 0.08], [20e-9], 40e-9)
+    v = v + np.where(t > 39.5e-9, 1e-3, 0.0)
+    with pytest.raises(MeasurementError, match="end of the record"):
+        settling_time(t, v, 20e-9, 40e-9, 0.01)
+
+
+def test_settling_fails_on_nan():
+    t, v = exponential_steps(1e-9, [0.05, 0.08], [20e-9], 40e-9)
+    v[500] = np.nan
+    with pytest.raises(MeasurementError, match="not finite"):
+        settling_time(t, v, 20e-9, 40e-9, 0.01)
