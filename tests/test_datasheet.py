@@ -1,0 +1,161 @@
+import importlib.util
+import pathlib
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).parent.parent
+_spec = importlib.util.spec_from_file_location("datasheet", ROOT / "tools" / "datasheet.py")
+datasheet = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(datasheet)
+
+PENDING = """hammock_gain:spec:model_gain  the model is not built yet
+bandwidth_120                 stretch row missed: 104.1 MHz at ss_hot
+hg_*:spec:slack               no flow yet
+"""
+
+CONFIG = """
+[[bench]]
+name = "step"
+deck = "bench/step.spice"
+post = "python3 -m hgmeas step $SIGNOFF_DIR/step.txt --changes 20e-9,40e-9 --end 60e-9"
+"""
+
+
+def test_pending_rows(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text(PENDING)
+    pending = datasheet.read_pending(path)
+    assert datasheet.pending_reason("hammock_gain", "model_gain", pending) == "the model is not built yet"
+    assert datasheet.pending_reason("hammock_gain", "bandwidth_120", pending).startswith("stretch row")
+    assert datasheet.pending_reason("hg_core", "slack", pending) == "no flow yet"
+    assert datasheet.pending_reason("hammock_gain", "slack", pending) is None
+    assert datasheet.pending_reason("hammock_gain", "noise", pending) is None
+
+
+def test_limits():
+    assert datasheet.limit_text({"min": 80, "unit": "MHz"}) == "at least 80 MHz"
+    assert datasheet.limit_text({"max": 6, "unit": "mV"}) == "at most 6 mV"
+    assert datasheet.limit_text({"min": -10, "max": 10, "unit": "mV"}) == "-10 to 10 mV"
+    assert datasheet.limit_text({"min": 32, "max": 32}) == "exactly 32"
+    assert datasheet.limit_text({"max": 0.25, "statistic": "sigma"}) == "sigma at most 0.25"
+    assert datasheet.limit_text({"stretch": True, "statistic": "sigma"}) == "sigma, reported"
+
+
+@pytest.mark.parametrize("row, status, reason, expected", [
+    ({}, {"status": "met on the schematic"}, None, "met"),
+    ({}, {"status": "missed on the schematic"}, None, "unmet"),
+    ({"stretch": True}, {"status": "missed on the schematic (stretch)"}, None, "unmet (stretch)"),
+    ({"stretch": True}, {"status": "missed on the schematic (stretch)"}, "out of reach so far",
+     "pending: out of reach so far (stretch)"),
+    ({}, {"status": "not measured"}, "the model is not built yet", "pending: the model is not built yet"),
+    ({}, None, None, "not in this run"),
+])
+def test_statuses(row, status, reason, expected):
+    assert datasheet.status_text(row, status, reason) == expected
+
+
+def test_sources(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "bench" / "common").mkdir(parents=True)
+    (tmp_path / "circuit").mkdir()
+    (tmp_path / "circuit" / "top.spice").write_text(
+        ".subckt top a b\nXcore a b vc hg_core\n.ends top\n")
+    (tmp_path / "bench" / "common" / "fixture.spice").write_text(".include circuit/top.spice\n")
+    (tmp_path / "bench" / "ac.spice").write_text("ac\n.include bench/common/fixture.spice\n.end\n")
+    (tmp_path / "bench" / "latch.spice").write_text("latch\nXl a b c hg_latch\n.end\n")
+    benches = {"ac": "bench/ac.spice", "latch": "bench/latch.spice"}
+    drawn = ["hg_core"]
+    assert datasheet.row_source({"figure": "ac.bw_mhz"}, benches, drawn) == "extracted core"
+    assert datasheet.row_source({"figure": "latch.offset_mv"}, benches, drawn) == "schematic"
+    assert datasheet.row_source({"figure": "ac.bw_mhz"}, benches, []) == "schematic"
+    assert datasheet.row_source({"figure": "model.thd_dbc"}, benches, drawn) == "model"
+    assert datasheet.row_source({"figure": "sar.failures"}, benches, drawn) == "RTL"
+    assert datasheet.row_source({"figure": "flow.slack_ns"}, benches, drawn) == "routed netlist"
+    with pytest.raises(datasheet.DatasheetError, match="no bench trim"):
+        datasheet.row_source({"name": "trim_span", "figure": "trim.offset_ratio"}, benches, drawn)
+
+
+def write_step(folder, tau, levels, changes, stop):
+    step = 20e-12
+    t = np.arange(0, stop + step / 2, step)
+    v = np.full_like(t, levels[0])
+    for change, before, after in zip(changes, levels, levels[1:]):
+        later = t > change
+        v[later] += (after - before) * (1 - np.exp(-(t[later] - change) / tau))
+    folder.mkdir(parents=True)
+    rows = np.column_stack([t, v, t, np.full_like(t, 0.45)])
+    np.savetxt(folder / "step.txt", rows, fmt="%.10e")
+
+
+def test_settling_worst_over_corners(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "WALK", [0, 1, 0])
+    config = tmp_path / "config.toml"
+    config.write_text(CONFIG)
+    run = tmp_path / "run"
+    write_step(run / "spec" / "step" / "typ", 1e-9, [0.05, 0.06, 0.05], [20e-9, 40e-9], 60e-9)
+    write_step(run / "spec" / "step" / "ss_hot", 2e-9, [0.05, 0.06, 0.05], [20e-9, 40e-9], 60e-9)
+    for corners in (["typ", "ss_hot"], ["ss_hot", "typ"]):
+        changes, _, _, times = datasheet.settling(run, config, corners)
+        assert changes == [20e-9, 40e-9]
+        assert datasheet.worst(times[0]) == ("ss_hot", pytest.approx(2e-9 * np.log(100), rel=5e-3))
+
+
+def test_settling_run_folder_missing(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "WALK", [0, 1, 0])
+    config = tmp_path / "config.toml"
+    config.write_text(CONFIG)
+    run = tmp_path / "run"
+    write_step(run / "spec" / "step" / "typ", 1e-9, [0.05, 0.06, 0.05], [20e-9, 40e-9], 60e-9)
+    with pytest.raises(datasheet.DatasheetError, match="ss_hot is missing"):
+        datasheet.settling(run, config, ["typ", "ss_hot"])
+
+
+def test_settling_walk_and_changes_disagree(tmp_path):
+    config = tmp_path / "config.toml"
+    config.write_text(CONFIG)
+    with pytest.raises(datasheet.DatasheetError, match="2 changes"):
+        datasheet.settling(tmp_path / "run", config, ["typ"])
+
+
+def test_gain_table(tmp_path):
+    run = tmp_path / "run"
+    for corner, offset in [("typ", 0.0), ("ss_hot", -0.3)]:
+        folder = run / "spec" / "gain" / corner
+        folder.mkdir(parents=True)
+        (folder / "gain.txt").write_text("".join(f"{code} {2 * code + offset}\n" for code in range(6)))
+    gains, lines = datasheet.gain_table(run, ["typ", "ss_hot"])
+    assert gains["ss_hot"][5] == pytest.approx(9.7)
+    assert lines[2] == "| 0 (0 dB) | 0.00 | -0.30 | 0.30 |"
+
+
+def test_gain_table_garbled(tmp_path):
+    folder = tmp_path / "run" / "spec" / "gain" / "typ"
+    folder.mkdir(parents=True)
+    (folder / "gain.txt").write_text("0 0\n1 2\n2 nan\n3 6\n4 8\n5 10\n")
+    with pytest.raises(datasheet.DatasheetError, match="not finite"):
+        datasheet.gain_table(tmp_path / "run", ["typ"])
+
+
+def test_no_datasheet_without_the_model(tmp_path, capsys, cases):
+    model = tmp_path / "model"
+    model.mkdir()
+    (model / "typ.json").write_text((cases / "model_typ.json").read_text())
+    out = tmp_path / "datasheet.md"
+    status = datasheet.main(["--model", str(model), "--corners", "typ,ss_hot", "--out", str(out),
+                             "--curves-command", "curves", "--cal-command", "cal"])
+    assert status == 1
+    assert "ss_hot.json is missing" in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_no_datasheet_from_a_garbled_model(tmp_path, capsys, cases):
+    model = tmp_path / "model"
+    model.mkdir()
+    (model / "typ.json").write_text((cases / "model_typ.json").read_text().replace('"bw_mhz": 118.0,', ""))
+    out = tmp_path / "datasheet.md"
+    status = datasheet.main(["--model", str(model), "--corners", "typ", "--out", str(out),
+                             "--curves-command", "curves", "--cal-command", "cal"])
+    assert status == 1
+    assert "no bw_mhz" in capsys.readouterr().err
+    assert not out.exists()
