@@ -46,9 +46,12 @@ def test_limits():
     ({}, {"status": "met on the schematic"}, None, "met"),
     ({}, {"status": "missed on the schematic"}, None, "unmet"),
     ({"stretch": True}, {"status": "missed on the schematic (stretch)"}, None, "unmet (stretch)"),
-    ({"stretch": True}, {"status": "missed on the schematic (stretch)"}, "out of reach so far",
-     "pending: out of reach so far (stretch)"),
-    ({}, {"status": "not measured"}, "the model is not built yet", "pending: the model is not built yet"),
+    ({"stretch": True}, {"status": "missed on the schematic (stretch)", "worst": "104.39"},
+     "out of reach so far", "unmet (stretch), pending: out of reach so far"),
+    ({"stretch": True}, {"status": "not measured (stretch)", "worst": ""}, "no model yet",
+     "pending: no model yet (stretch)"),
+    ({}, {"status": "not measured", "worst": ""}, "the model is not built yet",
+     "pending: the model is not built yet"),
     ({}, None, None, "not in this run"),
 ])
 def test_statuses(row, status, reason, expected):
@@ -60,15 +63,17 @@ def test_sources(tmp_path, monkeypatch):
     (tmp_path / "bench" / "common").mkdir(parents=True)
     (tmp_path / "circuit").mkdir()
     (tmp_path / "circuit" / "top.spice").write_text(
-        ".subckt top a b\nXcore a b vc hg_core\n.ends top\n")
+        ".subckt top a b\nXcore a b vc\n+ live1 hg_core\n.ends top\n")
     (tmp_path / "bench" / "common" / "fixture.spice").write_text(".include circuit/top.spice\n")
     (tmp_path / "bench" / "ac.spice").write_text("ac\n.include bench/common/fixture.spice\n.end\n")
     (tmp_path / "bench" / "latch.spice").write_text("latch\nXl a b c hg_latch\n.end\n")
-    benches = {"ac": "bench/ac.spice", "latch": "bench/latch.spice"}
+    benches = {"ac": {"deck": "bench/ac.spice"}, "latch": {"deck": "bench/latch.spice"}}
     drawn = ["hg_core"]
-    assert datasheet.row_source({"figure": "ac.bw_mhz"}, benches, drawn) == "extracted core"
-    assert datasheet.row_source({"figure": "latch.offset_mv"}, benches, drawn) == "schematic"
-    assert datasheet.row_source({"figure": "ac.bw_mhz"}, benches, []) == "schematic"
+    assert datasheet.row_source({"name": "bandwidth", "figure": "ac.bw_mhz"}, benches, drawn) \
+        == "extracted core"
+    assert datasheet.row_source({"name": "latch", "figure": "latch.offset_mv"}, benches, drawn) \
+        == "schematic"
+    assert datasheet.row_source({"name": "bandwidth", "figure": "ac.bw_mhz"}, benches, []) == "schematic"
     assert datasheet.row_source({"figure": "model.thd_dbc"}, benches, drawn) == "model"
     assert datasheet.row_source({"figure": "sar.failures"}, benches, drawn) == "RTL"
     assert datasheet.row_source({"figure": "flow.slack_ns"}, benches, drawn) == "routed netlist"
@@ -88,12 +93,18 @@ def write_step(folder, tau, levels, changes, stop):
     np.savetxt(folder / "step.txt", rows, fmt="%.10e")
 
 
-def test_settling_worst_over_corners(tmp_path, monkeypatch):
+def two_changes(tmp_path, monkeypatch):
+    """A configuration with a step bench of two changes, and a run folder with typ in it."""
     monkeypatch.setattr(datasheet, "WALK", [0, 1, 0])
     config = tmp_path / "config.toml"
     config.write_text(CONFIG)
     run = tmp_path / "run"
     write_step(run / "spec" / "step" / "typ", 1e-9, [0.05, 0.06, 0.05], [20e-9, 40e-9], 60e-9)
+    return config, run
+
+
+def test_settling_worst_over_corners(tmp_path, monkeypatch):
+    config, run = two_changes(tmp_path, monkeypatch)
     write_step(run / "spec" / "step" / "ss_hot", 2e-9, [0.05, 0.06, 0.05], [20e-9, 40e-9], 60e-9)
     for corners in (["typ", "ss_hot"], ["ss_hot", "typ"]):
         changes, _, _, times = datasheet.settling(run, config, corners)
@@ -102,11 +113,7 @@ def test_settling_worst_over_corners(tmp_path, monkeypatch):
 
 
 def test_settling_run_folder_missing(tmp_path, monkeypatch):
-    monkeypatch.setattr(datasheet, "WALK", [0, 1, 0])
-    config = tmp_path / "config.toml"
-    config.write_text(CONFIG)
-    run = tmp_path / "run"
-    write_step(run / "spec" / "step" / "typ", 1e-9, [0.05, 0.06, 0.05], [20e-9, 40e-9], 60e-9)
+    config, run = two_changes(tmp_path, monkeypatch)
     with pytest.raises(datasheet.DatasheetError, match="ss_hot is missing"):
         datasheet.settling(run, config, ["typ", "ss_hot"])
 
@@ -159,3 +166,14 @@ def test_no_datasheet_from_a_garbled_model(tmp_path, capsys, cases):
     assert status == 1
     assert "no bw_mhz" in capsys.readouterr().err
     assert not out.exists()
+
+
+def test_drawn_cells(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "core.toml").write_text('[library]\ncells = ["hg_core"]\nlayout = "build/gds/{cell}.gds"\n')
+    (tmp_path / "top.toml").write_text('[library]\ncells = ["hg_pair", "hg_core"]\n\n'
+                                       '[[cell]]\nname = "hg_core"\nlayout = "build/gds/hg_core.gds"\n')
+    (tmp_path / "plain.toml").write_text('[library]\ncells = ["hg_pair", "hg_core"]\n')
+    assert datasheet.drawn_cells("core.toml") == ["hg_core"]
+    assert datasheet.drawn_cells("top.toml") == ["hg_core"]
+    assert datasheet.drawn_cells("plain.toml") == []

@@ -9,7 +9,6 @@ import os
 import re
 import statistics
 import sys
-import tomllib
 from pathlib import Path
 
 import matplotlib
@@ -23,7 +22,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from hgmeas import MeasurementError, bandwidth, read_wrdata, settling_time  # noqa: E402
 from hgmeas.records import read_gains, read_model, read_printed, worst  # noqa: E402
-from results_table import TableError, read_config, read_statuses, read_values  # noqa: E402
+from results_table import TableError, read_config, read_files, read_statuses, read_values  # noqa: E402
 
 CORNERS = ["typ", "ss_cold", "ss_hot", "ff_cold"]
 WALK = [0, 1, 2, 3, 4, 5, 4, 3, 2, 1, 0]
@@ -53,6 +52,9 @@ def describe_run(folder, config):
     written = datetime.datetime.fromtimestamp(path.stat().st_mtime, datetime.timezone.utc)
     changed = []
     for name, digest in sorted(inputs.items()):
+        # a rebuilt GDS or vvp differs by its time stamp alone, so only sources are compared
+        if name.startswith("build/"):
+            continue
         try:
             if hashlib.sha256(Path(name).read_bytes()).hexdigest() != digest:
                 changed.append(name)
@@ -132,7 +134,9 @@ def row_source(row, benches, drawn):
         return SOURCE_OF_BENCH[bench]
     if bench not in benches:
         raise DatasheetError(f"row {row['name']}: no bench {bench}")
-    text = deck_cells(benches[bench])
+    if "deck" not in benches[bench]:
+        raise DatasheetError(f"row {row['name']}: bench {bench} has no deck to read")
+    text = re.sub(r"\n\s*\+", " ", deck_cells(benches[bench]["deck"]))
     for cell in drawn:
         if re.search(rf"^\s*X\S*\s.*\s{cell}\s*$", text, re.IGNORECASE | re.MULTILINE):
             return "extracted core"
@@ -140,25 +144,7 @@ def row_source(row, benches, drawn):
 
 
 def read_benches(config):
-    benches = {}
-    seen = set()
-
-    def visit(path):
-        if path in seen:
-            return
-        seen.add(path)
-        try:
-            data = tomllib.loads(Path(path).read_text())
-        except (OSError, tomllib.TOMLDecodeError) as error:
-            raise DatasheetError(f"{path}: {error}") from None
-        include = data.get("include", [])
-        for name in [include] if isinstance(include, str) else include:
-            visit(name)
-        for bench in data.get("bench", []):
-            benches[bench["name"]] = bench
-
-    visit(config)
-    return benches
+    return {bench["name"]: bench for data in read_files(config) for bench in data.get("bench", [])}
 
 
 def limit_text(row):
@@ -178,9 +164,7 @@ def limit_text(row):
 
 
 def status_text(row, status, reason):
-    if reason is not None:
-        text = f"pending: {reason}"
-    elif status is None:
+    if status is None:
         text = "not in this run"
     elif status["status"].startswith("met"):
         text = "met"
@@ -190,11 +174,29 @@ def status_text(row, status, reason):
         text = "measured"
     else:
         text = status["status"].split(" (")[0]
-    return f"{text} (stretch)" if row.get("stretch") else text
+    if row.get("stretch"):
+        text += " (stretch)"
+    if reason is None:
+        return text
+    if status is None or not status["worst"]:
+        return f"pending: {reason}" + (" (stretch)" if row.get("stretch") else "")
+    return f"{text}, pending: {reason}"
+
+
+def drawn_cells(config):
+    """Cells simulated from their extracted layout: a [[cell]] with a layout key, or every listed cell
+    when [library] has one."""
+    _, _, drawn = read_config(config)
+    for data in read_files(config):
+        library = data.get("library", {})
+        if library.get("layout"):
+            drawn += library.get("cells", [])
+    return drawn
 
 
 def row_lines(config, run, run_label, pending, name):
-    rows, _, drawn = read_config(config)
+    rows, _, _ = read_config(config)
+    drawn = drawn_cells(config)
     benches = read_benches(config)
     try:
         statuses = read_statuses(run, rows)
@@ -507,7 +509,7 @@ def write(arguments):
     stale = []
     for label, run in [("sign-off", main_run), ("core sign-off", core_run)]:
         if run and run["changed"]:
-            stale.append(f"The {label} run was made before these inputs changed in the tree: "
+            stale.append(f"The {label} run was made before these source files changed in the tree: "
                          + ", ".join(f"`{item}`" for item in run["changed"]) + ".")
 
     # rows
@@ -527,6 +529,10 @@ def write(arguments):
         raise DatasheetError(str(error)) from None
     sigma = next(iter(values["offset_untrimmed"].values()))[0]
     ratio = next(iter(values["trim_span"].values()))[0]
+    if abs(statistics.stdev(samples.values()) - sigma) > 0.01 * sigma:
+        raise DatasheetError(f"the trim samples give a sigma of {statistics.stdev(samples.values()):.3f} mV, "
+                             f"the sign-off run {sigma:.3f} mV")
+    mean = statistics.mean(samples.values())
     sample_lines = ["| Samples | " + " | ".join(str(k) for k in range(1, 11)) + " |",
                     "|---|" + "---|" * 10]
     for first in range(1, count + 1, 10):
@@ -586,8 +592,8 @@ def write(arguments):
              "limit in the run named.", ""] + rows
     text += ["", "## Untrimmed offset", "",
              f"Before the calibration the differential output offset at the 10 dB code has a sigma "
-             f"of {sigma:.2f} mV over {count} mismatch samples at typ (trim bench, sign-off run, "
-             f"extracted core). Over the trim DAC's half range that is a sigma of {ratio:.3f}, so "
+             f"of {sigma:.2f} mV and a mean of {mean:.2f} mV over {count} mismatch samples at typ "
+             f"(trim bench, sign-off run, extracted core). Over the trim DAC's half range that is a sigma of {ratio:.3f}, so "
              f"the DAC spans {1 / ratio:.1f} sigma. The samples, in mV:", ""] + sample_lines
     text += ["", "## Gain", "",
              "The gain at 1 MHz at each code, in dB, from the gain bench at each corner (sign-off "

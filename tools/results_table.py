@@ -33,11 +33,9 @@ class TableError(Exception):
     pass
 
 
-def read_config(config):
-    """Rows, corners and drawn cells of a configuration and the files it includes, by name."""
-    rows = {}
-    corners = {}
-    drawn = []
+def read_files(config):
+    """Parsed contents of a configuration and every file it includes, each include before its includer."""
+    files = []
     seen = set()
 
     def visit(path):
@@ -51,13 +49,23 @@ def read_config(config):
         include = data.get("include", [])
         for name in [include] if isinstance(include, str) else include:
             visit(Path(name))
+        files.append(data)
+
+    visit(Path(config))
+    return files
+
+
+def read_config(config):
+    """Rows, corners and drawn cells of a configuration and the files it includes, by name."""
+    rows = {}
+    corners = {}
+    drawn = []
+    for data in read_files(config):
         for row in data.get("spec", []):
             rows[row["name"]] = row
         for corner in data.get("corner", []):
             corners[corner["name"]] = corner
         drawn.extend(cell["name"] for cell in data.get("cell", []) if cell.get("layout"))
-
-    visit(Path(config))
     return rows, corners, drawn
 
 
