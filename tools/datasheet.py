@@ -21,14 +21,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from hgmeas import MeasurementError, bandwidth, read_wrdata, settling_time  # noqa: E402
-from hgmeas.records import read_gains, read_model, read_printed, worst  # noqa: E402
+from hgmeas.records import GAIN_CODES, read_gains, read_model, read_printed, worst  # noqa: E402
 from results_table import TableError, read_config, read_files, read_statuses, read_values  # noqa: E402
 
 CORNERS = ["typ", "ss_cold", "ss_hot", "ff_cold"]
 WALK = [0, 1, 2, 3, 4, 5, 4, 3, 2, 1, 0]
 SETTLING_FRACTION = 0.01
 FINAL_FRACTION = 0.2
-TRIM_BITS = ["t5", "t4", "t3", "t2", "t1", "t0"]
 PLOT_DPI = 80
 SOURCE_OF_BENCH = {"model": "model", "sar": "RTL", "flow": "routed netlist"}
 INCLUDE_LINE = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE)
@@ -236,7 +235,7 @@ def gain_table(run, corners):
              for corner in corners}
     lines = ["| Code | " + " | ".join(corners) + " | Spread |",
              "|---|" + "---|" * len(corners) + "---|"]
-    for code in range(len(WALK) // 2 + 1):
+    for code in range(GAIN_CODES):
         values = [gains[corner][code] for corner in corners]
         lines.append(f"| {code} ({2 * code} dB) | " + " | ".join(f"{value:.2f}" for value in values)
                      + f" | {max(values) - min(values):.2f} |")
@@ -289,7 +288,7 @@ def plot_gain(curves, corners, path):
     shown = ["typ"] + ([slowest] if slowest != "typ" else [])
     table = {}
     for corner, style in zip(shown, ["-", "--"]):
-        for code in range(6):
+        for code in range(GAIN_CODES):
             f, (response,) = measured(read_wrdata, run_folder(curves, "curves", corner)
                                       / f"ac_code{code}.txt", complex_values=True)
             table.setdefault(code, {})[corner] = measured(bandwidth, f, response)[0] / 1e6
@@ -362,7 +361,7 @@ def model_sections(models, corners):
     text = []
     header = "| Code | " + " | ".join(f"{corner} model | {corner} transistors" for corner in corners) + " |"
     lines = [header, "|---|" + "---|---|" * len(corners)]
-    for code in range(6):
+    for code in range(GAIN_CODES):
         cells = []
         for corner in corners:
             gains = models[corner]["gain_db"]
@@ -572,7 +571,7 @@ def write(arguments):
     shown, bandwidth_table, _ = plot_gain(arguments.curves, corners, plots / "gain_response.png")
     noise_10mhz = plot_noise(arguments.curves, corners, plots / "input_noise.png")
     bandwidth_lines = ["| Code | " + " | ".join(shown) + " |", "|---|" + "---|" * len(shown)]
-    for code in range(6):
+    for code in range(GAIN_CODES):
         bandwidth_lines.append(f"| {code} | " + " | ".join(
             f"{bandwidth_table[code][corner]:.1f}" for corner in shown) + " |")
 
