@@ -144,27 +144,20 @@ def test_gain_table_garbled(tmp_path):
         datasheet.gain_table(tmp_path / "run", ["typ"])
 
 
-def test_no_datasheet_without_the_model(tmp_path, capsys, cases):
+@pytest.mark.parametrize("corners, garble, message", [
+    ("typ,ss_hot", None, "ss_hot.json is missing"),
+    ("typ", '"bw_mhz": 118.0,', "no bw_mhz"),
+])
+def test_no_datasheet_without_the_model(tmp_path, capsys, cases, corners, garble, message):
     model = tmp_path / "model"
     model.mkdir()
-    (model / "typ.json").write_text((cases / "model_typ.json").read_text())
+    text = (cases / "model_typ.json").read_text()
+    (model / "typ.json").write_text(text.replace(garble, "") if garble else text)
     out = tmp_path / "datasheet.md"
-    status = datasheet.main(["--model", str(model), "--corners", "typ,ss_hot", "--out", str(out),
+    status = datasheet.main(["--model", str(model), "--corners", corners, "--out", str(out),
                              "--curves-command", "curves", "--cal-command", "cal"])
     assert status == 1
-    assert "ss_hot.json is missing" in capsys.readouterr().err
-    assert not out.exists()
-
-
-def test_no_datasheet_from_a_garbled_model(tmp_path, capsys, cases):
-    model = tmp_path / "model"
-    model.mkdir()
-    (model / "typ.json").write_text((cases / "model_typ.json").read_text().replace('"bw_mhz": 118.0,', ""))
-    out = tmp_path / "datasheet.md"
-    status = datasheet.main(["--model", str(model), "--corners", "typ", "--out", str(out),
-                             "--curves-command", "curves", "--cal-command", "cal"])
-    assert status == 1
-    assert "no bw_mhz" in capsys.readouterr().err
+    assert message in capsys.readouterr().err
     assert not out.exists()
 
 
