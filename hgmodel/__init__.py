@@ -1,0 +1,1 @@
+"""Python model of hammock-gain, fed from block simulations at one corner."""

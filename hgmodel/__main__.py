@@ -1,0 +1,5 @@
+import sys
+
+from hgmodel.bench import main
+
+sys.exit(main())

@@ -1,0 +1,176 @@
+"""ngspice decks of the model bench: the whole amplifier as reference, and its blocks."""
+
+CODES = range(6)
+FREQUENCIES = (1e6, 10e6, 50e6)
+INNER_NETS = ("dp", "dn", "sp", "sn", "vc", "vrep", "pbias", "nbias")
+PIN_NETS = ("inp", "inn", "outp", "outn", "vicm", "vocm", "cal", "done", "clk",
+            "t0", "t1", "t2", "t3", "t4", "t5")
+
+
+def _head(title, header, netlist):
+    return [f"hammock-gain model: {title}", f".include {header}", f".include {netlist}", ""]
+
+
+def _fixture(root, code):
+    return [
+        f".param code={code} trim=32 calon=0 doneon=1 tclk=1",
+        f".include {root}/bench/common/supply.spice",
+        f".include {root}/bench/common/state.spice",
+        f".include {root}/bench/common/code.spice",
+        f".include {root}/bench/common/fixture.spice",
+        "",
+        "Vsig vsig 0 dc 0 ac 1",
+        "Ecmp srcp vicm vsig 0 0.5",
+        "Ecmn srcn vicm vsig 0 -0.5",
+    ]
+
+
+def reference(root, header, netlist, output="reference.txt"):
+    """Whole amplifier: port voltages at each code's operating point and the gain at 1 MHz."""
+    nets = [f"v(xdut.{net})" for net in INNER_NETS] + [f"v({net})" for net in PIN_NETS]
+    lines = _head("whole amplifier, operating point and gain at each code", header, netlist)
+    lines += _fixture(root, 0)
+    lines += [
+        "",
+        ".control",
+        "set num_threads=1",
+        f"echo \"\" > {output}",
+        "foreach c " + " ".join(str(code) for code in CODES),
+        "  alterparam code=$c",
+        "  reset",
+        "  op",
+        f"  echo \"# op $c\" >> {output}",
+        f"  print {' '.join(nets)} >> {output}",
+        "  ac lin 1 1e6 1e6",
+        "  let g = db(mag(v(outp)-v(outn)))",
+        f"  echo \"# gain $c\" >> {output}",
+        f"  echo \"gain_db = $&g\" >> {output}",
+        "end",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def _held(name, node, value):
+    return f"V{name} {node} 0 dc {value:.9g} ac 0"
+
+
+def _drive_lines(output, tag, drives, measured, frequencies=FREQUENCIES):
+    """ac runs, one per frequency, with the given sources driven (name, magnitude, phase)."""
+    lines = []
+    for name, magnitude, phase in drives:
+        lines.append(f"alter @v{name}[acmag]={magnitude}")
+        lines.append(f"alter @v{name}[acphase]={phase}")
+    for frequency in frequencies:
+        lines.append(f"ac lin 1 {frequency:g} {frequency:g}")
+        lines.append(f"echo \"# {tag} {frequency:g}\" >> {output}")
+        lines.append(f"print {' '.join(f'i(v{port})' for port in measured)} >> {output}")
+    for name, _, _ in drives:
+        lines.append(f"alter @v{name}[acmag]=0")
+    return lines
+
+
+def _differential(positive, negative):
+    return [(positive, 0.5, 0), (negative, 0.5, 180)]
+
+
+PAIR_PORTS = ("inp", "inn", "sp", "sn", "dp", "dn")
+
+
+def pair(header, netlist, op, output="pair.txt"):
+    """hg_pair alone with every port held at the amplifier's operating point."""
+    lines = _head("hg_pair, ports held", header, netlist)
+    lines += [
+        f".param vdd={op['vdd']:.9g}",
+        "Xpair vdd 0 inp inn vicm cal pbias sp sn dp dn hg_pair",
+        "Vvdd vdd 0 dc {vdd}",
+    ]
+    for port in PAIR_PORTS + ("vicm", "cal", "pbias"):
+        lines.append(_held(port, port, op[port]))
+    measured = PAIR_PORTS + ("pbias",)
+    lines += ["", ".control", "set num_threads=1", "op",
+              f"echo \"# op\" > {output}",
+              f"print {' '.join(f'i(v{port})' for port in measured)} >> {output}"]
+    lines += _drive_lines(output, "drive g", _differential("inp", "inn"), measured)
+    lines += _drive_lines(output, "drive s", _differential("sp", "sn"), measured)
+    lines += _drive_lines(output, "drive d", _differential("dp", "dn"), measured)
+    lines += _drive_lines(output, "drive b", [("pbias", 1, 0)], measured, frequencies=(1e6,))
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+CORE_PORTS = ("dp", "dn", "sp", "sn", "outp", "outn", "vc", "vrep", "pbias", "nbias")
+SELECT_SLOPE_MV = 5
+
+
+def _core_instances(selects=True):
+    lines = ["Xcore vdd 0 dp dn sp sn outp outn vc vrep pbias nbias"
+             " + live1 live2 live3 live4 live5 base1 base2 base3 base4 base5"
+             " baseb1 baseb2 baseb3 baseb4 baseb5 hg_core".replace(" + ", "\n+ ")]
+    if selects:
+        for k in range(1, 6):
+            lines.append(f"Xsel{k} vdd 0 g{k} cal live{k} base{k} baseb{k} hg_select")
+            lines.append(f"Vg{k} g{k} 0 dc 0")
+        lines.append("Vcal cal 0 dc 0")
+    return lines
+
+
+def _code_alters(code, op, vdd):
+    lines = [f"alter @vg{k}[dc]={vdd * (code >= k):.9g}" for k in range(1, 6)]
+    lines += [f"alter @v{port}[dc]={op[port]:.9g}" for port in CORE_PORTS]
+    return lines
+
+
+def core(header, netlist, ops, output="core.txt"):
+    """hg_core with its select drivers, ports held at each code's operating point."""
+    vdd = ops[5]["vdd"]
+    lines = _head("hg_core with select drivers, ports held", header, netlist)
+    lines += [f".param vdd={vdd:.9g}", "Vvdd vdd 0 dc {vdd}"]
+    lines += _core_instances()
+    for port in CORE_PORTS:
+        lines.append(_held(port, port, ops[5][port]))
+    measured = ("dp", "dn", "sp", "sn", "outp", "outn", "vc")
+    lines += ["", ".control", "set num_threads=1", f"echo \"\" > {output}"]
+    for code in CODES:
+        lines += _code_alters(code, ops[code], vdd)
+        lines += ["op", f"echo \"# op {code}\" >> {output}",
+                  f"print {' '.join(f'i(v{port})' for port in measured)} >> {output}"]
+        lines += _drive_lines(output, f"code {code} drive d", _differential("dp", "dn"), measured)
+        lines += _drive_lines(output, f"code {code} drive o", _differential("outp", "outn"), measured)
+        lines += _drive_lines(output, f"code {code} drive s", _differential("sp", "sn"), measured,
+                              frequencies=(1e6,))
+        lines += _drive_lines(output, f"code {code} drive c", [("vc", 1, 0)], measured,
+                              frequencies=(1e6,))
+
+    # mirror slope: the gain at code 0 with both diode nodes raised
+    step = SELECT_SLOPE_MV / 1e3
+    lines += _code_alters(0, ops[0], vdd)
+    lines += [f"alter @vdp[dc]={ops[0]['dp'] + step:.9g}", f"alter @vdn[dc]={ops[0]['dn'] + step:.9g}"]
+    lines += _drive_lines(output, "slope drive d", _differential("dp", "dn"), measured,
+                          frequencies=(1e6,))
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def _load_instances(op):
+    lines = ["Xtrim vdd 0 outp outn t0 t1 t2 t3 t4 t5 done nbias hg_trimdac",
+             "Xlatch vdd 0 outp outn clk cal cmp hg_latch"]
+    for port in ("t0", "t1", "t2", "t3", "t4", "t5", "done", "clk", "cal", "nbias"):
+        lines.append(_held(port, port, op[port]))
+    return lines
+
+
+def loads(header, netlist, op, load_capacitance, output="loads.txt"):
+    """Trim DAC, latch and the output capacitors on held outputs."""
+    lines = _head("trim DAC, latch and output load, outputs held", header, netlist)
+    lines += [f".param vdd={op['vdd']:.9g}", "Vvdd vdd 0 dc {vdd}"]
+    lines += _load_instances(op)
+    lines += [_held("outp", "outp", op["outp"]), _held("outn", "outn", op["outn"]),
+              f"Cop outp 0 {load_capacitance:.6g}", f"Con outn 0 {load_capacitance:.6g}"]
+    measured = ("outp", "outn")
+    lines += ["", ".control", "set num_threads=1", "op", f"echo \"# op\" > {output}",
+              f"print {' '.join(f'i(v{port})' for port in measured)} >> {output}"]
+    lines += _drive_lines(output, "drive o", _differential("outp", "outn"), measured)
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"

@@ -1,0 +1,170 @@
+"""The model's equations, with parameters taken from the block simulations."""
+
+import math
+import re
+
+import numpy as np
+from scipy.optimize import brentq
+
+CODES = range(6)
+LOW = 1e6
+HIGH = 50e6
+
+
+class ModelError(ValueError):
+    """A parameter or a result that the model can't give."""
+
+
+def spice_number(text):
+    """A SPICE value with its scale suffix, such as 0.5p or 25."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkgt])?\w*", text.strip(),
+                         re.IGNORECASE)
+    if not match:
+        raise ModelError(f"{text!r} is not a SPICE number")
+    scales = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6,
+              "g": 1e9, "t": 1e12, None: 1.0}
+    suffix = match.group(2).lower() if match.group(2) else None
+    return float(match.group(1)) * scales[suffix]
+
+
+def _y(sections, tag, port):
+    """Half-circuit admittance at the differential port pair dp/dn, sp/sn, inp/inn or outp/outn."""
+    pairs = {"d": ("dp", "dn"), "s": ("sp", "sn"), "g": ("inp", "inn"), "o": ("outp", "outn")}
+    positive, negative = pairs[port]
+    values = sections.get(tag)
+    if values is None:
+        raise ModelError(f"no simulation for {tag!r}")
+    for name in (f"i(v{positive})", f"i(v{negative})"):
+        if name not in values:
+            raise ModelError(f"{tag!r} has no {name}")
+    return -(complex(values[f"i(v{positive})"]) - complex(values[f"i(v{negative})"]))
+
+
+def _single(sections, tag, port):
+    values = sections.get(tag)
+    if values is None:
+        raise ModelError(f"no simulation for {tag!r}")
+    if f"i(v{port})" not in values:
+        raise ModelError(f"{tag!r} has no i(v{port})")
+    return -complex(values[f"i(v{port})"])
+
+
+def _positive(value, name):
+    if not (math.isfinite(value) and value > 0):
+        raise ModelError(f"{name} is {value:.4g}, not a positive figure")
+    return value
+
+
+def parameters(pair, core, loads, ops, source_resistance):
+    """Every parameter of the model, from the pair, core and load simulations."""
+    def at(frequency):
+        return f"{frequency:g}"
+
+    p = {}
+
+    # pair and degeneration
+    p["gm"] = _positive(_y(pair, f"drive g {at(LOW)}", "d").real, "pair gm")
+    p["g_ds_pair"] = _y(pair, f"drive d {at(LOW)}", "d").real
+    y_ss = _y(pair, f"drive s {at(LOW)}", "s").real
+    y_ds = _y(pair, f"drive s {at(LOW)}", "d").real
+    p["g_tail"] = y_ss + y_ds
+    p["gm_tail"] = _positive(_single(pair, f"drive b {at(LOW)}", "sp").real, "tail gm")
+    p["rd"] = _positive(2 / _y(core, f"code 5 drive s {at(LOW)}", "s").real, "Rd")
+    p["c_in"] = _y(pair, f"drive g {at(HIGH)}", "g").imag / (2 * math.pi * HIGH)
+    p["r_source"] = source_resistance
+
+    # mirror, per code
+    p["g_dp"] = []
+    p["g_mirror"] = []
+    p["g_out"] = []
+    for code in CODES:
+        y_dd = _y(core, f"code {code} drive d {at(LOW)}", "d").real
+        p["g_dp"].append(_positive(y_dd, f"diode node conductance at code {code}"))
+        p["g_mirror"].append(_positive(_y(core, f"code {code} drive d {at(LOW)}", "o").real,
+                                       f"mirror transconductance at code {code}"))
+        y_oo = _y(core, f"code {code} drive o {at(LOW)}", "o").real + _y(loads, f"drive o {at(LOW)}", "o").real
+        p["g_out"].append(_positive(y_oo, f"output conductance at code {code}"))
+    p["rl"] = _positive(1 / -_single(core, f"code 5 drive c {at(LOW)}", "outp").real, "RL")
+    p["g_loads"] = _y(loads, f"drive o {at(LOW)}", "o").real
+
+    # capacitances and gate-net poles at the 10 dB code
+    omega = 2 * math.pi * HIGH
+    p["c_dp"] = (_y(core, f"code 5 drive d {at(HIGH)}", "d") + _y(pair, f"drive d {at(HIGH)}", "d")).imag / omega
+    p["c_out"] = (_y(core, f"code 5 drive o {at(HIGH)}", "o") + _y(loads, f"drive o {at(HIGH)}", "o")).imag / omega
+    p["tau_gate"] = []
+    for k in range(1, 6):
+        block = (_y(core, f"code {k} drive d {at(HIGH)}", "o") - _y(core, f"code {k - 1} drive d {at(HIGH)}", "o"))
+        if block.real <= 0:
+            raise ModelError(f"gain block {k} adds no transconductance at {at(HIGH)} Hz")
+        p["tau_gate"].append(-block.imag / (omega * block.real))
+    return p
+
+
+def architecture(p, code):
+    """K, F and R_out of the architecture's gain equation at one code."""
+    k = p["g_mirror"][0] / p["g_dp"][code]
+    f = p["g_mirror"][code] / p["g_mirror"][0]
+    r_out = 1 / p["g_out"][code]
+    return k, f, r_out
+
+
+def pair_transconductance(p, diode=None, code=5):
+    """Degenerated pair into the diode node, per side.
+
+    R_s is Rd/2 in parallel with the tail's output resistance. The pair's own output
+    conductance couples the diode node back to the source node, which adds
+    (g_ds/gm)(R_s + 1/g_dp) to R_s + 1/gm.
+    """
+    diode = p["g_dp"][code] if diode is None else diode
+    r_s = 1 / (2 / p["rd"] + p["g_tail"])
+    return 1 / (r_s + 1 / p["gm"] + p["g_ds_pair"] / p["gm"] * (r_s + 1 / diode))
+
+
+def gain(p, code):
+    """Differential gain Av = K F R_out / (R_s + 1/gm)."""
+    k, f, r_out = architecture(p, code)
+    return k * f * r_out * pair_transconductance(p, code=code)
+
+
+def gain_db(p, code):
+    return 20 * math.log10(gain(p, code))
+
+
+def gain_error_db(model, transistors):
+    """Largest |model - transistors| over the codes."""
+    model = np.asarray(model, dtype=float)
+    transistors = np.asarray(transistors, dtype=float)
+    if model.shape != transistors.shape or model.size == 0:
+        raise ModelError(f"{model.size} model gains against {transistors.size} transistor gains")
+    if not (np.isfinite(model).all() and np.isfinite(transistors).all()):
+        raise ModelError("a gain is not finite")
+    return float(np.max(np.abs(model - transistors)))
+
+
+def response(p, frequency, code=5):
+    """Complex gain at a frequency, from the poles at the input, diode node, gate nets and output."""
+    s = 2j * math.pi * np.asarray(frequency, dtype=float)
+    mirror = p["g_mirror"][0] + sum(
+        (p["g_mirror"][k] - p["g_mirror"][k - 1]) / (1 + s * p["tau_gate"][k - 1]) for k in range(1, code + 1))
+    diode = p["g_dp"][code] + s * p["c_dp"]
+    output = p["g_out"][code] + s * p["c_out"]
+    source = 1 / (1 + s * p["r_source"] * p["c_in"])
+    return source * pair_transconductance(p, diode, code) * mirror / diode / output
+
+
+def poles_mhz(p, code=5):
+    return {
+        "output": p["g_out"][code] / (2 * math.pi * p["c_out"]) / 1e6,
+        "mirror": p["g_dp"][code] / (2 * math.pi * p["c_dp"]) / 1e6,
+        "gate": [1 / (2 * math.pi * tau) / 1e6 for tau in p["tau_gate"]],
+    }
+
+
+def bandwidth_hz(p, code=5):
+    """-3 dB frequency of the model's response."""
+    reference = abs(response(p, 1e3, code))
+    def excess(log_frequency):
+        return 20 * math.log10(abs(response(p, 10 ** log_frequency, code)) / reference) + 3.0103
+    if excess(3) < 0 or excess(12) > 0:
+        raise ModelError("the model's response does not cross -3 dB between 1 kHz and 1 THz")
+    return 10 ** brentq(excess, 3, 12, xtol=1e-6)
