@@ -153,10 +153,10 @@ def core(header, netlist, ops, output="core.txt"):
     return "\n".join(lines) + "\n"
 
 
-def _load_instances(op):
+def _load_instances(op, cal=True):
     lines = ["Xtrim vdd 0 outp outn t0 t1 t2 t3 t4 t5 done nbias hg_trimdac",
              "Xlatch vdd 0 outp outn clk cal cmp hg_latch"]
-    for port in ("t0", "t1", "t2", "t3", "t4", "t5", "done", "clk", "cal", "nbias"):
+    for port in ("t0", "t1", "t2", "t3", "t4", "t5", "done", "clk", "nbias") + (("cal",) if cal else ()):
         lines.append(_held(port, port, op[port]))
     return lines
 
@@ -173,4 +173,79 @@ def loads(header, netlist, op, load_capacitance, output="loads.txt"):
               f"print {' '.join(f'i(v{port})' for port in measured)} >> {output}"]
     lines += _drive_lines(output, "drive o", _differential("outp", "outn"), measured)
     lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+PAIR_SWEEP_V = 0.3
+MIRROR_SWEEP_A = 200e-6
+LOAD_SWEEP_V = 0.8
+SWEEP_POINTS = 301
+
+
+def _step(span):
+    return 2 * span / (SWEEP_POINTS - 1)
+
+
+def _held_core(op, drains=True):
+    ports = [port for port in CORE_PORTS if drains or port not in ("dp", "dn")]
+    return [_held(port, port, op[port]) for port in ports]
+
+
+def _select_code(code, vdd):
+    return [f"Vg{k} g{k} 0 dc {vdd * (code >= k):.9g}" for k in range(1, 6)] + ["Vcal cal 0 dc 0"]
+
+
+def _selects():
+    return [f"Xsel{k} vdd 0 g{k} cal live{k} base{k} baseb{k} hg_select" for k in range(1, 6)]
+
+
+def pair_sweep(header, netlist, op, output="pair_sweep.txt"):
+    """Pair's differential drain current against differential input, Rd from hg_core.
+
+    The pair's drains are held at the diode node's operating point through their own
+    sources, so the core below only lends its degeneration resistor.
+    """
+    lines = _head("hg_pair DC transfer with the core's Rd", header, netlist)
+    lines += [f".param vdd={op['vdd']:.9g}", "Vvdd vdd 0 dc {vdd}",
+              "Xpair vdd 0 inp inn vicm cal pbias sp sn pdp pdn hg_pair",
+              _held("mp", "pdp", op["dp"]), _held("mn", "pdn", op["dn"]),
+              _held("vicm", "vicm", op["vicm"]),
+              "Vsweep sweep 0 dc 0",
+              "Einp inp vicm sweep 0 0.5", "Einn inn vicm sweep 0 -0.5"]
+    lines += _core_instances(selects=False)[:1] + _selects() + _select_code(5, op["vdd"])
+    lines += [port for port in _held_core(op) if not port.startswith(("Vsp", "Vsn"))]
+    step = _step(PAIR_SWEEP_V)
+    lines += ["", ".control", "set num_threads=1",
+              f"dc Vsweep {-PAIR_SWEEP_V:.6g} {PAIR_SWEEP_V + step / 2:.6g} {step:.6g}",
+              f"wrdata {output} i(vmp) i(vmn)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def mirror_sweep(header, netlist, op, diode_current, output="mirror_sweep.txt"):
+    """Core's output currents into held outputs against a differential current into the diodes."""
+    lines = _head("hg_core DC current transfer, outputs held", header, netlist)
+    lines += [f".param vdd={op['vdd']:.9g}", "Vvdd vdd 0 dc {vdd}", "Vsweep sweep 0 dc 0",
+              f"Bdp 0 dp i={diode_current:.9g}+v(sweep)/2", f"Bdn 0 dn i={diode_current:.9g}-v(sweep)/2"]
+    lines += _core_instances(selects=False)[:1] + _selects() + _select_code(5, op["vdd"])
+    lines += _held_core(op, drains=False)
+    step = _step(MIRROR_SWEEP_A)
+    lines += ["", ".control", "set num_threads=1",
+              f"dc Vsweep {-MIRROR_SWEEP_A:.6g} {MIRROR_SWEEP_A + step / 2:.6g} {step:.6g}",
+              f"wrdata {output} i(voutp) i(voutn)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def load_sweep(header, netlist, op, output="load_sweep.txt"):
+    """Current into the core, trim DAC and latch at the outputs against differential output voltage."""
+    lines = _head("output load DC transfer, mirror gates held", header, netlist)
+    lines += [f".param vdd={op['vdd']:.9g}", "Vvdd vdd 0 dc {vdd}", "Vsweep sweep 0 dc 0",
+              f"Voutp outp xp dc {op['outp']:.9g}", f"Voutn outn xn dc {op['outn']:.9g}",
+              "Exp xp 0 sweep 0 0.5", "Exn xn 0 sweep 0 -0.5"]
+    lines += _core_instances(selects=False)[:1] + _selects() + _select_code(5, op["vdd"])
+    lines += [port for port in _held_core(op) if not port.startswith(("Voutp", "Voutn", "Vnbias"))]
+    lines += _load_instances(op, cal=False)
+    step = _step(LOAD_SWEEP_V)
+    lines += ["", ".control", "set num_threads=1",
+              f"dc Vsweep {-LOAD_SWEEP_V:.6g} {LOAD_SWEEP_V + step / 2:.6g} {step:.6g}",
+              f"wrdata {output} i(voutp) i(voutn)", ".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -168,3 +168,151 @@ def bandwidth_hz(p, code=5):
     if excess(3) < 0 or excess(12) > 0:
         raise ModelError("the model's response does not cross -3 dB between 1 kHz and 1 THz")
     return 10 ** brentq(excess, 3, 12, xtol=1e-6)
+
+
+HARMONICS = 9
+PERIOD_SAMPLES = 256
+
+
+def static_transfer(pair_sweep, mirror_sweep, load_sweep):
+    """Output voltage against input voltage from the three block transfers.
+
+    Each sweep is (x, y) with y taken relative to its value at x = 0. The pair gives
+    differential drain current against input, the mirror output current into held
+    outputs against diode current, and the load the current into the blocks at the
+    outputs against output voltage. The outputs settle where mirror and load currents
+    cancel. The result is memoryless: it holds at 10 MHz only as far as the poles
+    leave the waveform undistorted.
+    """
+    curves = []
+    for name, (x, y) in (("pair", pair_sweep), ("mirror", mirror_sweep), ("load", load_sweep)):
+        x = np.asarray(x, dtype=float)
+        y = np.asarray(y, dtype=float)
+        if x.size < 5 or x.shape != y.shape or not (np.isfinite(x).all() and np.isfinite(y).all()):
+            raise ModelError(f"{name} sweep is missing or not finite")
+        if not (np.diff(x) > 0).all():
+            raise ModelError(f"{name} sweep does not increase")
+        zero = np.interp(0.0, x, y)
+        curves.append((x, y - zero))
+    (pair_x, pair_y), (mirror_x, mirror_y), (load_x, load_y) = curves
+    if not (np.diff(load_y) > 0).all():
+        raise ModelError("load current is not monotonic in the output voltage")
+
+    def transfer(vin):
+        vin = np.asarray(vin, dtype=float)
+        if np.any(vin < pair_x[0]) or np.any(vin > pair_x[-1]):
+            raise ModelError("input outside the pair's sweep")
+        drain = np.interp(vin, pair_x, pair_y)
+        if np.any(drain < mirror_x[0]) or np.any(drain > mirror_x[-1]):
+            raise ModelError("drain current outside the mirror's sweep")
+        output_current = -np.interp(drain, mirror_x, mirror_y)
+        if np.any(output_current < load_y[0]) or np.any(output_current > load_y[-1]):
+            raise ModelError("output current outside the load's sweep")
+        return np.interp(output_current, load_y, load_x)
+
+    return transfer
+
+
+def spectrum_dbc(transfer, amplitude, harmonics=HARMONICS):
+    """Harmonics of the output for a sine input of the given peak, relative to the fundamental."""
+    phase = 2 * np.pi * np.arange(PERIOD_SAMPLES) / PERIOD_SAMPLES
+    output = transfer(amplitude * np.sin(phase))
+    lines = np.abs(np.fft.rfft(output)) / PERIOD_SAMPLES
+    fundamental = lines[1]
+    if not fundamental > 0:
+        raise ModelError("no fundamental at the output")
+    return [20 * math.log10(max(lines[h], 1e-30) / fundamental) for h in range(1, harmonics + 1)]
+
+
+def thd_dbc(spectrum):
+    """Total harmonic distortion from harmonics 2 and up, in dBc."""
+    spectrum = np.asarray(spectrum, dtype=float)
+    if spectrum.size < 2 or not np.isfinite(spectrum).all():
+        raise ModelError("spectrum is missing or not finite")
+    return 10 * math.log10(np.sum(10 ** (spectrum[1:] / 10)))
+
+
+def amplitude_for_swing(transfer, swing_ppd, largest):
+    """Input peak that gives the wanted differential peak-to-peak output."""
+    phase = 2 * np.pi * np.arange(PERIOD_SAMPLES) / PERIOD_SAMPLES
+    def excess(amplitude):
+        output = transfer(amplitude * np.sin(phase))
+        return output.max() - output.min() - swing_ppd
+    if excess(largest) < 0:
+        raise ModelError(f"{swing_ppd * 1e3:.0f} mVppd is out of reach within {largest * 1e3:.0f} mV of input")
+    return brentq(excess, 1e-6, largest, xtol=1e-9)
+
+
+def linearity(transfer, span, points=121):
+    """Output against input over the span, and its error from the small-signal line in % of full scale."""
+    vin = np.linspace(-span, span, points)
+    vout = transfer(vin)
+    small = 1e-3 * span
+    slope = (transfer(small) - transfer(-small)) / (2 * small)
+    full_scale = np.max(np.abs(vout))
+    error = 100 * (vout - slope * vin) / full_scale
+    return vin, vout, error
+
+
+DB_PER_NEPER = 20 / math.log(10)
+
+
+def instance_sigma(width, length, coefficients, slope):
+    """Relative sigma of one MOS instance's current (or gm) at fixed gate voltage.
+
+    slope is d ln(I)/dV_GS for the current (gm/I) or d ln(gm)/dV_GS for gm.
+    """
+    area_um2 = width * length * 1e12
+    if not area_um2 > 0:
+        raise ModelError(f"instance of {width:g} x {length:g} m has no area")
+    vt = coefficients["vt_v_um"] / math.sqrt(area_um2)
+    mobility = coefficients["mobility_um"] / math.sqrt(area_um2)
+    return math.sqrt((slope * vt) ** 2 + mobility ** 2
+                     + (coefficients["dw_m"] / width) ** 2 + (coefficients["dl_m"] / length) ** 2)
+
+
+def group_sigma(instances, coefficients, slope):
+    """Relative sigma of a group's total, its instances weighted by width."""
+    total = sum(width for width, _, _ in instances)
+    return math.sqrt(sum((width / total * instance_sigma(width, length, coefficients, slope)) ** 2
+                         for width, length, _ in instances))
+
+
+def step_sigma_db(block_gm, block_sigma):
+    """Sigma of each adjacent gain step in dB from the blocks' gm and relative gm sigmas.
+
+    block_gm[0] is the unit, block_gm[k] gain block k. The diode and the loads are common
+    to both codes of a step, so only the blocks' own errors move it. Each side errs on its
+    own, and the differential gain is their mean.
+    """
+    gm = np.asarray(block_gm, dtype=float)
+    sigma = np.asarray(block_sigma, dtype=float)
+    if gm.shape != sigma.shape or gm.size < 2 or not (gm > 0).all() or not (sigma >= 0).all():
+        raise ModelError("block transconductances or sigmas are missing or not positive")
+    steps = []
+    for code in range(1, gm.size):
+        after = gm[:code + 1].sum()
+        before = gm[:code].sum()
+        weights = np.array([gm[j] * ((j <= code) / after - (j < code) / before) for j in range(gm.size)])
+        side = math.sqrt(np.sum((weights * sigma) ** 2))
+        steps.append(DB_PER_NEPER * side / math.sqrt(2))
+    return steps
+
+
+def offset_sigma_mv(groups):
+    """Untrimmed output offset sigma in mV: root-sum-square of the groups' sigmas in V."""
+    values = np.asarray(list(groups.values()), dtype=float)
+    if values.size == 0 or not np.isfinite(values).all() or (values < 0).any():
+        raise ModelError("offset groups are missing or not finite")
+    return 1e3 * math.sqrt(np.sum(values ** 2))
+
+
+def resistor_sigma(instances, coefficients):
+    """Relative sigma of rppd segments in parallel."""
+    per_segment = []
+    for width, length, _ in instances:
+        area_um2 = width * length * 1e12
+        per_segment.append(math.sqrt((coefficients["sheet_pct_um"] / 100) ** 2 / area_um2
+                                     + (coefficients["w_m"] / width) ** 2
+                                     + (coefficients["l_m"] / length) ** 2))
+    return math.sqrt(sum(sigma ** 2 for sigma in per_segment)) / len(per_segment)

@@ -1,0 +1,93 @@
+"""Device sizes read from the simulated netlist, as a cross-check and for mismatch areas."""
+
+from hgmodel.equations import ModelError, spice_number
+
+
+def subcircuit(path, name):
+    """Devices of one subcircuit: (instance, nodes, model, {parameter: value})."""
+    try:
+        lines = open(path, encoding="ascii", errors="replace").read().splitlines()
+    except OSError as error:
+        raise ModelError(f"cannot read {path}: {error.strerror}") from None
+    joined = []
+    for line in lines:
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            joined.append(line)
+    devices = None
+    for line in joined:
+        words = line.split()
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == name:
+            devices = []
+        elif words[0].lower() == ".ends" and devices is not None:
+            return devices
+        elif devices is not None and words[0][0].lower() == "x":
+            values = {}
+            nodes = []
+            for word in words[1:]:
+                if "=" in word:
+                    key, _, value = word.partition("=")
+                    values[key.lower()] = value
+                else:
+                    nodes.append(word)
+            model = nodes.pop()
+            devices.append((words[0], nodes, model, values))
+    raise ModelError(f"{path}: no subcircuit {name}")
+
+
+def mirror_groups(devices):
+    """NMOS instances of each group of the mirror array on the p side, found by connection.
+
+    Returns {group: [(width, length, fingers), ...]} for the diode, the unit and blocks 1 to 5.
+    An extracted core has one instance a finger, the schematic one a group.
+    """
+    groups = {}
+    for _, nodes, model, values in devices:
+        if model != "sg13_lv_nmos" or len(nodes) != 4:
+            continue
+        drain, gate, source, _ = nodes
+        if source != "vss":
+            continue
+        if drain == "dp" and gate == "dp":
+            group = "diode"
+        elif drain == "outp" and gate == "dp":
+            group = "unit"
+        elif drain == "outp" and gate.startswith("gp") and gate[2:].isdigit():
+            group = f"block{gate[2:]}"
+        else:
+            continue
+        fingers = int(spice_number(values.get("ng", "1")))
+        groups.setdefault(group, []).append(
+            (spice_number(values["w"]), spice_number(values["l"]), fingers))
+    expected = ["diode", "unit"] + [f"block{k}" for k in range(1, 6)]
+    missing = [group for group in expected if group not in groups]
+    if missing:
+        raise ModelError(f"mirror array has no {', '.join(missing)} fingers")
+    return groups
+
+
+def fingers(group):
+    return sum(count for _, _, count in group)
+
+
+def instances(devices, model, first, second):
+    """Instances of a model between two nodes, either way round: [(width, length, fingers)]."""
+    found = []
+    for _, nodes, device_model, values in devices:
+        if device_model == model and {nodes[0], nodes[1]} == {first, second}:
+            fingers = int(spice_number(values.get("ng", "1")))
+            found.append((spice_number(values["w"]), spice_number(values["l"]), fingers))
+    if not found:
+        raise ModelError(f"no {model} between {first} and {second}")
+    return found
+
+
+def gate_device(devices, model, drain, gate):
+    """The one instance of a model with the given drain and gate: (width, length)."""
+    found = [(spice_number(values["w"]), spice_number(values["l"]))
+             for _, nodes, device_model, values in devices
+             if device_model == model and nodes[0] == drain and nodes[1] == gate]
+    if len(found) != 1:
+        raise ModelError(f"{len(found)} {model} instances with drain {drain} and gate {gate}, expected 1")
+    return found[0]
