@@ -1,0 +1,225 @@
+import math
+
+import numpy as np
+import pytest
+
+from hgmodel import equations, kit, netlist
+from hgmodel.equations import ModelError
+from hgmodel.spice import SimulationError, parse_value, read_sections
+
+
+def _parameters(**changes):
+    # K = 2, R_out = 500 ohm and Rd/2 + 1/gm = 1 kohm, so code 0 is 0 dB
+    weights = [1, 1.259, 1.585, 1.995, 2.512, 3.162]
+    p = {
+        "gm": 2e-3, "g_ds_pair": 0.0, "g_tail": 0.0, "rd": 1000.0,
+        "g_dp": [1e-3] * 6, "g_mirror": [2e-3 * w for w in weights], "g_out": [2e-3] * 6,
+        "c_in": 0.0, "r_source": 25.0, "c_dp": 0.0, "c_out": 0.0, "tau_gate": [0.0] * 5,
+    }
+    p.update(changes)
+    return p
+
+
+# reading ngspice prints
+
+def test_sections_read_real_and_complex(cases):
+    sections = read_sections(cases / "model_pair.txt")
+    assert sections["drive g 1e+06"]["i(vdp)"] == complex(-2e-3, 0)
+    assert parse_value("1.5e-3") == 1.5e-3
+    assert parse_value("1,-2") == complex(1, -2)
+
+
+@pytest.mark.parametrize("name", ["model_garbled.txt", "model_nan.txt", "no_such_file.txt"])
+def test_sections_refuse_bad_input(cases, name):
+    with pytest.raises(SimulationError):
+        read_sections(cases / name)
+
+
+def test_differential_admittance_has_its_sign_and_scale(cases):
+    sections = read_sections(cases / "model_pair.txt")
+    assert equations._y(sections, "drive g 1e+06", "d").real == pytest.approx(4e-3)
+    assert equations._y(sections, "drive g 1e+06", "s").real == pytest.approx(-4e-3)
+    with pytest.raises(ModelError):
+        equations._y(sections, "drive o 1e+06", "d")
+
+
+# gain
+
+def test_gain_known_answers():
+    p = _parameters()
+    assert equations.gain_db(p, 0) == pytest.approx(0.0, abs=1e-9)
+    assert equations.gain_db(p, 5) == pytest.approx(20 * math.log10(3.162), abs=1e-9)
+    k, f, r_out = equations.architecture(p, 5)
+    assert (k, f, r_out) == pytest.approx((2.0, 3.162, 500.0))
+
+
+def test_gain_tail_and_pair_conductance():
+    # a tail of 2 mS halves R_s to 250 ohm; g_ds = gm/10 adds (500 + 1000)/10 ohm
+    assert equations.gain(_parameters(g_tail=2e-3), 0) == pytest.approx(1000 / 750)
+    assert equations.gain(_parameters(g_ds_pair=2e-4), 0) == pytest.approx(1000 / 1150)
+
+
+def test_gain_error_worst_in_either_order():
+    assert equations.gain_error_db([0, 2.1, 4.0], [0, 2.0, 4.3]) == pytest.approx(0.3)
+    assert equations.gain_error_db([0, 2.0, 4.3], [0, 2.1, 4.0]) == pytest.approx(0.3)
+    assert equations.gain_error_db([0, 2.3, 4.0], [0, 2.0, 4.1]) == pytest.approx(0.3)
+
+
+@pytest.mark.parametrize("model, transistors", [([0, 1], [0]), ([0, math.nan], [0, 1]), ([], [])])
+def test_gain_error_refuses_bad_input(model, transistors):
+    with pytest.raises(ModelError):
+        equations.gain_error_db(model, transistors)
+
+
+# bandwidth
+
+def test_bandwidth_of_one_output_pole():
+    c_out = 2e-3 / (2 * math.pi * 100e6)
+    assert equations.bandwidth_hz(_parameters(c_out=c_out), code=0) == pytest.approx(100e6, rel=1e-4)
+    assert equations.poles_mhz(_parameters(c_out=c_out, c_dp=1e-12, tau_gate=[1e-9] * 5))["output"] == \
+        pytest.approx(100.0)
+
+
+def test_bandwidth_of_two_equal_poles():
+    # two equal poles meet -3 dB at sqrt(sqrt(2) - 1) of the pole
+    c_out = 2e-3 / (2 * math.pi * 100e6)
+    c_dp = 1e-3 / (2 * math.pi * 100e6)
+    expected = 100e6 * math.sqrt(math.sqrt(2) - 1)
+    assert equations.bandwidth_hz(_parameters(c_out=c_out, c_dp=c_dp), code=0) == pytest.approx(expected, rel=1e-3)
+
+
+# mismatch
+
+COEFFICIENTS = {"vt_v_um": 4e-3, "mobility_um": 5e-3, "dw_m": 0.0, "dl_m": 0.0}
+
+
+def test_instance_sigma_known_answer():
+    sigma = equations.instance_sigma(1e-6, 1e-6, COEFFICIENTS, 10.0)
+    assert sigma == pytest.approx(math.hypot(0.04, 0.005))
+    assert equations.instance_sigma(4e-6, 1e-6, COEFFICIENTS, 10.0) == pytest.approx(sigma / 2)
+
+
+def test_group_of_four_fingers_halves_the_sigma():
+    one = equations.group_sigma([(1e-6, 1e-6, 1)], COEFFICIENTS, 10.0)
+    four = equations.group_sigma([(1e-6, 1e-6, 1)] * 4, COEFFICIENTS, 10.0)
+    assert four == pytest.approx(one / 2)
+
+
+def test_step_sigma_of_two_equal_blocks():
+    steps = equations.step_sigma_db([1.0, 1.0], [0.01, 0.01])
+    assert steps == pytest.approx([20 / math.log(10) * 0.01 / 2])
+
+
+def test_step_sigma_follows_the_block_that_joins():
+    # only the joining block's sigma grows the second step
+    low = equations.step_sigma_db([1.0, 1.0, 1.0], [0.01, 0.01, 0.01])
+    high = equations.step_sigma_db([1.0, 1.0, 1.0], [0.01, 0.01, 0.04])
+    assert high[0] == pytest.approx(low[0])
+    assert high[1] > 2 * low[1]
+
+
+@pytest.mark.parametrize("gm, sigma", [([1.0], [0.01]), ([1.0, -1.0], [0.01, 0.01]), ([1.0, 1.0], [0.01])])
+def test_step_sigma_refuses_bad_input(gm, sigma):
+    with pytest.raises(ModelError):
+        equations.step_sigma_db(gm, sigma)
+
+
+def test_offset_sigma_adds_groups_in_power():
+    assert equations.offset_sigma_mv({"a": 3e-3, "b": 4e-3}) == pytest.approx(5.0)
+    with pytest.raises(ModelError):
+        equations.offset_sigma_mv({"a": math.nan})
+
+
+def test_resistor_sigma_of_two_segments():
+    coefficients = {"sheet_pct_um": 2.0, "w_m": 0.0, "l_m": 0.0}
+    assert equations.resistor_sigma([(1e-6, 4e-6, 1)] * 2, coefficients) == pytest.approx(0.01 / math.sqrt(2))
+
+
+# distortion
+
+def _cubic_transfer(a=0.1, points=4001):
+    x = np.linspace(-1, 1, points)
+    pair = (x, -(x - a * x ** 3))
+    current = np.linspace(-2, 2, points)
+    return equations.static_transfer(pair, (current, current), (current, current))
+
+
+def test_static_transfer_keeps_the_sign():
+    transfer = _cubic_transfer()
+    assert transfer(0.1) == pytest.approx(0.1 - 0.1 * 0.1 ** 3, rel=1e-4)
+    assert transfer(-0.1) < 0
+
+
+def test_third_harmonic_of_a_cubic():
+    # y = x - a x^3 with a sine of peak A: HD3 = (a A^2 / 4) / (1 - 3 a A^2 / 4)
+    spectrum = equations.spectrum_dbc(_cubic_transfer(), 0.5)
+    expected = 20 * math.log10(0.00625 / 0.98125)
+    assert spectrum[2] == pytest.approx(expected, abs=0.05)
+    assert spectrum[1] < -80
+    assert equations.thd_dbc(spectrum) == pytest.approx(expected, abs=0.05)
+
+
+def test_amplitude_for_swing_of_a_gain_of_two():
+    x = np.linspace(-1, 1, 201)
+    transfer = equations.static_transfer((x, -2 * x), (x * 2, x * 2), (x * 2, x * 2))
+    assert equations.amplitude_for_swing(transfer, 0.3, 0.5) == pytest.approx(0.075, rel=1e-4)
+    with pytest.raises(ModelError):
+        equations.amplitude_for_swing(transfer, 3.0, 0.5)
+
+
+@pytest.mark.parametrize("broken", ["short", "nan", "falling"])
+def test_static_transfer_refuses_bad_sweeps(broken):
+    x = np.linspace(-1, 1, 11)
+    y = x.copy()
+    if broken == "short":
+        x, y = x[:3], y[:3]
+    elif broken == "nan":
+        y[4] = math.nan
+    else:
+        x = x[::-1]
+    with pytest.raises(ModelError):
+        equations.static_transfer((x, y), (x, x), (x, x))
+
+
+def test_linearity_error_of_a_straight_line_is_zero():
+    x = np.linspace(-1, 1, 201)
+    transfer = equations.static_transfer((x, -x), (x, x), (x, x))
+    vin, vout, error = equations.linearity(transfer, 0.5, points=11)
+    assert vout == pytest.approx(vin)
+    assert np.max(np.abs(error)) < 1e-9
+
+
+# kit and netlist
+
+def test_kit_mismatch_from_model_text(cases):
+    text = (cases / "model_mismatch.lib").read_text()
+    coefficients = kit.mos_mismatch("lv_nmos", text=text)
+    assert coefficients == {"vt_v_um": 0.004, "mobility_um": 0.005, "dw_m": 4e-9, "dl_m": 2e-9}
+    with pytest.raises(ModelError):
+        kit.mos_mismatch("lv_pmos", text=text)
+
+
+def test_kit_needs_its_folder(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(ModelError):
+        kit.mos_mismatch("lv_nmos")
+    with pytest.raises(ModelError):
+        kit.rppd_mismatch(pdk_root="/nokit")
+
+
+def test_netlist_groups_and_resistors(cases):
+    devices = netlist.subcircuit(cases / "model_core.spice", "hg_core")
+    assert len(netlist.instances(devices, "rppd", "vc", "outp")) == 2
+    with pytest.raises(ModelError, match="block2"):
+        netlist.mirror_groups(devices)
+    with pytest.raises(ModelError):
+        netlist.subcircuit(cases / "model_core.spice", "hg_pair")
+
+
+def test_spice_numbers():
+    assert equations.spice_number("0.5p") == pytest.approx(0.5e-12)
+    assert equations.spice_number("25") == 25
+    assert equations.spice_number("7.45u") == pytest.approx(7.45e-6)
+    assert equations.spice_number("2meg") == 2e6
+    with pytest.raises(ModelError):
+        equations.spice_number("p5")
