@@ -10,7 +10,8 @@ import sys
 import numpy as np
 
 from hgmeas.wrdata import MeasurementError, read_wrdata
-from hgmodel import decks, equations, kit, netlist
+from hgmeas.noise import read_noise_summary
+from hgmodel import decks, equations, kit, netlist, noise
 from hgmodel.spice import SimulationError, need, read_sections, run
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -19,7 +20,8 @@ THD_SWINGS = [0.05 * k for k in range(1, 17)]
 
 
 def _environment():
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD")
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD",
+             "SIGNOFF_TEMP")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise SimulationError(f"not set: {', '.join(missing)} (run through signoff)")
@@ -33,20 +35,30 @@ def _simulate(folder, name, text, output):
     return read_sections(folder / output)
 
 
+OP_AGREEMENT_V = 1e-3
+
+
 def operating_points(sections, vdd):
-    """Port voltages of each code's operating point from the reference run."""
-    points = {}
-    for code in decks.CODES:
-        values = sections.get(f"op {code}")
-        if values is None:
-            raise SimulationError(f"reference run has no operating point at code {code}")
+    """Port voltages of each code's operating point from the reference run.
+
+    Base-and-active switching keeps every block's DC current at every code, so the
+    operating point is solved at codes 0 and 5 only and the codes between take that of
+    code 5. The two must agree within OP_AGREEMENT_V on every port.
+    """
+    solved = {}
+    for code in decks.OP_CODES:
         point = {"vdd": vdd}
         for net in decks.INNER_NETS:
             point[net] = _real(need(sections, f"op {code}", f"v(xdut.{net})"))
         for net in decks.PIN_NETS:
             point[net] = _real(need(sections, f"op {code}", f"v({net})"))
-        points[code] = point
-    return points
+        solved[code] = point
+    first, last = (solved[code] for code in decks.OP_CODES)
+    for net in decks.INNER_NETS + ("outp", "outn"):
+        if abs(first[net] - last[net]) > OP_AGREEMENT_V:
+            raise SimulationError(f"{net} moves {1e3 * (last[net] - first[net]):.2f} mV between codes"
+                                  f" {decks.OP_CODES[0]} and {decks.OP_CODES[-1]}")
+    return {code: solved.get(code, last) for code in decks.CODES}
 
 
 def reference_gains(sections):
@@ -183,6 +195,39 @@ def mismatch(p, core, pair, cells):
     }
 
 
+def input_noise(folder, header, cells, ops, pair, core, source_resistance, temperature):
+    """Input-referred noise at 10 MHz by device group, from each block's own noise currents."""
+    at = f"{decks.NOISE_FREQUENCY:g}"
+    y = equations._y
+    core_source = y(core, "code 5 drive s 1e+06", "s")
+    source_node = y(pair, f"drive s {at}", "s") + core_source
+    source_weight = (-y(pair, f"drive s {at}", "d") / source_node).real
+    diode_node = y(pair, f"drive d {at}", "d") + y(core, f"code 5 drive d {at}", "d")
+    output_weight = (diode_node / y(core, f"code 5 drive d {at}", "o")).real
+    transconductance = abs(y(pair, f"drive g {at}", "d")
+                           - y(pair, f"drive s {at}", "d") * y(pair, f"drive g {at}", "s") / source_node)
+
+    summaries = []
+    for name, text in (
+            ("pair_noise", decks.pair_noise(header, cells, ops[5], source_weight)),
+            ("core_noise", decks.core_noise(header, cells, ops[5], source_weight, output_weight)),
+            ("loads_noise", decks.loads_noise(header, cells, ops[5], output_weight))):
+        path = _simulate_file(folder, name, text)
+        _, _, devices = read_noise_summary(path)
+        summaries.append((devices, noise.device_parts(path, devices)))
+    core_groups = noise.classify_core(netlist.subcircuit(cells, "hg_core"))
+    groups = noise.referred_groups(summaries, transconductance, core_groups)
+    densities = {group: density for group, (density, _) in groups.items()}
+    densities["source"] = noise.source_noise(source_resistance, temperature)
+    return {
+        "noise_nv": 1e9 * noise.total_noise(densities),
+        "noise_groups": {group: 1e9 * value for group, value in sorted(densities.items())},
+        "noise_flicker_nv": {group: 1e9 * flicker for group, (_, flicker) in sorted(groups.items())},
+        "noise_weights": {"source_node": source_weight, "output": output_weight,
+                          "transconductance_ms": 1e3 * transconductance},
+    }
+
+
 PARAMETER_SOURCES = {
     "gm_pair_ms": ("gm", 1e3, "mS", "hg_pair ac, gate drive, drains and sources held"),
     "gds_pair_us": ("g_ds_pair", 1e6, "uS", "hg_pair ac, drain drive"),
@@ -249,6 +294,8 @@ def main(argv=None):
         spread = mismatch(p, core, pair, cells)
         diode_current = -need(core, "op 5", "i(vdp)").real
         distorted = distortion(folder, header, cells, ops, diode_current)
+        noisy = input_noise(folder, header, cells, ops, pair, core, source_resistance,
+                            float(environment["SIGNOFF_TEMP"]))
     except (SimulationError, equations.ModelError, MeasurementError) as failure:
         print(f"hgmodel: {failure}", file=sys.stderr)
         return 1
@@ -262,6 +309,10 @@ def main(argv=None):
         "gain_error_db": error,
         "bw_mhz": bandwidth,
         "poles_mhz": poles,
+        "noise_nv": noisy["noise_nv"],
+        "noise_groups": noisy["noise_groups"],
+        "noise_flicker_nv": noisy["noise_flicker_nv"],
+        "noise_weights": noisy["noise_weights"],
         "step_sigma_db": spread["step_sigma_db"],
         "offset_sigma_mv": spread["offset_sigma_mv"],
         "offset_groups_mv": spread["offset_groups_mv"],
@@ -275,6 +326,7 @@ def main(argv=None):
     print(f"gain_error_db = {error:.4f}")
     print(f"thd_dbc = {distorted['thd_dbc']:.2f}")
     print(f"model_bw_mhz = {bandwidth:.2f}")
+    print(f"model_noise_nv = {noisy['noise_nv']:.3f}")
     print(f"model_offset_sigma_mv = {spread['offset_sigma_mv']:.3f}")
     print(f"model_step_sigma_db = {max(spread['step_sigma_db']):.4f}")
     for code in decks.CODES:

@@ -1,6 +1,7 @@
 """ngspice decks of the model bench: the whole amplifier as reference, and its blocks."""
 
 CODES = range(6)
+OP_CODES = (0, 5)
 FREQUENCIES = (1e6, 10e6, 50e6)
 INNER_NETS = ("dp", "dn", "sp", "sn", "vc", "vrep", "pbias", "nbias")
 PIN_NETS = ("inp", "inn", "outp", "outn", "vicm", "vocm", "cal", "done", "clk",
@@ -35,17 +36,18 @@ def reference(root, header, netlist, output="reference.txt"):
         ".control",
         "set num_threads=1",
         f"echo \"\" > {output}",
-        "foreach c " + " ".join(str(code) for code in CODES),
-        "  alterparam code=$c",
-        "  reset",
-        "  op",
-        f"  echo \"# op $c\" >> {output}",
-        f"  print {' '.join(nets)} >> {output}",
-        "  ac lin 1 1e6 1e6",
-        "  let g = db(mag(v(outp)-v(outn)))",
-        f"  echo \"# gain $c\" >> {output}",
-        f"  echo \"gain_db = $&g\" >> {output}",
-        "end",
+    ]
+    for code in CODES:
+        lines += [f"alterparam code={code}", "reset"]
+        if code in OP_CODES:
+            lines += ["op", f"echo \"# op {code}\" >> {output}", f"print {' '.join(nets)} >> {output}"]
+        lines += [
+            "ac lin 1 1e6 1e6",
+            "let g = db(mag(v(outp)-v(outn)))",
+            f"echo \"# gain {code}\" >> {output}",
+            f"echo \"gain_db = $&g\" >> {output}",
+        ]
+    lines += [
         ".endc",
         ".end",
     ]
@@ -136,12 +138,16 @@ def core(header, netlist, ops, output="core.txt"):
         lines += _code_alters(code, ops[code], vdd)
         lines += ["op", f"echo \"# op {code}\" >> {output}",
                   f"print {' '.join(f'i(v{port})' for port in measured)} >> {output}"]
-        lines += _drive_lines(output, f"code {code} drive d", _differential("dp", "dn"), measured)
-        lines += _drive_lines(output, f"code {code} drive o", _differential("outp", "outn"), measured)
-        lines += _drive_lines(output, f"code {code} drive s", _differential("sp", "sn"), measured,
-                              frequencies=(1e6,))
-        lines += _drive_lines(output, f"code {code} drive c", [("vc", 1, 0)], measured,
-                              frequencies=(1e6,))
+        last = code == CODES[-1]
+        lines += _drive_lines(output, f"code {code} drive d", _differential("dp", "dn"), measured,
+                              frequencies=FREQUENCIES if last else (FREQUENCIES[0], FREQUENCIES[-1]))
+        lines += _drive_lines(output, f"code {code} drive o", _differential("outp", "outn"), measured,
+                              frequencies=(FREQUENCIES[0], FREQUENCIES[-1]) if last else (FREQUENCIES[0],))
+        if last:
+            lines += _drive_lines(output, f"code {code} drive s", _differential("sp", "sn"), measured,
+                                  frequencies=(1e6,))
+            lines += _drive_lines(output, f"code {code} drive c", [("vc", 1, 0)], measured,
+                                  frequencies=(1e6,))
 
     # mirror slope: the gain at code 0 with both diode nodes raised
     step = SELECT_SLOPE_MV / 1e3
@@ -248,4 +254,58 @@ def load_sweep(header, netlist, op, output="load_sweep.txt"):
     lines += ["", ".control", "set num_threads=1",
               f"dc Vsweep {-LOAD_SWEEP_V:.6g} {LOAD_SWEEP_V + step / 2:.6g} {step:.6g}",
               f"wrdata {output} i(voutp) i(voutn)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+NOISE_FREQUENCY = 10e6
+
+
+def _noise_lines(output, source):
+    return ["", ".control", "set num_threads=1",
+            f"noise v(no) {source} lin 1 {NOISE_FREQUENCY:g} {NOISE_FREQUENCY:g} 1",
+            "setplot noise1", f"print all > {output}", ".endc", ".end"]
+
+
+def _sensed(ports):
+    return [f"H{port} h{port} 0 V{port} 1" for port in ports]
+
+
+def pair_noise(header, netlist, op, source_weight, output="pair_noise.txt"):
+    """hg_pair's noise as the current it drives into the diode nodes once its sources are free.
+
+    source_weight is the share of a source-node current that reaches the drain with Rd
+    and the pair in place.
+    """
+    lines = _head("hg_pair noise currents, ports held", header, netlist)
+    lines += [f".param vdd={op['vdd']:.9g}", "Xpair vdd 0 inp inn vicm cal pbias sp sn dp dn hg_pair",
+              "Vvdd vdd 0 dc {vdd}"]
+    lines += [_held(port, port, op[port]) for port in PAIR_PORTS + ("vicm", "cal", "pbias")]
+    lines += _sensed(("dp", "dn", "sp", "sn"))
+    lines.append(f"Bno no 0 v=v(hdp)-v(hdn)+{source_weight:.9g}*(v(hsp)-v(hsn))")
+    lines += _noise_lines(output, "Vvicm")
+    return "\n".join(lines) + "\n"
+
+
+def core_noise(header, netlist, op, source_weight, output_weight, output="core_noise.txt"):
+    """hg_core's noise at the 10 dB code, referred to a current into the diode nodes."""
+    lines = _head("hg_core noise currents at code 5, ports held", header, netlist)
+    lines += [f".param vdd={op['vdd']:.9g}", "Vvdd vdd 0 dc {vdd}"]
+    lines += _core_instances(selects=False)[:1] + _selects() + _select_code(5, op["vdd"])
+    lines += _held_core(op)
+    lines += _sensed(("dp", "dn", "sp", "sn", "outp", "outn"))
+    lines.append(f"Bno no 0 v=v(hdp)-v(hdn)+{source_weight:.9g}*(v(hsp)-v(hsn))"
+                 f"-{output_weight:.9g}*(v(houtp)-v(houtn))")
+    lines += _noise_lines(output, "Vvc")
+    return "\n".join(lines) + "\n"
+
+
+def loads_noise(header, netlist, op, output_weight, output="loads_noise.txt"):
+    """Trim DAC and latch noise at the outputs, referred to a current into the diode nodes."""
+    lines = _head("trim DAC and latch noise currents, outputs held", header, netlist)
+    lines += [f".param vdd={op['vdd']:.9g}", "Vvdd vdd 0 dc {vdd}"]
+    lines += _load_instances(op)
+    lines += [_held("outp", "outp", op["outp"]), _held("outn", "outn", op["outn"])]
+    lines += _sensed(("outp", "outn"))
+    lines.append(f"Bno no 0 v=-{output_weight:.9g}*(v(houtp)-v(houtn))")
+    lines += _noise_lines(output, "Vnbias")
     return "\n".join(lines) + "\n"

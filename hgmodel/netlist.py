@@ -33,6 +33,9 @@ def subcircuit(path, name):
                     nodes.append(word)
             model = nodes.pop()
             devices.append((words[0], nodes, model, values))
+        elif devices is not None and words[0][0].isalpha():
+            # primitives such as the extractor's resistors on floating nets
+            devices.append((words[0], words[1:3], words[0][0].lower(), {}))
     raise ModelError(f"{path}: no subcircuit {name}")
 
 

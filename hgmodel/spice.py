@@ -20,11 +20,13 @@ def run(deck_path, timeout=600):
                                     stdout=log, stderr=subprocess.STDOUT, timeout=timeout).returncode
         except subprocess.TimeoutExpired:
             raise SimulationError(f"{deck_path.name}: no result after {timeout} s") from None
+    # ngspice warns of a singular matrix while it steps gmin and then converges, so
+    # only errors and aborted analyses count here; a missing figure fails later.
     text = log_path.read_text(errors="replace")
     for line in text.splitlines():
-        lowered = line.lower()
-        if lowered.startswith("error") or "fatal" in lowered or "no convergence" in lowered \
-                or "timestep too small" in lowered or "singular matrix" in lowered:
+        lowered = line.strip().lower()
+        if lowered.startswith("error") or "fatal" in lowered or "aborted" in lowered \
+                or "timestep too small" in lowered:
             raise SimulationError(f"{deck_path.name}: {line.strip()} (see {log_path})")
     if status != 0:
         raise SimulationError(f"{deck_path.name}: ngspice exit status {status} (see {log_path})")
