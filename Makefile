@@ -8,7 +8,7 @@ export KLAYOUT_PATH
 comma := ,
 space := $(subst ,, )
 
-.PHONY: all build typ test corners crossings clean layout extract layout-png
+.PHONY: all build typ test corners crossings model clean layout extract layout-png
 
 all: build
 
@@ -87,6 +87,22 @@ crossings: build
 	  --run "build/crossings/blocks|build/crossings/blocks.log|build/crossings/blocks.status|signoff sim $(CROSSINGS_CONFIG) $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(CORES)" \
 	  --run "build/crossings/fullscale|build/crossings/fullscale.log|build/crossings/fullscale.status|signoff sim $(CROSSINGS_CONFIG) fullscale --corner ss_cold,ss_hot -j $(CORES)" \
 	  --out doc/crossings.md
+
+# the model bench at the four corners beside the ac and noise benches, and the gain and trim
+# benches' mismatch samples at typical; build/model/CORNER.json and doc/model.md
+MODEL_BENCHES := model ac noise
+MODEL_SAMPLED := gain trim
+
+model: build
+	@mkdir -p build/model
+	signoff sim $(CONFIG) $(MODEL_BENCHES) --corner $(CORNERS) --samples 0 -j $(CORES) \
+	  --out build/model/nominal > build/model/nominal.log 2>&1; echo $$? > build/model/nominal.status
+	signoff sim $(CONFIG) $(MODEL_SAMPLED) --corner typ -j $(CORES) \
+	  --out build/model/mismatch > build/model/mismatch.log 2>&1; echo $$? > build/model/mismatch.status
+	$(PYTHON) tools/model_table.py --corners $(CORNERS) --collect build/model \
+	  --nominal "build/model/nominal|build/model/nominal.log|build/model/nominal.status|signoff sim $(CONFIG) $(MODEL_BENCHES) --corner $(CORNERS) --samples 0" \
+	  --mismatch "build/model/mismatch|build/model/mismatch.log|build/model/mismatch.status|signoff sim $(CONFIG) $(MODEL_SAMPLED) --corner typ" \
+	  --out doc/model.md
 
 # what CI runs
 test: build

@@ -67,6 +67,7 @@ The project needs ngspice 45 with its Icarus bridge (ivlng), Icarus Verilog 13, 
     make layout-png       # doc/hg_core_layout.png from the GDS
     make corners          # every bench at the four corners and the mismatch rows, into doc/corners.md
     make crossings        # the blocks' shortest benches at the crossings, into doc/crossings.md
+    make model            # the Python model against the transistors at the four corners, into doc/model.md
 
 The drawn core needs KLayout with IHP's PCells (`KLAYOUT_PATH`, which the Makefile sets from `PDK_ROOT`), and its sign-off needs Magic and netgen. The design note on the drawn core, under doc/notes/, gives its floorplan and extracted figures. `make corners` and `make crossings` run `CORES` jobs at once (2 unless set).
 
