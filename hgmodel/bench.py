@@ -35,30 +35,17 @@ def _simulate(folder, name, text, output):
     return read_sections(folder / output)
 
 
-OP_AGREEMENT_V = 1e-3
-
-
 def operating_points(sections, vdd):
-    """Port voltages of each code's operating point from the reference run.
-
-    Base-and-active switching keeps every block's DC current at every code, so the
-    operating point is solved at codes 0 and 5 only and the codes between take that of
-    code 5. The two must agree within OP_AGREEMENT_V on every port.
-    """
-    solved = {}
-    for code in decks.OP_CODES:
+    """Port voltages of each code's operating point from the reference run."""
+    points = {}
+    for code in decks.CODES:
         point = {"vdd": vdd}
         for net in decks.INNER_NETS:
             point[net] = _real(need(sections, f"op {code}", f"v(xdut.{net})"))
         for net in decks.PIN_NETS:
             point[net] = _real(need(sections, f"op {code}", f"v({net})"))
-        solved[code] = point
-    first, last = (solved[code] for code in decks.OP_CODES)
-    for net in decks.INNER_NETS + ("outp", "outn"):
-        if abs(first[net] - last[net]) > OP_AGREEMENT_V:
-            raise SimulationError(f"{net} moves {1e3 * (last[net] - first[net]):.2f} mV between codes"
-                                  f" {decks.OP_CODES[0]} and {decks.OP_CODES[-1]}")
-    return {code: solved.get(code, last) for code in decks.CODES}
+        points[code] = point
+    return points
 
 
 def reference_gains(sections):

@@ -1,7 +1,6 @@
 """ngspice decks of the model bench: the whole amplifier as reference, and its blocks."""
 
 CODES = range(6)
-OP_CODES = (0, 5)
 FREQUENCIES = (1e6, 10e6, 50e6)
 INNER_NETS = ("dp", "dn", "sp", "sn", "vc", "vrep", "pbias", "nbias")
 PIN_NETS = ("inp", "inn", "outp", "outn", "vicm", "vocm", "cal", "done", "clk",
@@ -39,8 +38,7 @@ def reference(root, header, netlist, output="reference.txt"):
     ]
     for code in CODES:
         lines += [f"alterparam code={code}", "reset"]
-        if code in OP_CODES:
-            lines += ["op", f"echo \"# op {code}\" >> {output}", f"print {' '.join(nets)} >> {output}"]
+        lines += ["op", f"echo \"# op {code}\" >> {output}", f"print {' '.join(nets)} >> {output}"]
         lines += [
             "ac lin 1 1e6 1e6",
             "let g = db(mag(v(outp)-v(outn)))",
