@@ -203,6 +203,17 @@ def _selects():
     return [f"Xsel{k} vdd 0 g{k} cal live{k} base{k} baseb{k} hg_select" for k in range(1, 6)]
 
 
+def _sweep_lines(output, span, measured):
+    step = _step(span)
+    return ["", ".control", "set num_threads=1",
+            f"dc Vsweep {-span:.6g} {span + step / 2:.6g} {step:.6g}",
+            f"wrdata {output} {' '.join(f'i(v{port})' for port in measured)}", ".endc", ".end"]
+
+
+def _core_at(code, vdd):
+    return _core_instances(selects=False) + _selects() + _select_code(code, vdd)
+
+
 def pair_sweep(header, netlist, op, output="pair_sweep.txt"):
     """Pair's differential drain current against differential input, Rd from hg_core.
 
@@ -216,12 +227,9 @@ def pair_sweep(header, netlist, op, output="pair_sweep.txt"):
               _held("vicm", "vicm", op["vicm"]),
               "Vsweep sweep 0 dc 0",
               "Einp inp vicm sweep 0 0.5", "Einn inn vicm sweep 0 -0.5"]
-    lines += _core_instances(selects=False)[:1] + _selects() + _select_code(5, op["vdd"])
+    lines += _core_at(5, op["vdd"])
     lines += [port for port in _held_core(op) if not port.startswith(("Vsp", "Vsn"))]
-    step = _step(PAIR_SWEEP_V)
-    lines += ["", ".control", "set num_threads=1",
-              f"dc Vsweep {-PAIR_SWEEP_V:.6g} {PAIR_SWEEP_V + step / 2:.6g} {step:.6g}",
-              f"wrdata {output} i(vmp) i(vmn)", ".endc", ".end"]
+    lines += _sweep_lines(output, PAIR_SWEEP_V, ("mp", "mn"))
     return "\n".join(lines) + "\n"
 
 
@@ -230,12 +238,9 @@ def mirror_sweep(header, netlist, op, diode_current, output="mirror_sweep.txt"):
     lines = _head("hg_core DC current transfer, outputs held", header, netlist)
     lines += [f".param vdd={op['vdd']:.9g}", "Vvdd vdd 0 dc {vdd}", "Vsweep sweep 0 dc 0",
               f"Bdp 0 dp i={diode_current:.9g}+v(sweep)/2", f"Bdn 0 dn i={diode_current:.9g}-v(sweep)/2"]
-    lines += _core_instances(selects=False)[:1] + _selects() + _select_code(5, op["vdd"])
+    lines += _core_at(5, op["vdd"])
     lines += _held_core(op, drains=False)
-    step = _step(MIRROR_SWEEP_A)
-    lines += ["", ".control", "set num_threads=1",
-              f"dc Vsweep {-MIRROR_SWEEP_A:.6g} {MIRROR_SWEEP_A + step / 2:.6g} {step:.6g}",
-              f"wrdata {output} i(voutp) i(voutn)", ".endc", ".end"]
+    lines += _sweep_lines(output, MIRROR_SWEEP_A, ("outp", "outn"))
     return "\n".join(lines) + "\n"
 
 
@@ -245,13 +250,10 @@ def load_sweep(header, netlist, op, output="load_sweep.txt"):
     lines += [f".param vdd={op['vdd']:.9g}", "Vvdd vdd 0 dc {vdd}", "Vsweep sweep 0 dc 0",
               f"Voutp outp xp dc {op['outp']:.9g}", f"Voutn outn xn dc {op['outn']:.9g}",
               "Exp xp 0 sweep 0 0.5", "Exn xn 0 sweep 0 -0.5"]
-    lines += _core_instances(selects=False)[:1] + _selects() + _select_code(5, op["vdd"])
+    lines += _core_at(5, op["vdd"])
     lines += [port for port in _held_core(op) if not port.startswith(("Voutp", "Voutn", "Vnbias"))]
     lines += _load_instances(op, cal=False)
-    step = _step(LOAD_SWEEP_V)
-    lines += ["", ".control", "set num_threads=1",
-              f"dc Vsweep {-LOAD_SWEEP_V:.6g} {LOAD_SWEEP_V + step / 2:.6g} {step:.6g}",
-              f"wrdata {output} i(voutp) i(voutn)", ".endc", ".end"]
+    lines += _sweep_lines(output, LOAD_SWEEP_V, ("outp", "outn"))
     return "\n".join(lines) + "\n"
 
 
@@ -288,7 +290,7 @@ def core_noise(header, netlist, op, source_weight, output_weight, output="core_n
     """hg_core's noise at the 10 dB code, referred to a current into the diode nodes."""
     lines = _head("hg_core noise currents at code 5, ports held", header, netlist)
     lines += [f".param vdd={op['vdd']:.9g}", "Vvdd vdd 0 dc {vdd}"]
-    lines += _core_instances(selects=False)[:1] + _selects() + _select_code(5, op["vdd"])
+    lines += _core_at(5, op["vdd"])
     lines += _held_core(op)
     lines += _sensed(("dp", "dn", "sp", "sn", "outp", "outn"))
     lines.append(f"Bno no 0 v=v(hdp)-v(hdn)+{source_weight:.9g}*(v(hsp)-v(hsn))"

@@ -12,9 +12,9 @@ def test_printed_figures_by_bench_and_corner(tmp_path):
     log = tmp_path / "run.log"
     log.write_text("ac typ: gain_db=9.8, bw_mhz=126.3, peaking_db=0.0\n"
                    "noise ss_hot: vn_nv=11.4\nrow noise, met on the schematic\n")
-    printed = model_table.read_printed(log)
-    assert printed["ac"]["typ"]["bw_mhz"] == 126.3
-    assert printed["noise"]["ss_hot"] == {"vn_nv": 11.4}
+    printed = model_table.read_printed(log, ["typ", "ss_hot"])
+    assert model_table.number(printed["ac"]["typ"]["bw_mhz"], 1) == "126.3"
+    assert model_table.number(printed["noise"]["ss_hot"]["vn_nv"], 1) == "11.4"
 
 
 def test_samples_need_every_figure(tmp_path):

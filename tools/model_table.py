@@ -9,24 +9,9 @@ import statistics
 import sys
 from pathlib import Path
 
-FIGURE_LINE = re.compile(r"^(\w+) (\w+): (\w+=\S+(?:, \w+=\S+)*)$")
+from results_table import read_printed
+
 VALUE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
-
-
-class TableError(Exception):
-    pass
-
-
-def read_printed(log):
-    """Figures printed at nominal devices, as {bench: {corner: {name: value}}}."""
-    printed = {}
-    for line in Path(log).read_text().splitlines():
-        match = FIGURE_LINE.match(line)
-        if match:
-            bench, corner, figures = match.groups()
-            pairs = dict(item.split("=", 1) for item in figures.split(", "))
-            printed.setdefault(bench, {})[corner] = {name: float(value) for name, value in pairs.items()}
-    return printed
 
 
 def read_samples(folder, bench, log_name, names):
@@ -50,9 +35,10 @@ def sigma(values):
 
 
 def number(value, digits=3):
-    if value is None or (isinstance(value, float) and math.isnan(value)):
+    if value is None:
         return "no figure"
-    return f"{value:.{digits}f}"
+    value = float(value)
+    return "no figure" if math.isnan(value) else f"{value:.{digits}f}"
 
 
 def main(argv=None):
@@ -82,7 +68,7 @@ def main(argv=None):
         status = Path(status_file).read_text().strip() if Path(status_file).exists() else "missing"
         if status != "0":
             failures.append(f"`{command}` ended with status {status}.")
-    printed = read_printed(nominal_log) if Path(nominal_log).exists() else {}
+    printed = read_printed(nominal_log, corners) if Path(nominal_log).exists() else {}
 
     gain_names = [f"gain_code{code}_db" for code in range(6)]
     gain_samples = read_samples(mismatch_folder, "gain", "post.log", gain_names)

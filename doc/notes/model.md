@@ -1,0 +1,86 @@
+# The Python model
+
+The model in `hgmodel/` predicts the gain at each code, the bandwidth at 10 dB, the step and offset sigmas, the input noise and the distortion from small simulations of the blocks at one corner. Every parameter comes from those simulations, which the model bench makes afresh at each corner. Nothing is typed in except the finger sizes that the netlist gives and the kit's mismatch coefficients, which are read from the PDK's model files.
+
+The bench (`signoff sim signoff/hammock_gain.toml model --corner typ`) runs these decks in `$SIGNOFF_DIR`:
+
+| Deck | What it holds | What the model takes from it |
+|---|---|---|
+| reference | the whole amplifier in the gain bench's fixture | port voltages at each code's operating point, and the transistors' gain at 1 MHz at each code |
+| pair | hg_pair with every port held at the operating point | gm, g_ds, the tail's conductance and gm, input capacitance |
+| core | hg_core with its five hg_select drivers, ports held, at each code | diode node conductance, mirror transconductance, output conductance, Rd, RL, capacitances, gate-net delays |
+| loads | hg_trimdac, hg_latch and the 0.5 pF loads on held outputs | their conductance and capacitance at the outputs |
+| pair_sweep, mirror_sweep, load_sweep | DC transfers at the 10 dB code | the static transfer for linearity and THD |
+| pair_noise, core_noise, loads_noise | .noise of each block with its ports held | device noise currents at 10 MHz |
+
+A port is held by a voltage source at the reference run's operating point, and small-signal figures are currents through those sources with a differential ac drive (+0.5 V on one side, -0.5 V on the other). hg_core is the extraction in the sign-off, so we never name a device inside it. Only the noise split looks at its instances, and it sorts them by what they connect to in `$SIGNOFF_NETLIST`.
+
+## Gain
+
+Per side, with v_g half the differential input:
+
+    Av = K · F · R_out / (R_s + 1/gm + (g_ds/gm)(R_s + 1/g_dp))
+
+| Term | Meaning | From |
+|---|---|---|
+| gm | the pair's transconductance with source and drain held | pair, gate drive |
+| R_s | Rd/2 in parallel with the tail's output resistance | core, source drive (Rd); pair, source drive (tail) |
+| g_ds | the pair's own output conductance | pair, drain drive |
+| g_dp | conductance into hg_core at the diode node | core, diode drive |
+| K | unit output's transconductance over g_dp | core, diode drive at code 0 |
+| F | mirror transconductance at the code over that at code 0 | core, diode drive at each code |
+| R_out | RL in parallel with the array, trim DAC and latch | core and loads, output drive |
+
+This is the architecture's Av = K·F·RL/(Rd/2 + 1/gm) with the parts that the transistors add. Without the g_ds term the model read 0.185 dB low at every code at typ. The pair's g_ds is 2 % of its gm, and the diode node moves almost as much as the gate, so g_ds feeds back through R_s. With it the model meets the whole amplifier within 0.001 dB at typ and ss_cold.
+
+## Bandwidth
+
+The model's response at 10 dB has these poles: the output pole from R_out and the output node's capacitance, the mirror pole from g_dp and the diode node's capacitance, and one gate-net pole behind each select switch. The capacitances are the imaginary parts of the held-port admittances at 50 MHz. A block's gate-net delay comes from the phase of the transconductance it adds when it is selected. The source's 25 ohm against the pair's input capacitance adds one more pole. The -3 dB point is found on the full expression, not from the dominant pole alone.
+
+## Mismatch
+
+Each step of the gain depends only on the gain blocks' transconductances, because the diode and the loads are common to both codes. Each group's relative gm sigma uses the kit's per-instance terms (V_T, mobility, dW, dL), with the V_T term weighted by d ln(gm)/dV_GS. The core deck measures that slope at code 0 with both diode nodes raised by 5 mV. An extracted core has one instance a finger, so the kit draws dW and dL once a finger, and the model follows whichever netlist is simulated.
+
+The untrimmed offset at 10 dB adds in power the output offsets of the mirrors, the diodes, the pair, the tails and RL. The current terms use the diode's gm/I. The trim DAC's own mismatch is not in the model.
+
+## Noise
+
+Each block's noise comes from its own .noise run with its ports held, as currents through the holding sources. The output of each run is one combination of these currents: the drain current that reaches the diode node once the source nodes are free (a source-node current reaches it with the weight -Y_ds/(Y_ss + 2/Rd)), and the output currents referred back to the diode node through the mirror. Dividing by the pair's transconductance refers the result to the input. The source's two 25 ohm resistors are added as thermal noise at the corner's temperature. Every group is reported alone, with its flicker part.
+
+## Distortion
+
+The THD comes from three DC transfers at the 10 dB code: the pair's differential drain current against differential input (with the core's Rd between its sources), the core's output current into held outputs against a differential current into its diodes, and the current that the core, trim DAC and latch draw at the outputs against the output voltage with the mirror gates held. The model composes them into one static transfer and takes the spectrum of a sine through it. The THD is memoryless. It says nothing about distortion that the poles add at 10 MHz.
+
+## Results
+
+The figures below come from `make model` (`signoff sim signoff/hammock_gain.toml model ac noise --corner typ,ss_cold,ss_hot,ff_cold --samples 0`), with hg_core extracted (capacitance only) and the other blocks as schematics. `doc/model.md` holds the full tables from the same run.
+
+| Corner | Largest gain difference | Model bandwidth | ac bench | Model noise | noise bench | Model THD at 300 mVppd |
+|---|---|---|---|---|---|---|
+| typ | 0.0003 dB | 131.8 MHz | 123.1 MHz | 9.73 nV/rtHz | 9.72 nV/rtHz | -55.6 dBc |
+| ss_cold | 0.0009 dB | 128.4 MHz | 110.8 MHz | 9.83 nV/rtHz | 9.79 nV/rtHz | -57.1 dBc |
+| ss_hot | 0.0004 dB | 112.8 MHz | 104.1 MHz | 11.44 nV/rtHz | 11.42 nV/rtHz | -55.8 dBc |
+| ff_cold | 0.0002 dB | 149.8 MHz | 139.6 MHz | 8.41 nV/rtHz | 8.40 nV/rtHz | -54.8 dBc |
+
+The gain meets the transistors well within the specification's 0.15 dB at every corner, and the noise within 0.5 %. The model's bandwidth reads 7 % (typ) to 16 % (ss_cold) above the ac bench. It takes its capacitances at 50 MHz and gives each gate net one pole, and at ss_cold the select switches are barely on, so the gate nets behave as distributed RC lines that one pole does not describe. No row judges the model's bandwidth, and the bandwidth row itself is judged on the ac bench.
+
+At typ the same `make model` run also sampled the gain and trim benches (`signoff sim signoff/hammock_gain.toml gain trim --corner typ`, 30 samples each, extracted core). The model's step sigmas are 0.010 to 0.016 dB against 0.011 to 0.017 dB from the gain bench's samples, and the step that the model and the samples both rank first is 0 to 1. The model puts the untrimmed offset at 7.87 mV sigma, against 7.08 mV from the trim bench. Thirty samples give a sigma to about 13 % (one standard error), so both agree within what the samples can tell. The diodes take most of the offset (6.9 mV of the 7.9 mV), because all five blocks and the unit follow one 19-finger diode at 10 dB.
+
+The whole of `make model` took 852 s with `CORES=2`.
+
+## Attempts
+
+| Attempt | Figure | Run |
+|---|---|---|
+| Av = K·F·R_out/(R_s + 1/gm), pair g_ds added to the diode node | 0.1855 dB at every code, model low | `signoff sim signoff/hammock_gain.toml model --corner typ` |
+| g_ds fed back through R_s and 1/g_dp | 0.0003 dB | same |
+| operating point solved at codes 0 and 5 only, required to agree within 1 mV | ss_cold stopped the bench: outp moves 3.1 mV between codes | `signoff run` of the planted fault, ss_cold |
+| operating point solved at every code | 0.0009 dB at ss_cold | `signoff sim signoff/hammock_gain.toml model --corner ss_cold` |
+
+## Planted fault
+
+`tests/faults/select_bit_copied.patch` wires gain block 4's driver to g3, as if its line in hg_pga had been copied from block 3's. The whole amplifier then gains 2 dB more at code 3, while the model composes the blocks with their own drivers, so `gain_error_db` reads 2.013 to 2.015 dB at the four corners against the 0.15 dB limit. The figures at typ, ss_hot and ff_cold come from the fault check's own run on the patched copy (`signoff run` with `--only faults`), and the one at ss_cold from `signoff sim ... model --corner ss_cold` on a patched copy, because the fault check's run at ss_cold stopped on the 1 mV operating-point check above, since removed. The fault check's comparison run on the clean copy reruns every row of the configuration and was not completed here.
+
+## Run time
+
+The model bench took 80 and 90 s of one core in two runs at ss_cold and 91 s at typ, hg_core's extraction included. The reference run of the whole amplifier takes about half of it.
