@@ -273,7 +273,7 @@ def main(argv=None):
         loads = _simulate(folder, "loads", decks.loads(header, cells, ops[5], load_capacitance), "loads.txt")
 
         # model
-        p = equations.parameters(pair, core, loads, ops, source_resistance)
+        p = equations.parameters(pair, core, loads, source_resistance)
         model = [equations.gain_db(p, code) for code in decks.CODES]
         error = equations.gain_error_db(model, transistors)
         bandwidth = equations.bandwidth_hz(p) / 1e6

@@ -55,7 +55,7 @@ def _positive(value, name):
     return value
 
 
-def parameters(pair, core, loads, ops, source_resistance):
+def parameters(pair, core, loads, source_resistance):
     """Every parameter of the model, from the pair, core and load simulations."""
     def at(frequency):
         return f"{frequency:g}"

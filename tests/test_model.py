@@ -223,3 +223,23 @@ def test_spice_numbers():
     assert equations.spice_number("2meg") == 2e6
     with pytest.raises(ModelError):
         equations.spice_number("p5")
+
+
+def test_rppd_mismatch_from_model_text():
+    text = ".model res_rppd r3_cmc\n+rsh=260\n+smm_rsh=1.5 ; %\n+smm_w=0.01\n+smm_l=0.01\n.ends rppd\n"
+    assert kit.rppd_mismatch(text=text) == pytest.approx({"sheet_pct_um": 1.5, "w_m": 1e-8, "l_m": 1e-8})
+    with pytest.raises(ModelError):
+        kit.rppd_mismatch(text=text.replace("+smm_l=0.01\n", ""))
+
+
+# bench helpers
+
+def test_fixture_gives_source_and_load():
+    from hgmodel.bench import fixture_values
+    assert fixture_values() == pytest.approx((25.0, 0.5e-12))
+
+
+def test_operating_point_needs_every_code(cases):
+    from hgmodel.bench import operating_points
+    with pytest.raises(SimulationError):
+        operating_points(read_sections(cases / "model_pair.txt"), 1.2)
