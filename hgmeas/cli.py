@@ -18,11 +18,19 @@ from hgmeas.figures import (
     time_average,
     tone_amplitude,
 )
+from hgmeas.logic import (
+    count_antenna,
+    count_klayout_drc,
+    count_route_drc,
+    read_check_log,
+    read_worst_slack,
+)
 from hgmeas.noise import group_noise, read_noise_summary
 from hgmeas.wrdata import MeasurementError, read_wrdata
 
 GAIN_CODES = 6
 CM_ERROR_FRACTION = 0.1
+FLOW_CORNERS = ("slow", "fast")
 
 
 def gain(arguments):
@@ -119,6 +127,42 @@ def noise(arguments):
     return figures
 
 
+def sar(arguments):
+    bench_failures, bench_checks = read_check_log(arguments.bench, "failures")
+    reset_failures, reset_checks = read_check_log(arguments.reset, "reset_failures")
+    return {
+        "failures": bench_failures + reset_failures,
+        "bench_failures": bench_failures,
+        "reset_failures": reset_failures,
+        "checks": bench_checks + reset_checks,
+    }
+
+
+def flow(arguments):
+    corners = dict(arguments.timing)
+    if len(corners) != len(arguments.timing):
+        raise MeasurementError("a corner is given twice in --timing")
+    for corner in FLOW_CORNERS:
+        if corner not in corners:
+            raise MeasurementError(f"no --timing report for the {corner} corner")
+
+    figures = {}
+    for corner, path in corners.items():
+        setup, hold = read_worst_slack(path)
+        figures[f"setup_slack_{corner}_ns"] = setup
+        figures[f"hold_slack_{corner}_ns"] = hold
+    figures["slack_ns"] = min(figures.values())
+
+    route = count_route_drc(arguments.route_drc)
+    antenna = count_antenna(arguments.antenna)
+    klayout = count_klayout_drc(arguments.klayout)
+    figures["route_drc"] = route
+    figures["antenna_nets"] = antenna
+    figures["klayout_drc"] = klayout
+    figures["violations"] = route + antenna + klayout
+    return figures
+
+
 def _rise_time(t, done, threshold):
     high = done > threshold
     if high[0]:
@@ -165,6 +209,13 @@ def _numbers(text):
     return [_number(item) for item in text.split(",")]
 
 
+def _corner_file(text):
+    corner, separator, path = text.partition("=")
+    if not separator or not corner or not path:
+        raise argparse.ArgumentTypeError(f"{text!r} is not CORNER=FILE")
+    return corner, path
+
+
 def _windows(text):
     windows = []
     for item in text.split(","):
@@ -182,7 +233,8 @@ class _Parser(argparse.ArgumentParser):
 
 
 def _parser():
-    parser = _Parser(prog="python3 -m hgmeas", description="Figures from ngspice wrdata files.")
+    parser = _Parser(prog="python3 -m hgmeas",
+                     description="Figures from ngspice wrdata files and the logic's logs and reports.")
     commands = parser.add_subparsers(dest="command", required=True, parser_class=_Parser)
 
     command = commands.add_parser("gain", help="gain per code and worst step error")
@@ -222,6 +274,19 @@ def _parser():
     command.add_argument("file", help="print all of a one-point .noise summary")
     command.set_defaults(measure=noise)
 
+    command = commands.add_parser("sar", help="failed checks of the calibration logic's bench")
+    command.add_argument("bench", help="log of the self-checking bench")
+    command.add_argument("reset", help="log of the reset test")
+    command.set_defaults(measure=sar)
+
+    command = commands.add_parser("flow", help="worst slack and violations of the routed logic")
+    command.add_argument("--timing", type=_corner_file, action="append", required=True,
+                         help="CORNER=FILE of report_units and report_worst_slack, slow and fast")
+    command.add_argument("--route-drc", required=True, help="detailed router's DRC report")
+    command.add_argument("--antenna", required=True, help="log of check_antennas")
+    command.add_argument("--klayout", required=True, help="KLayout DRC report database")
+    command.set_defaults(measure=flow)
+
     return parser
 
 
@@ -235,5 +300,8 @@ def main(argv=None):
 
     # Round before printing so that a tiny negative never prints as -0.0000.
     for name, value in figures.items():
-        print(f"{name} = {round(value, 4) + 0.0:.4f}")
+        if isinstance(value, int):
+            print(f"{name} = {value}")
+        else:
+            print(f"{name} = {round(value, 4) + 0.0:.4f}")
     return 0
