@@ -71,7 +71,7 @@ The plan was reviewed before any circuit existed, by reading it against the spec
      - What en falling after done does is undefined, and a level-enable reading clears the trim while in use.
      - breaks the offset row in use
      - Trim and done hold when en falls; only rst_n or a new rising edge of en restarts.
-     - cal bench drops en after done and measures the offset after that: done still high at every corner (own row trim_hold). The logic bench that checks it in Icarus is pending.
+     - cal bench drops en after done and measures the offset after that: done still high at every corner (own row trim_hold). The sar bench checks the same rule in Icarus, with a new rising edge of en and rst_n in mid-search restarting the search (own row logic, 0 failures, `signoff sim signoff/hammock_gain.toml sar --corner typ`).
    * - R13
      - With 50 mV DC at the input, a one-step gain change moved V_base by 46 to 86 mV and the output common mode by 41 to 52 mV for a few ns, with a 5 mV tail for about 20 ns. The differential overshoot was only 0.35 mV, so no row caught it.
      - a column ADC sees the spike

@@ -67,6 +67,8 @@ The project needs ngspice 45 with its Icarus bridge (ivlng), Icarus Verilog 13, 
     make layout-png       # doc/hg_core_layout.png from the GDS
     make corners          # every bench at the four corners and the mismatch rows, into doc/corners.md
     make crossings        # the blocks' shortest benches at the crossings, into doc/crossings.md
+    tb/sar.sh             # the calibration logic's testbench and reset test in Icarus
+    flow/run.sh           # hg_cal through the kit's OpenROAD flow, into build/flow
 
 The drawn core needs KLayout with IHP's PCells (`KLAYOUT_PATH`, which the Makefile sets from `PDK_ROOT`), and its sign-off needs Magic and netgen. The design note on the drawn core, under doc/notes/, gives its floorplan and extracted figures. `make corners` and `make crossings` run `CORES` jobs at once (2 unless set).
 
@@ -117,6 +119,8 @@ The controller `rtl/hg_cal.sv` (ports clk, rst_n, en, cmp to cal, trim[5:0], don
 | circuit/ | one subcircuit a block, joined by hg_pga.spice |
 | layout/ | the drawn core's klayout.db script and the script that draws its picture |
 | rtl/ | the calibration controller |
+| tb/ | the calibration controller's self-checking testbench and reset test |
+| flow/ | the controller's OpenROAD flow settings, constraints and flow bench |
 | bench/ | ngspice benches, one a figure group, and their shared fixture |
 | hgmeas/ | measurements on the benches' records, with tests in tests/ |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
