@@ -12,15 +12,7 @@ module hg_cal_reset_tb;
     logic [5:0] trim;
     logic       done;
 
-    hg_cal dut (
-        .clk  (clk),
-        .rst_n(rst_n),
-        .en   (en),
-        .cmp  (cmp),
-        .cal  (cal),
-        .trim (trim),
-        .done (done)
-    );
+    hg_cal dut (.*);
 
     integer failures = 0;
 

@@ -29,15 +29,7 @@ module hg_cal_tb;
     logic [5:0] trim;
     logic       done;
 
-    hg_cal dut (
-        .clk  (clk),
-        .rst_n(rst_n),
-        .en   (en),
-        .cmp  (cmp),
-        .cal  (cal),
-        .trim (trim),
-        .done (done)
-    );
+    hg_cal dut (.*);
 
     always #(PERIOD_NS / 2) clk = ~clk;
 
@@ -219,6 +211,25 @@ module hg_cal_tb;
         wait_cycles(4);
     endtask
 
+    // rst_n asserted nine cycles into a search, held three cycles and released
+    task automatic reset_during_search(input real first_offset, input real second_offset,
+                                       input bit keep_en);
+        string level;
+        level = keep_en ? "high" : "low";
+        offset_mv = first_offset;
+        raise_en();
+        wait_cycles(9);
+        en = keep_en;
+        #2.9 rst_n = 1'b0;
+        #0.5;
+        check(cal === 1'b0 && done === 1'b0 && trim === 6'b100000,
+              $sformatf("reset mid-search, en %s: cal %b, done %b, trim %b", level, cal, done, trim));
+        offset_mv = second_offset;
+        wait_cycles(3);
+        #4.3 rst_n = 1'b1;
+        cal_rises = 0;
+    endtask
+
     initial begin
         real offset;
         bit finished;
@@ -272,17 +283,7 @@ module hg_cal_tb;
         wait_cycles(4);
 
         // rst_n in mid-search with en held high
-        offset_mv = -8.4;
-        raise_en();
-        wait_cycles(9);
-        #2.9 rst_n = 1'b0;
-        #0.5;
-        check(cal === 1'b0 && done === 1'b0 && trim === 6'b100000,
-              $sformatf("reset mid-search: cal %b, done %b, trim %b", cal, done, trim));
-        offset_mv = 27.3;
-        wait_cycles(3);
-        #4.3 rst_n = 1'b1;
-        cal_rises = 0;
+        reset_during_search(-8.4, 27.3, 1'b1);
 
         // The synchroniser resets low, so en held high through reset reads as a new edge.
         wait_done(finished);
@@ -294,14 +295,7 @@ module hg_cal_tb;
         wait_cycles(4);
 
         // rst_n in mid-search with en low by release
-        offset_mv = 5.5;
-        raise_en();
-        wait_cycles(8);
-        en = 1'b0;
-        #3.3 rst_n = 1'b0;
-        wait_cycles(3);
-        #4.3 rst_n = 1'b1;
-        cal_rises = 0;
+        reset_during_search(5.5, 5.5, 1'b0);
         wait_cycles(30);
         check(cal_rises == 0 && cal === 1'b0 && done === 1'b0 && trim === 6'b100000,
               $sformatf("reset mid-search, en low: idle after release, cal %b, done %b, trim %b",

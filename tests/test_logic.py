@@ -1,3 +1,5 @@
+import functools
+
 import pytest
 
 from hgmeas.cli import main
@@ -43,29 +45,6 @@ def test_sar_logs_swapped(capsys, cases):
           message="is not 'failures = N'")
 
 
-@pytest.mark.parametrize("text, message", [
-    ("", "empty log"),
-    ("PASS reset: cal 0\n", "is not 'failures = N'"),
-    ("PASS reset: cal 0\nfailures = 0\nbench timed out\n", "is not 'failures = N'"),
-    ("PASS reset: cal 0\nfailures = -1\n", "is not 'failures = N'"),
-    ("PASS reset: cal 0\nfailures = 0.5\n", "is not 'failures = N'"),
-    ("failures = 0\n", "no check ran"),
-    ("FAIL sweep: trim 40\nfailures = 0\n", "1 FAIL lines against failures = 0"),
-    ("PASS reset: cal 0\nfailures = 2\n", "0 FAIL lines against failures = 2"),
-    ("PASS reset: cal 0\nVCD warning: no dump\nfailures = 0\n", "unexpected line"),
-])
-def test_check_log_garbled(tmp_path, text, message):
-    path = tmp_path / "bench.log"
-    path.write_text(text)
-    with pytest.raises(MeasurementError, match=message):
-        read_check_log(path, "failures")
-
-
-def test_check_log_missing(tmp_path):
-    with pytest.raises(MeasurementError, match="cannot read"):
-        read_check_log(tmp_path / "absent.log", "failures")
-
-
 # timing
 
 def test_worst_slack_ns(cases):
@@ -96,20 +75,6 @@ def test_flow_needs_both_corners(capsys, cases):
           "--klayout", cases / "klayout_drc.lyrdb", message="no --timing report for the fast corner")
 
 
-@pytest.mark.parametrize("text, message", [
-    ("worst slack max 1.0\nworst slack min 0.2\n", "no time unit"),
-    (" time 1ns\nworst slack max 1.0\n", "no worst min slack"),
-    (" time 1ns\nworst slack max abc\nworst slack min 0.2\n", "is not a number"),
-    (" time 1ns\nworst slack max nan\nworst slack min 0.2\n", "is not finite"),
-    (" time 1ns\nworst slack max 1.0\nworst slack max 2.0\nworst slack min 0.2\n", "given twice"),
-])
-def test_worst_slack_garbled(tmp_path, text, message):
-    path = tmp_path / "timing.log"
-    path.write_text(text)
-    with pytest.raises(MeasurementError, match=message):
-        read_worst_slack(path)
-
-
 # violations
 
 def test_route_drc(cases, tmp_path):
@@ -119,21 +84,8 @@ def test_route_drc(cases, tmp_path):
     assert count_route_drc(clean) == 0
 
 
-def test_route_drc_garbled(tmp_path):
-    path = tmp_path / "drc.rpt"
-    path.write_text("Segmentation fault\n")
-    with pytest.raises(MeasurementError, match="unexpected line"):
-        count_route_drc(path)
-    with pytest.raises(MeasurementError, match="cannot read"):
-        count_route_drc(tmp_path / "absent.rpt")
-
-
-def test_antenna(cases, tmp_path):
+def test_antenna(cases):
     assert count_antenna(cases / "antenna.log") == 3
-    path = tmp_path / "antenna.log"
-    path.write_text("[ERROR ORD-0005] odb file not found\n")
-    with pytest.raises(MeasurementError, match="no antenna summary"):
-        count_antenna(path)
 
 
 def test_klayout_drc(cases, tmp_path):
@@ -143,13 +95,44 @@ def test_klayout_drc(cases, tmp_path):
     assert count_klayout_drc(clean) == 0
 
 
-@pytest.mark.parametrize("text, message", [
-    ("<report-database><categories/><items>", "unclosed token|no element found"),
-    ("<html><categories/></html>", "not a KLayout report database"),
-    ("<report-database><items/></report-database>", "not a KLayout report database"),
-])
-def test_klayout_drc_garbled(tmp_path, text, message):
-    path = tmp_path / "drc.lyrdb"
+# missing and garbled inputs
+
+check_log = functools.partial(read_check_log, total_name="failures")
+
+GARBLED = [
+    (check_log, "", "empty log"),
+    (check_log, "PASS reset: cal 0\n", "is not 'failures = N'"),
+    (check_log, "PASS reset: cal 0\nfailures = 0\nbench timed out\n", "is not 'failures = N'"),
+    (check_log, "PASS reset: cal 0\nfailures = -1\n", "is not 'failures = N'"),
+    (check_log, "PASS reset: cal 0\nfailures = 0.5\n", "is not 'failures = N'"),
+    (check_log, "failures = 0\n", "no check ran"),
+    (check_log, "FAIL sweep: trim 40\nfailures = 0\n", "1 FAIL lines against failures = 0"),
+    (check_log, "PASS reset: cal 0\nfailures = 2\n", "0 FAIL lines against failures = 2"),
+    (check_log, "PASS reset: cal 0\nVCD warning: no dump\nfailures = 0\n", "unexpected line"),
+    (read_worst_slack, "worst slack max 1.0\nworst slack min 0.2\n", "no time unit"),
+    (read_worst_slack, " time 1ns\nworst slack max 1.0\n", "no worst min slack"),
+    (read_worst_slack, " time 1ns\nworst slack max abc\nworst slack min 0.2\n", "is not a number"),
+    (read_worst_slack, " time 1ns\nworst slack max nan\nworst slack min 0.2\n", "is not finite"),
+    (read_worst_slack, " time 1ns\nworst slack max 1.0\nworst slack max 2.0\nworst slack min 0.2\n",
+     "given twice"),
+    (count_route_drc, "Segmentation fault\n", "unexpected line"),
+    (count_antenna, "[ERROR ORD-0005] odb file not found\n", "no antenna summary"),
+    (count_klayout_drc, "<report-database><categories/><items>", "unclosed token|no element found"),
+    (count_klayout_drc, "<html><categories/></html>", "not a KLayout report database"),
+    (count_klayout_drc, "<report-database><items/></report-database>", "not a KLayout report database"),
+]
+
+
+@pytest.mark.parametrize("reader, text, message", GARBLED)
+def test_garbled_input_fails(tmp_path, reader, text, message):
+    path = tmp_path / "report"
     path.write_text(text)
     with pytest.raises(MeasurementError, match=message):
-        count_klayout_drc(path)
+        reader(path)
+
+
+@pytest.mark.parametrize("reader", [check_log, read_worst_slack, count_route_drc, count_antenna,
+                                    count_klayout_drc])
+def test_missing_input_fails(tmp_path, reader):
+    with pytest.raises(MeasurementError, match="cannot read"):
+        reader(tmp_path / "absent")

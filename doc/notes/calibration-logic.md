@@ -37,7 +37,7 @@ Every check prints a PASS or FAIL line, and the bench ends with `checks = N` and
 | a new rising edge of en drops done, raises cal and searches again | once, at -33 mV |
 | en falling in mid-search lets the search finish | once, at 21.7 mV |
 | rst_n in mid-search clears cal, done and trim at once, and the search restarts with en held high | once, -8.4 then 27.3 mV |
-| rst_n in mid-search with en low by release leaves the controller idle at 100000 | once |
+| rst_n in mid-search with en low by release clears them too and leaves the controller idle at 100000 | once |
 | cmp is right only from 4 ns to 15 ns after the latch's edge, and the complement outside | -20.3, 0.5 and 17.9 mV |
 | the latch decides 9 ns after the edge, just before the falling edge | -20.3, 0.5 and 17.9 mV |
 
@@ -58,7 +58,7 @@ Icarus 13 reports a concatenation of known bits such as `{cal, trim, done}` as u
 | Figure | Value | Run |
 |---|---|---|
 | failures | 0 | `signoff sim signoff/hammock_gain.toml sar --corner typ`, 2026-12-23, RTL in Icarus |
-| checks | 450 (425 testbench, 25 reset) | same run |
+| checks | 451 (426 testbench, 25 reset) | same run |
 | done after en | 352.7 ns | same run, behavioural model, not transistors |
 
 The run takes under a second.
