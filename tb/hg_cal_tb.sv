@@ -6,7 +6,6 @@ module hg_cal_tb;
 
     // trim DAC as built: 44.2 mV half range over 63 codes at typical (trim bench)
     localparam real CODE_MV = 1.40;
-    localparam int  MID_CODE = 32;
 
     // latch: offset near its 0.91 mV sigma, input-referred noise, decision time at the slow corner
     localparam real LATCH_OFFSET_MV = 0.9;
