@@ -109,7 +109,7 @@ The worst setup path is cmp into the falling-edge flop, which is set by the 6 ns
 
 ## Planted fault
 
-`tests/faults/cmp_rising_edge.patch` moves the cmp sampling flop to the rising edge. The controller then keeps or drops each bit on the latch's decision of the cycle before, made before the trial code reached the output. The row logic catches it with 72 failures (`signoff run` with `--only faults` on a copy of the configuration that lists this fault alone, 2026-12-23, 116 s).
+`tests/faults/cmp_rising_edge.patch` moves the cmp sampling flop to the rising edge. The controller then keeps or drops each bit on the latch's decision of the cycle before, made before the trial code reached the output. The row logic catches it with 72 failures, both in `signoff run signoff/hammock_gain.toml -j 2` (2026-12-23, which ended SIGNOFF OPEN with only the model's row failing, as pending) and in a run with `--only faults` on a copy of the configuration that lists this fault alone (116 s). The rows logic, slack and route passed in the same whole run with the figures above.
 
 ## What failed and how it was mended
 
