@@ -25,7 +25,15 @@ from hgmeas.logic import (
     read_check_log,
     read_worst_slack,
 )
+from hgmeas.latchnoise import (
+    integration_time,
+    latch_density,
+    white_spread,
+    white_window_noise,
+    window_noise,
+)
 from hgmeas.noise import group_noise, read_noise_summary
+from hgmeas.records import read_printed
 from hgmeas.wrdata import MeasurementError, read_wrdata
 
 GAIN_CODES = 6
@@ -125,6 +133,37 @@ def noise(arguments):
         figures[f"noise_{group}_nv"] = 1e9 * density
         figures[f"noise_{group}_pct"] = share
     return figures
+
+
+def latchnoise(arguments):
+    timing = read_printed(arguments.timing, ["t_start", "t_end", "t_decide"])
+    t_int = integration_time(timing["t_start"], timing["t_end"])
+    if timing["t_decide"] <= timing["t_end"]:
+        raise MeasurementError(f"{arguments.timing}: the decision comes before regeneration starts")
+    transconductance = read_printed(arguments.gain, ["gm_pins"])["gm_pins"]
+    _, output_density, devices = read_noise_summary(arguments.parts)
+    reference = read_printed(arguments.parts, ["frequency"])["frequency"]
+    density = latch_density(output_density, devices, transconductance)
+
+    f, (latch_spectrum,) = read_wrdata(arguments.latch_spectrum)
+    spread = white_spread(f, latch_spectrum, reference, t_int)
+    if spread > arguments.white_tolerance:
+        raise MeasurementError(f"the latch's density moves by {100 * spread:.0f} % over its band, "
+                               "so it is not white")
+    latch_noise = white_window_noise(density, t_int)
+
+    f, (amplifier_spectrum,) = read_wrdata(arguments.amplifier)
+    amplifier_noise = window_noise(f, amplifier_spectrum, t_int, arguments.start)
+    return {
+        "t_int_ns": 1e9 * t_int,
+        "t_decide_ns": 1e9 * (timing["t_decide"] - timing["t_start"]),
+        "gm_pins_ms": 1e3 * transconductance,
+        "latch_density_nv": 1e9 * density,
+        "latch_white_spread_pct": 100 * spread,
+        "latch_noise_uv": 1e6 * latch_noise,
+        "amp_noise_uv": 1e6 * amplifier_noise,
+        "decision_noise_uv": 1e6 * math.hypot(latch_noise, amplifier_noise),
+    }
 
 
 def sar(arguments):
@@ -273,6 +312,18 @@ def _parser():
     command = commands.add_parser("noise", help="input-referred noise and its split by block")
     command.add_argument("file", help="print all of a one-point .noise summary")
     command.set_defaults(measure=noise)
+
+    command = commands.add_parser("latchnoise", help="latch decision noise from .noise")
+    command.add_argument("timing", help="t_start, t_end and t_decide of one decision")
+    command.add_argument("gain", help="gm_pins, latch pins to pin current")
+    command.add_argument("parts", help="print all of the latch's one-point .noise summary")
+    command.add_argument("latch_spectrum", help="wrdata of the latch's pin-current noise")
+    command.add_argument("amplifier", help="wrdata of the amplifier's output noise")
+    command.add_argument("--from", dest="start", type=_number, required=True,
+                         help="lowest frequency of the amplifier's noise in Hz")
+    command.add_argument("--white-tolerance", type=_number, default=0.25,
+                         help="largest change of the latch's power density over its band")
+    command.set_defaults(measure=latchnoise)
 
     command = commands.add_parser("sar", help="failed checks of the calibration logic's bench")
     command.add_argument("bench", help="log of the self-checking bench")
