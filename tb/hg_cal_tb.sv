@@ -7,9 +7,9 @@ module hg_cal_tb;
     // trim DAC as built: 44.2 mV half range over 63 codes at typical (trim bench)
     localparam real CODE_MV = 1.40;
 
-    // latch: offset near its 0.91 mV sigma, input-referred noise, decision time at the slow corner
+    // latch: offset near its 0.91 mV sigma, decision noise at ss_hot (latch and amplifier, from .noise), decision time at the slow corner
     localparam real LATCH_OFFSET_MV = 0.9;
-    localparam int  NOISE_UV = 250;
+    localparam int  NOISE_UV = 506;
     localparam real DECISION_NS = 4.0;
 
     // A code is accepted if it is the ideal one for any offset within this band of the amplifier's.
