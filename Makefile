@@ -109,6 +109,8 @@ DATASHEET_CONFIG := signoff/datasheet/datasheet.toml
 DATASHEET_CURVES := signoff sim $(DATASHEET_CONFIG) curves --corner $(CORNERS) --samples 0 -j $(CORES) \
   --out build/datasheet/curves
 DATASHEET_CAL := signoff sim $(DATASHEET_CONFIG) cal --corner typ --samples 0 --out build/datasheet/cal
+DATASHEET_LATCHNOISE := signoff sim $(DATASHEET_CONFIG) latchnoise --corner $(CORNERS) --samples 0 -j $(CORES) \
+  --out build/datasheet/latchnoise
 
 datasheet: build
 	@for corner in $(subst $(comma),$(space),$(CORNERS)); do \
@@ -119,7 +121,9 @@ datasheet: build
 	  { echo "datasheet: no report in build/signoff/hammock_gain, run signoff run $(CONFIG) first" >&2; exit 1; }
 	$(DATASHEET_CURVES)
 	$(DATASHEET_CAL)
-	$(PYTHON) tools/datasheet.py --curves-command "$(DATASHEET_CURVES)" --cal-command "$(DATASHEET_CAL)"
+	$(DATASHEET_LATCHNOISE)
+	$(PYTHON) tools/datasheet.py --curves-command "$(DATASHEET_CURVES)" --cal-command "$(DATASHEET_CAL)" \
+	  --latchnoise-command "$(DATASHEET_LATCHNOISE)"
 
 # what CI runs
 test: build

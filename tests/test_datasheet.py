@@ -155,7 +155,8 @@ def test_no_datasheet_without_the_model(tmp_path, capsys, cases, corners, garble
     (model / "typ.json").write_text(text.replace(garble, "") if garble else text)
     out = tmp_path / "datasheet.md"
     status = datasheet.main(["--model", str(model), "--corners", corners, "--out", str(out),
-                             "--curves-command", "curves", "--cal-command", "cal"])
+                             "--curves-command", "curves", "--cal-command", "cal",
+                             "--latchnoise-command", "latchnoise"])
     assert status == 1
     assert message in capsys.readouterr().err
     assert not out.exists()
@@ -170,3 +171,43 @@ def test_drawn_cells(tmp_path, monkeypatch):
     assert datasheet.drawn_cells("core.toml") == ["hg_core"]
     assert datasheet.drawn_cells("top.toml") == ["hg_core"]
     assert datasheet.drawn_cells("plain.toml") == []
+
+
+# latch decision noise
+
+def write_latchnoise(folder, corner, total, netlists=("hg_core.schematic.spice", "hg_latch.schematic.spice")):
+    run = folder / "spec" / "latchnoise" / corner
+    run.mkdir(parents=True)
+    (run / "post.log").write_text(f"t_int_ns = 0.89\nlatch_density_nv = 9.2\nlatch_noise_uv = 218\n"
+                                  f"amp_noise_uv = 434\ndecision_noise_uv = {total}\n")
+    (folder / "netlists").mkdir(exist_ok=True)
+    for name in netlists:
+        (folder / "netlists" / name).write_text("* netlist\n")
+
+
+@pytest.mark.parametrize("first, second", [(486.0, 506.0), (506.0, 486.0)])
+def test_latch_noise_by_corner(tmp_path, first, second):
+    write_latchnoise(tmp_path, "typ", first)
+    write_latchnoise(tmp_path, "ss_hot", second)
+    figures, source = datasheet.latch_noise(tmp_path, ["typ", "ss_hot"])
+    assert figures["typ"]["decision_noise_uv"] == first
+    assert figures["ss_hot"]["decision_noise_uv"] == second
+    assert source == "schematic"
+    corner, value = datasheet.worst({corner: figures[corner]["decision_noise_uv"] for corner in figures})
+    assert (corner, value) == (("ss_hot", 506.0) if second > first else ("typ", 506.0))
+
+
+def test_latch_noise_source_follows_the_netlists(tmp_path):
+    write_latchnoise(tmp_path, "typ", 486.0, netlists=("hg_core.spice", "hg_latch.schematic.spice"))
+    assert datasheet.latch_noise(tmp_path, ["typ"])[1] == "extracted core"
+    (tmp_path / "netlists" / "hg_core.spice").unlink()
+    with pytest.raises(datasheet.DatasheetError, match="no hg_core"):
+        datasheet.latch_noise(tmp_path, ["typ"])
+
+
+def test_latch_noise_fails_on_a_missing_corner_or_figure(tmp_path):
+    write_latchnoise(tmp_path, "typ", "garbled")
+    with pytest.raises(datasheet.DatasheetError, match="not a number"):
+        datasheet.latch_noise(tmp_path, ["typ"])
+    with pytest.raises(datasheet.DatasheetError, match="is missing"):
+        datasheet.latch_noise(tmp_path, ["ss_hot"])

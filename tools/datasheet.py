@@ -355,6 +355,31 @@ def plot_calibration(path_in, path):
     return int(code[-1])
 
 
+# latch decision noise
+
+LATCH_NOISE_FIGURES = ["t_int_ns", "latch_density_nv", "latch_noise_uv", "amp_noise_uv",
+                       "decision_noise_uv"]
+
+
+def netlist_source(folder):
+    """Whether a bench run simulated hg_core from its extraction, from its netlists folder."""
+    names = [path.name for path in (Path(folder) / "netlists").glob("*.spice")]
+    if not names:
+        raise DatasheetError(f"{folder}/netlists holds no netlist")
+    if not any(name.startswith("hg_core.") for name in names):
+        raise DatasheetError(f"{folder}/netlists has no hg_core")
+    extracted = [name for name in names if ".schematic." not in name]
+    return "extracted core" if extracted else "schematic"
+
+
+def latch_noise(folder, corners):
+    """Decision-noise figures by corner from the latchnoise runs' post logs, and the run's source."""
+    figures = {corner: measured(read_printed, run_folder(folder, "latchnoise", corner) / "post.log",
+                                LATCH_NOISE_FIGURES)
+               for corner in corners}
+    return figures, netlist_source(folder)
+
+
 # model
 
 def model_sections(models, corners):
@@ -504,6 +529,8 @@ def write(arguments):
                     f"{core_run['written']} |")
     runs.append(f"| curves | `{arguments.curves_command}` | | {folder_time(arguments.curves)} |")
     runs.append(f"| calibration record | `{arguments.cal_command}` | | {folder_time(arguments.cal)} |")
+    runs.append(f"| latch decision noise | `{arguments.latchnoise_command}` | | "
+                f"{folder_time(arguments.latchnoise)} |")
     runs.append(f"| model | `make model` | | {model_time:%Y-%m-%d %H:%M} UTC |")
     stale = []
     for label, run in [("sign-off", main_run), ("core sign-off", core_run)]:
@@ -564,6 +591,16 @@ def write(arguments):
                            ["done_ns", "trim_code", "offset_mv", "done_held"])
         cal_lines.append(f"| {corner} | {figures['done_ns']:.1f} | {int(figures['trim_code'])} | "
                          f"{figures['offset_mv']:.2f} | {'yes' if figures['done_held'] else 'no'} |")
+    noise_figures, amplifier_source = latch_noise(arguments.latchnoise, corners)
+    noise_corner, noise_worst = worst({corner: noise_figures[corner]["decision_noise_uv"]
+                                       for corner in corners})
+    noise_lines = ["| Corner | T_int (ns) | Latch density (nV/rtHz) | Latch (uV rms) | "
+                   "Amplifier (uV rms) | Decision noise (uV rms) |", "|---|---|---|---|---|---|"]
+    for corner in corners:
+        figures = noise_figures[corner]
+        noise_lines.append(f"| {corner} | {figures['t_int_ns']:.2f} | {figures['latch_density_nv']:.1f} | "
+                           f"{figures['latch_noise_uv']:.0f} | {figures['amp_noise_uv']:.0f} | "
+                           f"{figures['decision_noise_uv']:.0f} |")
     record_code = plot_calibration(run_folder(arguments.cal, "cal", "typ") / "cal.txt",
                                    plots / "calibration.png")
 
@@ -618,6 +655,16 @@ def write(arguments):
              "half-unit trim cell moves. At 50 MHz this takes about 18 cycles. The trim and done "
              "hold after en falls, until rst_n or the next rising edge of en.", "",
              "The cal bench at each corner (sign-off run, extracted core):", ""] + cal_lines
+    text += ["", "Each decision of the latch during the search carries noise, which adds to its "
+             "0.91 mV sigma of offset (latch bench, 20 samples at typ, schematic). ngspice has no "
+             "periodic noise analysis and its devices are silent in a transient, so this figure is "
+             "an estimate from .noise (latch decision noise run). The latch alone (schematic) is "
+             "held at the state that a transient shows halfway through its integration phase, and "
+             "its input pair's white density S_v is averaged over the integration time T_int, "
+             "which gives S_v / (2 T_int). The amplifier's own output noise in calibration (inputs "
+             f"shorted, 10 dB code, {amplifier_source}) is weighted by the same average from 1 MHz "
+             "up, and the two add in power. The largest is "
+             f"{noise_worst:.0f} uV rms at {noise_corner}.", ""] + noise_lines
     text += ["", "## Model", "",
              "These figures come from the Python model (`make model`), which takes its parameters "
              "from block simulations at the same corner. Records too long for the transistor "
@@ -653,6 +700,8 @@ def main(argv=None):
     parser.add_argument("--curves-command", required=True)
     parser.add_argument("--cal", default="build/datasheet/cal")
     parser.add_argument("--cal-command", required=True)
+    parser.add_argument("--latchnoise", default="build/datasheet/latchnoise")
+    parser.add_argument("--latchnoise-command", required=True)
     parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--layout-png", default="doc/hg_core_layout.png")
     parser.add_argument("--plots", default="doc/plots")
