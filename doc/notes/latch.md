@@ -49,3 +49,34 @@ Each attempt below is one run of `signoff sim signoff/hammock_gain.toml latch --
 
 Larger regenerating devices made it worse. Their own matching improves, but their capacitance on the pair's drains cuts the gain that the input pair builds up before regeneration, so more of every other mismatch reaches the input. The narrower tail does the opposite. We kept the last row. The input pair's extra 0.06 pF a side costs 0.3 MHz of bandwidth at ss_hot (ac bench, 105.3 MHz), and the cal bench at ss_cold still ends at code 31 with 0.49 mV and done after 355 ns. The worst sample sits at -2.46 mV.
 
+
+## Decision noise
+
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the latch's decision noise is an estimate from .noise. The latchnoise bench of the datasheet configuration (`bench/datasheet/latchnoise.spice`) makes it, outside CI.
+
+We take the usual integrate-then-regenerate view of a StrongARM. After the clock edge the input pair charges dp and dn, and the difference that builds up there is what regeneration later amplifies. Until the regenerating pair starts to conduct, the decision therefore follows the input averaged over that window, and white noise of one-sided density S_v averaged over a window T_int has the variance
+
+    sigma^2 = S_v / (2 T_int)
+
+This rests on four assumptions. The density is white over the band up to 1/(2 T_int), the pair's gm holds through the window, the decision weighs every instant of the window equally, and noise that enters after regeneration starts is small once divided by the gain built up before it. The bench checks the first one and fails when the latch's power density moves by more than 25 % between 10 MHz and 1/(2 T_int). It moves by 4 to 17 % over the four corners (9.5 % at typ, 17 % at ff_cold). The other three are not checked. In the transient the pair's current ramps up while the tail node charges and falls off as dp and dn near the tail, so the real weighting is not flat.
+
+The bench works in three steps, with hg_latch fed as in the offset bench:
+
+1. A transient of one 1 mV decision gives T_int, from clkb falling through vdd/2 (the tail turning on) to the common mode of lp and ln rising through 50 mV (the regenerating PMOS conducting). It also gives dp, dn, lp and ln halfway through that window.
+2. Pins hold those four nodes at those voltages, with the clock high and no input. They are noiseless 1 mohm resistors, open (1e15 ohm) in the transient. The deck connects them to the latch's inner nodes by their flattened names (xlatch.dp), which ngspice accepts, so the cell itself is unchanged. The tail node is left free, and the run fails if its held voltage is more than 50 mV from the transient's. A one-point .noise at 100 MHz gives the differential current noise into the dp and dn pins by device, and an .ac gives the transconductance from the latch's pins to that current. The latch's own devices over that transconductance give S_v. The feed's rppd segments are left out because the amplifier's part below counts them.
+3. A .noise of the whole amplifier in calibration (cal high, inputs shorted to vicm, 10 dB code, trim 100000, latch clock low) gives its output noise density at outp and outn. The latch averages this noise over the same window, so we weight the density by sinc^2(f T_int) and integrate it from 1 MHz. Slower noise hardly changes during one 360 ns search, so it moves the trimmed result rather than single decisions.
+
+The two parts add in power. We chose this method over a transient of many decisions with a seeded noise source, because that source would be sized from the same .noise density and then needs hundreds of decisions at each input step to pin a probit slope, while this run takes 16 s of one core and shows where the noise comes from.
+
+The window ends where regeneration starts, not where lp or ln crosses the next inverter's threshold. The full decision time is printed as `t_decide_ns` (2.72 ns at typ against 0.89 ns). With it the latch's part would fall by the square root of the ratio, to about 125 uV at typ, so the figure below is on the high side.
+
+| Corner | T_int (ns) | gm at the pins (mS) | S_v (nV/rtHz) | Latch (uV rms) | Amplifier (uV rms) | Decision noise (uV rms) |
+|---|---|---|---|---|---|---|
+| typ | 0.89 | 0.546 | 9.24 | 218 | 434 | 486 |
+| ss_cold | 1.76 | 0.357 | 10.3 | 173 | 429 | 463 |
+| ss_hot | 1.55 | 0.309 | 13.1 | 236 | 448 | 506 |
+| ff_cold | 0.53 | 0.878 | 6.82 | 209 | 416 | 466 |
+
+Each row is one run of `signoff sim signoff/datasheet/datasheet.toml latchnoise --corner CORNER --schematic` (schematic throughout, the amplifier included). The amplifier's output noise dominates. At 10 dB its output density is about 30 nV/rtHz up to its bandwidth, well inside the latch's window, so the latch sees nearly all of it. In the latch's own run at typ the input pair gives 84 % of the output noise power and the feed's rppd segments nearly all the rest, so S_v is the pair's.
+
+The calibration logic's testbench had assumed 0.25 mV rms. It now takes 506 uV (`NOISE_UV`), the ss_hot figure, and still reports 0 failures in 451 checks (`signoff sim signoff/hammock_gain.toml sar --corner typ`). Note that the cal and search benches are transients, so their residuals include none of this noise. A decision within about a millivolt of the threshold can go either way, which can cost the last code of a search.
