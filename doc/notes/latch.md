@@ -77,6 +77,6 @@ The window ends where regeneration starts, not where lp or ln crosses the next i
 | ss_hot | 1.55 | 0.309 | 13.1 | 236 | 448 | 506 |
 | ff_cold | 0.53 | 0.878 | 6.82 | 209 | 416 | 466 |
 
-Each row is one run of `signoff sim signoff/datasheet/datasheet.toml latchnoise --corner CORNER --schematic` (schematic throughout, the amplifier included). The amplifier's output noise dominates. At 10 dB its output density is about 30 nV/rtHz up to its bandwidth, well inside the latch's window, so the latch sees nearly all of it. In the latch's own run at typ the input pair gives 84 % of the output noise power and the feed's rppd segments nearly all the rest, so S_v is the pair's.
+Each row is one run of `signoff sim signoff/datasheet/datasheet.toml latchnoise --corner CORNER --schematic` (schematic throughout, the amplifier included). Without `--schematic` the amplifier's core is its extracted layout (capacitance only), as in `make datasheet`. Its extra capacitance narrows the amplifier's noise band, and the amplifier's part falls to 391 uV at typ and 408 uV at ss_hot, for 448 and 472 uV in all. The schematic figures are therefore the ones we carry. The amplifier's output noise dominates. At 10 dB its output density is about 30 nV/rtHz up to its bandwidth, well inside the latch's window, so the latch sees nearly all of it. In the latch's own run at typ the input pair gives 84 % of the output noise power and the feed's rppd segments nearly all the rest, so S_v is the pair's.
 
 The calibration logic's testbench had assumed 0.25 mV rms. It now takes 506 uV (`NOISE_UV`), the ss_hot figure, and still reports 0 failures in 451 checks (`signoff sim signoff/hammock_gain.toml sar --corner typ`). Note that the cal and search benches are transients, so their residuals include none of this noise. A decision within about a millivolt of the threshold can go either way, which can cost the last code of a search.
