@@ -1,5 +1,9 @@
 hammock-gain latchnoise: decision noise of hg_latch, estimated from .noise
 
+* The post script takes sigma^2 = S_v / (2 T_int) for the latch. This assumes S_v white up to
+* 1/(2 T_int), the pair's gm constant over T_int, equal weight over the window and no noise after
+* regeneration starts. The amplifier's output noise is weighted by sinc^2(f T_int) from 1 MHz.
+
 .param vin=1m rpin=1e15 vdp=0 vdn=0 vlp=0 vln=0 clkheld=0
 .param code=5 trim=32 calon=1 doneon=0 tclk=1
 .include bench/common/supply.spice
