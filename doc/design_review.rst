@@ -36,7 +36,7 @@ The plan was reviewed before any circuit existed, by reading it against the spec
      - The DAC's levels leave the search 0 to 1.27 mV above threshold, and with the latch at 3.5 sigma the worst sample reaches 5.5 mV.
      - eats the offset margin
      - Half-unit cell that changes side when done rises; latch budgeted at 1.0 mV sigma.
-     - search bench, 20 samples at typ: residual before the move at most 4.20 mV, after it at most 3.49 mV (offset_mismatch row). The larger figures against the first cut come from the trim DAC's unit, a quarter larger. Latch offset 0.91 mV sigma over 20 samples (latch bench, own row latch_offset, see R15). The decision noise estimated from .noise is 486 uV rms at typ on the schematic (`signoff sim signoff/datasheet/datasheet.toml latchnoise --corner typ --schematic`), 218 uV from the latch alone and 434 uV from the amplifier's own output noise in calibration. The same command gives 463 uV at ss_cold, 506 uV at ss_hot and 466 uV at ff_cold. With the core extracted (the same command without `--schematic`) it is 448 uV at typ and 472 uV at ss_hot. The calibration logic's testbench now assumes 506 uV and still reports 0 failures (`signoff sim signoff/hammock_gain.toml sar --corner typ`).
+     - search bench, 20 samples at typ: residual before the move at most 4.20 mV, after it at most 3.49 mV (offset_mismatch row). The larger figures against the first cut come from the trim DAC's unit, a quarter larger. Latch offset 0.91 mV sigma over 20 samples (latch bench, own row latch_offset, see R15). The decision noise estimated from .noise is 486 uV rms at typ on the schematic (`signoff sim signoff/datasheet/datasheet.toml latchnoise --corner typ --schematic`), 218 uV from the latch alone and 434 uV from the amplifier's own output noise in calibration. The same command gives 463 uV at ss_cold, 506 uV at ss_hot and 466 uV at ff_cold. With the core extracted (the same command without `--schematic`) it is 448 uV at typ and 472 uV at ss_hot. The calibration logic's testbench now assumes 506 uV and still reports 0 failures (`signoff sim signoff/hammock_gain.toml sar --corner typ`). The cal and search benches are transients, in which the devices are silent, so their residuals carry none of this noise. A decision within about 1 mV of the threshold can flip and cost the last code, so we add four sigma of it (about 2 mV) to the worst search residual of 3.49 mV, which gives 5.5 mV against the 6 mV limit.
    * - R6
      - At ss_hot with 50 mV DC the low side's pair loses 34 mV of V_SD, and no single vicm fits both slow corners.
      - eats overshoot and gain margin at ss
