@@ -211,3 +211,17 @@ def test_latch_noise_fails_on_a_missing_corner_or_figure(tmp_path):
         datasheet.latch_noise(tmp_path, ["typ"])
     with pytest.raises(datasheet.DatasheetError, match="is missing"):
         datasheet.latch_noise(tmp_path, ["ss_hot"])
+
+
+@pytest.mark.parametrize("count, stride, rows", [(121, 5, 25), (3, 1, 3), (50, 3, 18), (1, 1, 1)])
+def test_thinned_keeps_both_ends(count, stride, rows):
+    points = [(float(k), 2.0 * k, 0.0) for k in range(count)]
+    got_stride, shown = datasheet.thinned(points)
+    assert (got_stride, len(shown)) == (stride, rows)
+    assert shown[0] == points[0] and shown[-1] == points[-1]
+    assert [row[0] for row in shown] == sorted(row[0] for row in shown)
+
+
+def test_thinned_fails_on_an_empty_sweep():
+    with pytest.raises(datasheet.DatasheetError, match="empty"):
+        datasheet.thinned([])

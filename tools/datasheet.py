@@ -5,6 +5,7 @@ import datetime
 import fnmatch
 import hashlib
 import json
+import math
 import os
 import re
 import statistics
@@ -395,7 +396,7 @@ def model_sections(models, corners):
     text += ["The model's gain at each code against the transistors' (dB):", ""] + lines
 
     lines = ["| Figure | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners)]
-    for label, key, digits in [("gain against transistors, largest difference (dB)", "gain_error_db", 3),
+    for label, key, digits in [("gain against transistors, largest difference (dB)", "gain_error_db", 4),
                                ("bandwidth at 10 dB (MHz)", "bw_mhz", 1),
                                ("input noise at 10 MHz (nV/rtHz)", "noise_nv", 2),
                                ("untrimmed offset, sigma (mV)", "offset_sigma_mv", 2),
@@ -420,10 +421,13 @@ def model_sections(models, corners):
              ""] + lines
 
     record = typ["records"]["linearity"]
+    points = list(zip(record["vin_mv"], record["vout_mv"], record["error_pct"]))
+    stride, shown = thinned(points)
     lines = ["| Input (mV) | Output (mV) | Error (%) |", "|---|---|---|"]
-    for row in zip(record["vin_mv"], record["vout_mv"], record["error_pct"]):
-        lines.append("| " + " | ".join(f"{value:.4g}" for value in row) + " |")
-    text += ["", f"The full linearity sweep at the 10 dB code, {typ['corner']}:", ""] + lines
+    for vin, vout, error in shown:
+        lines.append(f"| {vin:.1f} | {vout:.1f} | {error:.3f} |")
+    text += ["", f"The full linearity sweep at the 10 dB code, {typ['corner']}, one point in {stride} of its "
+             f"{len(points)} (`make model` keeps them all in build/model/{typ['corner']}.json):", ""] + lines
 
     lines = ["| Corner | " + " | ".join(f"{swing:g}" for swing in
                                           typ["records"]["thd_vs_swing"]["vout_mvppd"]) + " |",
@@ -441,6 +445,17 @@ def model_sections(models, corners):
              "| dBc | " + " | ".join(f"{value:.1f}" for value in record["dbc"]) + " |"]
     text += ["", f"The spectrum at 300 mVppd and 10 MHz, {typ['corner']}:", ""] + lines
     return text
+
+
+def thinned(points, rows=24):
+    """Every stride-th point and the last, so a long sweep fits in about rows + 1 lines."""
+    if not points:
+        raise DatasheetError("the model's linearity sweep is empty")
+    stride = max(1, math.ceil((len(points) - 1) / rows))
+    shown = points[::stride]
+    if (len(points) - 1) % stride:
+        shown.append(points[-1])
+    return stride, shown
 
 
 # document
