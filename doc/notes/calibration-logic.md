@@ -19,10 +19,10 @@ The latch decides on every rising edge while cal is high (its clock is gated by 
 |---|---|---|
 | trim step | 1.40 mV a code | 44.2 mV half range over 63 codes, trim bench at typ (`make corners`) |
 | latch offset | 0.9 mV | near the latch's 0.91 mV sigma (latch bench, 20 samples) |
-| latch noise | 0.25 mV rms, seed 20250 | an assumption, since the decision noise is not estimated yet |
+| latch noise | 0.506 mV rms, seed 20250 | the decision noise estimated from .noise at ss_hot on the schematic, latch and amplifier together (latch note) |
 | decision time | 4 ns after the rising edge | the StrongARM at the slow corner (latch note) |
 | clock | 50 MHz, en raised 7.3 ns after a rising edge | |
-| code tolerance | the ideal codes for every offset within 0.9 + 4 x 0.25 = 1.9 mV | latch offset plus four sigma of noise |
+| code tolerance | the ideal codes for every offset within 0.9 + 4 x 0.506 = 2.9 mV | latch offset plus four sigma of noise |
 
 With these numbers the search usually ends one code below the ideal one, because the latch's offset moves its threshold up by 0.9 mV. That is what the part will do, and it is why the latch is sized to its own budget.
 
@@ -43,7 +43,7 @@ Every check prints a PASS or FAIL line, and the bench ends with `checks = N` and
 
 The windowed cmp is the direct check of the sampling edge. A controller that sampled on the rising edge, or on any edge but the falling one, would read the complement and miss the code.
 
-We checked the bench against a few edits of a scratch copy of the RTL, none of them kept. Sampling cmp on the rising edge gave 72 failures, keeping a bit on the wrong sense of cmp 141, restarting on either edge of en 137, a shorter settle 138, and a reset code of 000000 71. A synchroniser whose last flop resets high passed, because the controller still sees en rise two cycles after release.
+We checked the bench against a few edits of a scratch copy of the RTL, none of them kept, with the first noise setting of 0.25 mV rms. Sampling cmp on the rising edge gave 72 failures, keeping a bit on the wrong sense of cmp 141, restarting on either edge of en 137, a shorter settle 138, and a reset code of 000000 71. A synchroniser whose last flop resets high passed, because the controller still sees en rise two cycles after release.
 
 ## Reset test
 
@@ -109,7 +109,7 @@ The worst setup path is cmp into the falling-edge flop, which is set by the 6 ns
 
 ## Planted fault
 
-`tests/faults/cmp_rising_edge.patch` moves the cmp sampling flop to the rising edge. The controller then keeps or drops each bit on the latch's decision of the cycle before, made before the trial code reached the output. The row logic catches it with 72 failures, both in `signoff run signoff/hammock_gain.toml -j 2` (2026-12-23, which ended SIGNOFF OPEN with only the model's row failing, as pending) and in a run with `--only faults` on a copy of the configuration that lists this fault alone (116 s). The rows logic, slack and route passed in the same whole run with the figures above.
+`tests/faults/cmp_rising_edge.patch` moves the cmp sampling flop to the rising edge. The controller then keeps or drops each bit on the latch's decision of the cycle before, made before the trial code reached the output. The row logic catches it. With the first noise setting of 0.25 mV rms it gave 72 failures, both in `signoff run signoff/hammock_gain.toml -j 2` and in a run with `--only faults` on a copy of the configuration that lists this fault alone (116 s). With the noise estimate of 0.506 mV rms, the whole `signoff run signoff/hammock_gain.toml` of the merged tree (2026-12-23, SIGNOFF PASS) gave 65 failures on the patched copy and 0 failures in 451 checks on the clean one. The tolerance follows the noise setting, so the wider band accepts more codes on the patched copy too. The rows logic, slack and route passed in the same whole run with the figures above.
 
 ## What failed and how it was mended
 

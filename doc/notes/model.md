@@ -66,7 +66,7 @@ The gain meets the transistors well within the specification's 0.15 dB at every 
 
 At typ the same `make model` run also sampled the gain and trim benches (`signoff sim signoff/hammock_gain.toml gain trim --corner typ`, 30 samples each, extracted core). The model's step sigmas are 0.010 to 0.016 dB against 0.011 to 0.017 dB from the gain bench's samples, and the step that the model and the samples both rank first is 0 to 1. The model puts the untrimmed offset at 7.87 mV sigma, against 7.08 mV from the trim bench. Thirty samples give a sigma to about 13 % (one standard error), so both agree within what the samples can tell. The diodes take most of the offset (6.9 mV of the 7.9 mV), because all five blocks and the unit follow one 19-finger diode at 10 dB.
 
-The whole of `make model` took 852 s with `CORES=2`.
+The whole of `make model` took 852 s with `CORES=2`, and 15 min 22 s with `CORES=3` while a whole sign-off ran beside it.
 
 ## Attempts
 
@@ -79,7 +79,7 @@ The whole of `make model` took 852 s with `CORES=2`.
 
 ## Planted fault
 
-`tests/faults/select_bit_copied.patch` wires gain block 4's driver to g3, as if its line in hg_pga had been copied from block 3's. The whole amplifier then gains 2 dB more at code 3, while the model composes the blocks with their own drivers, so `gain_error_db` reads 2.013 to 2.015 dB at the four corners against the 0.15 dB limit. The figures at typ, ss_hot and ff_cold come from the fault check's own run on the patched copy (`signoff run` with `--only faults`), and the one at ss_cold from `signoff sim ... model --corner ss_cold` on a patched copy, because the fault check's run at ss_cold stopped on the 1 mV operating-point check above, since removed. The fault check's comparison run on the clean copy reruns every row of the configuration and was not completed here.
+`tests/faults/select_bit_copied.patch` wires gain block 4's driver to g3, as if its line in hg_pga had been copied from block 3's. The whole amplifier then gains 2 dB more at code 3, while the model composes the blocks with their own drivers, so `gain_error_db` reads 2.013 to 2.015 dB at the four corners against the 0.15 dB limit. In the whole `signoff run signoff/hammock_gain.toml` of the merged tree (2026-12-23) the fault check passed on all three planted faults. On this fault's patched copy model_gain failed at all four corners, 2.013 to 2.015 dB, worst at ss_cold.
 
 ## Run time
 
