@@ -37,7 +37,7 @@ The transistor figures below come from the `make corners` run recorded in `doc/c
 | whole run, largest step error | at most 0.2 dB | 0.031 dB | typ | run | extracted core |
 | core bandwidth (hg_core configuration) | at least 80 MHz | 104.1 MHz | ss_hot | core ac | extracted core |
 | model gain against transistors, any code | at most 0.15 dB | 0.0009 dB | ss_cold | model | model against extracted core |
-| logic testbench and reset test failures | 0 | 0 (451 checks and the reset test) | | sar | RTL in Icarus |
+| logic testbench and reset test failures | 0 | 0 of 451 checks (testbench and reset test) | | sar | RTL in Icarus |
 | worst setup and hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.110 ns (hold) | fast library | flow | routed netlist |
 | routing and DRC violations | 0 | 0 | | flow | routed layout |
 | extracted bandwidth (stretch) | at least 120 MHz | 104.1 MHz, missed | ss_hot | ac | extracted core |
