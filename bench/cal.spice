@@ -5,7 +5,7 @@ hammock-gain cal: start-up calibration with the controller in the loop
 .include bench/common/fixture.spice
 .include bench/common/hg_cal_cosim.spice
 
-Xctl clk rst_n en cmp cal t0 t1 t2 t3 t4 t5 done vddd 0 hg_cal_cosim
+Xctl clk rst_n en cmp cal ocal t0 t1 t2 t3 t4 t5 i0 i1 i2 i3 i4 i5 done vddd 0 hg_cal_cosim
 
 Vsp srcp vicm 0
 Vsn srcn vicm 0

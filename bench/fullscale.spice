@@ -1,6 +1,6 @@
 hammock-gain fullscale: code 0 swept to 75 mV on each gate, compression and the pair's headroom
 
-.param code=0 trim=32 calon=0 doneon=1 tclk=1
+.param code=0 trim=32 itrim=32 ocalon=0 calon=0 doneon=1 tclk=1
 .include bench/common/supply.spice
 .include bench/common/state.spice
 .include bench/common/code.spice

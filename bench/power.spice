@@ -1,6 +1,6 @@
 hammock-gain power: supply power at the 10 dB code, idle
 
-.param code=5 trim=32 calon=0 doneon=1 tclk=1
+.param code=5 trim=32 itrim=32 ocalon=0 calon=0 doneon=1 tclk=1
 .include bench/common/supply.spice
 .include bench/common/state.spice
 .include bench/common/code.spice

@@ -4,7 +4,7 @@ hammock-gain run: supply ramp, enable, calibration, every gain code with a tone
 .include bench/common/fixture.spice
 .include bench/common/hg_cal_cosim.spice
 
-Xctl clk rst_n en cmp cal t0 t1 t2 t3 t4 t5 done vddd 0 hg_cal_cosim
+Xctl clk rst_n en cmp cal ocal t0 t1 t2 t3 t4 t5 i0 i1 i2 i3 i4 i5 done vddd 0 hg_cal_cosim
 
 * supply, bias and references ramp together in 100 ns
 Vdd vdd 0 pwl(0 0 100n {vdd})

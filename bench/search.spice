@@ -1,7 +1,7 @@
 hammock-gain search: the calibration's trim search on transistors, an operating point and one latch decision a trial
 
 * inputs shorted and 10 dB selected by cal alone, as in calibration
-.param code=0 trim=32 calon=1 doneon=0 tclk=1n
+.param code=0 trim=32 itrim=32 ocalon=0 calon=1 doneon=0 tclk=1n
 .include bench/common/supply.spice
 .include bench/common/state.spice
 .include bench/common/code.spice

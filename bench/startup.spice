@@ -1,6 +1,6 @@
 hammock-gain startup: supply ramp to a settled output common mode
 
-.param code=5 trim=32 calon=0 doneon=0 tclk=1
+.param code=5 trim=32 itrim=32 ocalon=0 calon=0 doneon=0 tclk=1
 .include bench/common/state.spice
 .include bench/common/code.spice
 .include bench/common/fixture.spice

@@ -1,6 +1,6 @@
 hammock-gain step: one-step gain changes with 50 mV DC at the input
 
-.param trim=32 calon=0 doneon=1 tclk=1
+.param trim=32 itrim=32 ocalon=0 calon=0 doneon=1 tclk=1
 .include bench/common/supply.spice
 .include bench/common/state.spice
 .include bench/common/fixture.spice

@@ -1,7 +1,7 @@
 hammock-gain trim: differential offset at trim codes 0, 32 and 63, inputs shorted, 10 dB code
 
 * gain pins low: cal alone must select the 10 dB code
-.param code=0 trim=32 calon=1 doneon=0 tclk=1
+.param code=0 trim=32 itrim=32 ocalon=0 calon=1 doneon=0 tclk=1
 .include bench/common/supply.spice
 .include bench/common/state.spice
 .include bench/common/code.spice

@@ -1,6 +1,6 @@
 * hg_core: NMOS mirror array with base-and-active gain blocks, V_base replica, loads and degeneration
 
-.subckt hg_core vdd vss dp dn sp sn outp outn vc vrep pbias nbias live1 live2 live3 live4 live5 base1 base2 base3 base4 base5 baseb1 baseb2 baseb3 baseb4 baseb5
+.subckt hg_core vdd vss dp dn sp sn outp outn vc vrep pbias nbias live1 live2 live3 live4 live5 base1 base2 base3 base4 base5 baseb1 baseb2 baseb3 baseb4 baseb5 liveu baseu basebu
 
 * Every resistor is built from one 2/7.45 rppd segment of 1.0 kohm, so RL/Rd and RL against
 * the replica hold over the sheet corners and match in the layout.
@@ -23,8 +23,8 @@ XDN dn dn vss vss sg13_lv_nmos w=10.64u l=0.6u ng=19
 
 * unit outputs, always live
 * 46 fingers: K = 2.42 makes up the pair's 1/gm and the array's own output conductance
-XUP outp dp vss vss sg13_lv_nmos w=25.76u l=0.6u ng=46
-XUN outn dn vss vss sg13_lv_nmos w=25.76u l=0.6u ng=46
+XUP outp gpu vss vss sg13_lv_nmos w=25.76u l=0.6u ng=46
+XUN outn gnu vss vss sg13_lv_nmos w=25.76u l=0.6u ng=46
 
 * gain blocks, 12 15 19 24 30 fingers: 0.261 0.326 0.413 0.522 0.652 of the unit
 XB1P outp gp1 vss vss sg13_lv_nmos w=6.72u l=0.6u ng=12
@@ -43,6 +43,14 @@ XB5N outn gn5 vss vss sg13_lv_nmos w=16.8u l=0.6u ng=30
 * starve the gate pole; wider ones load the live node and cost bandwidth at ss_hot.
 * Each base switch has a half-size dummy on V_base (XSD), driven by baseb, and each live switch one on the
 * live node (XSE), driven by base, so a gain change leaves neither node a net channel charge.
+XSLUP dp liveu gpu vss sg13_lv_nmos w=23u l=0.13u ng=1
+XSBUP vbase baseu gpu vss sg13_lv_nmos w=23u l=0.13u ng=1
+XSDUP vbase basebu vbase vss sg13_lv_nmos w=11.5u l=0.13u ng=1
+XSEUP dp baseu dp vss sg13_lv_nmos w=11.5u l=0.13u ng=1
+XSLUN dn liveu gnu vss sg13_lv_nmos w=23u l=0.13u ng=1
+XSBUN vbase baseu gnu vss sg13_lv_nmos w=23u l=0.13u ng=1
+XSDUN vbase basebu vbase vss sg13_lv_nmos w=11.5u l=0.13u ng=1
+XSEUN dn baseu dn vss sg13_lv_nmos w=11.5u l=0.13u ng=1
 XSL1P dp live1 gp1 vss sg13_lv_nmos w=6u l=0.13u ng=1
 XSB1P vbase base1 gp1 vss sg13_lv_nmos w=6u l=0.13u ng=1
 XSD1P vbase baseb1 vbase vss sg13_lv_nmos w=3u l=0.13u ng=1
@@ -87,8 +95,12 @@ XSE5N dn base5 dn vss sg13_lv_nmos w=7.5u l=0.13u ng=1
 * V_base replica: a tail copy of 52.6 uA into a 10-finger diode, the live diode's 5.26 uA a finger
 * 10 fingers rather than 5 halve its share of the output common-mode error under mismatch
 * The copy runs at 0.25 V more V_SD than the live tails, so it is drawn 1.6% narrow to put V_base on the live node.
-XRT vbase pbias vdd vdd sg13_lv_pmos w=46.6u l=1u ng=10
-XRD1 vbase vbase vss vss sg13_lv_nmos w=5.6u l=0.6u ng=10
+XRT vbase pbias vdd vdd sg13_lv_pmos w=45.3u l=1u ng=10
+XRD1 vbase vbase vbm vss sg13_lv_nmos w=11.2u l=0.6u ng=20
+XRD2 vbm vbase vss vss sg13_lv_nmos w=11.2u l=0.6u ng=20
+* The input trim DAC draws half its 11.9 uA from each live diode, so the replica diode gives up
+* the same share, 10/19 of it, to the bias copy below (16.7 of the DAC's 0.3/8 um units).
+XIR vbase nbias vss vss sg13_lv_nmos w=5u l=8u ng=1
 
 * V_base decoupling, off the array
 * 20/20 um (about 0.6 pF) holds V_base within 8 mV on a gain change once the dummies take the switch charge
@@ -96,7 +108,8 @@ XCB vbase vss cap_cmim w=20u l=20u
 
 * CMFB sense replica: 8 of one side's 146 fingers into 18.3 RL
 * 2 fingers gave 11 mV sigma of output common mode in the startup bench's mismatch samples
-XCR vrep vbase vss vss sg13_lv_nmos w=4.48u l=0.6u ng=8
+XCR vrep vbase vcm vss sg13_lv_nmos w=8.96u l=0.6u ng=16
+XCR2 vcm vbase vss vss sg13_lv_nmos w=8.96u l=0.6u ng=16
 
 * replica resistor, nine segments in series with seven in parallel: 9.14 kohm
 * nine alone would leave the settled common mode about 6 mV off
@@ -118,7 +131,7 @@ XRQ6 rr9 vrep vss rppd w=2u l=7.45u
 XRQ7 rr9 vrep vss rppd w=2u l=7.45u
 
 * half the trim DAC's current over 18.3 would be 2.18/4 um; 1.8/4 um centres the settled common mode over the corners (startup bench)
-XCT vrep nbias vss vss sg13_lv_nmos w=1.8u l=4u ng=1
+XCT vrep nbias vss vss sg13_lv_nmos w=2.8u l=4u ng=1
 
 * array dummies, all terminals on vss
 XDMP1 vss vss vss vss sg13_lv_nmos w=1.12u l=0.6u ng=2

@@ -1,12 +1,16 @@
 * hg_select: select driver for one gain block's switches
 
-.subckt hg_select vdd vss g cal live base baseb
+.subckt hg_select vdd vss g cal ocal live base baseb
 
-* sel = g or cal, so calibration always runs at the 10 dB code
+* sel = (g or cal) and not ocal: calibration runs at the 10 dB code, except the output DAC's search at 0 dB
+XOIP ocalb ocal vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XOIN ocalb ocal vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XN1P selb g x1 vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XN2P x1 cal vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XN1N selb g vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XN2N selb cal vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XN3P selb ocalb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XN1N selb g x2 vss sg13_lv_nmos w=1u l=0.13u ng=1
+XN2N selb cal x2 vss sg13_lv_nmos w=1u l=0.13u ng=1
+XN3N x2 ocalb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 * sel drives both paths and the pass gate, so it is four times the logic size
 XI1P sel selb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
 XI1N sel selb vss vss sg13_lv_nmos w=2u l=0.13u ng=1

@@ -13,7 +13,7 @@ def _head(title, header, netlist):
 
 def _fixture(root, code):
     return [
-        f".param code={code} trim=32 calon=0 doneon=1 tclk=1",
+        f".param code={code} trim=32 itrim=32 ocalon=0 calon=0 doneon=1 tclk=1",
         f".include {root}/bench/common/supply.spice",
         f".include {root}/bench/common/state.spice",
         f".include {root}/bench/common/code.spice",

@@ -2,7 +2,7 @@
 
 .include circuit/hg_pga.spice
 
-Xdut vdd 0 inp inn outp outn vicm vocm ibias g1 g2 g3 g4 g5 cal done clk cmp t0 t1 t2 t3 t4 t5 hg_pga
+Xdut vdd 0 inp inn outp outn vicm vocm ibias g1 g2 g3 g4 g5 cal ocal done clk cmp t0 t1 t2 t3 t4 t5 i0 i1 i2 i3 i4 i5 hg_pga
 
 * 50 ohm differential source
 Rsp srcp inp 25

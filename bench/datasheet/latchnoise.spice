@@ -5,7 +5,7 @@ hammock-gain latchnoise: decision noise of hg_latch, estimated from .noise
 * regeneration starts. The amplifier's output noise is weighted by sinc^2(f T_int) from 1 MHz.
 
 .param vin=1m rpin=1e15 vdp=0 vdn=0 vlp=0 vln=0 clkheld=0
-.param code=5 trim=32 calon=1 doneon=0 tclk=1
+.param code=5 trim=32 itrim=32 ocalon=0 calon=1 doneon=0 tclk=1
 .include bench/common/supply.spice
 
 * latch alone, fed as in the offset bench
