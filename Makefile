@@ -1,7 +1,7 @@
 # hammock-gain
 
 CONFIG := signoff/hammock_gain.toml
-BENCHES := gain ac noise power step trim search latch loop startup cal run
+BENCHES := gain ac noise power step trim search cm latch loop startup cal run
 PYTHON ?= python3
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
@@ -45,7 +45,7 @@ typ: build
 # every bench at the four corners, then the mismatch rows at typical; doc/corners.md
 CORES ?= 2
 CORNERS := typ,ss_cold,ss_hot,ff_cold
-SAMPLED := gain search trim latch
+SAMPLED := gain search trim latch cm
 
 corners: build
 	@mkdir -p build/corners

@@ -1,4 +1,4 @@
-hammock-gain trim: differential offset at trim codes 0, 32 and 63, inputs shorted, 10 dB code
+hammock-gain trim: differential offset at output trim codes 0, 32 and 63, inputs shorted, 10 dB code, and in the null state
 
 * gain pins low: cal alone must select the 10 dB code
 .param code=0 trim=32 itrim=32 ocalon=0 calon=1 doneon=0 tclk=1
@@ -25,10 +25,24 @@ reset
 op
 let vd = (v(outp)-v(outn))*1e3
 set vhigh = "$&vd"
+
+* null state: every output gate on V_base, so only the output devices' and loads' part is left
+* ocal also puts the output half cell on outn, half a code above where it sits at 10 dB, so that is taken off
+alterparam trim=32
+alterparam ocalon=1
+reset
+op
+let vd = (v(outp)-v(outn))*1e3
+set voutput = "$&vd"
+
 let vmid = $vmid
 let half = (($vlow)-($vhigh))/2
 let ratio = vmid/half
+let output = $voutput - half/63
+let input = vmid - output
 echo "untrimmed_mv = $&vmid"
+echo "untrimmed_output_mv = $&output"
+echo "untrimmed_input_mv = $&input"
 echo "trim_half_range_mv = $&half"
 echo "offset_ratio = $&ratio"
 .endc
