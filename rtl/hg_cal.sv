@@ -1,10 +1,10 @@
 `timescale 1ns/1ps
 
-// Start-up offset calibration for hammock-gain. A rising edge of en raises cal, loads trim with
-// 100000 and waits four cycles for the shorted amplifier to settle. Then each bit from the MSB gets
-// two cycles: the trial bit settles for one, the latch decides on the next rising edge, cmp is
-// sampled on the falling edge, and the bit is kept if outp is still above outn. After bit 0 cal
-// falls and done rises, and trim holds until reset or the next rising edge of en.
+// Start-up offset calibration for hammock-gain, in two searches. A rising edge of en raises cal and
+// ocal and loads both trim words with 100000. With ocal high the outputs show the output devices'
+// offset alone, and trim is searched from the MSB, two cycles a bit after four of settling. Then
+// ocal falls, the array settles four cycles at the 10 dB code, itrim is searched the same way, and
+// cal falls as done rises.
 
 module hg_cal (
     input  logic       clk,
@@ -12,7 +12,9 @@ module hg_cal (
     input  logic       en,
     input  logic       cmp,
     output logic       cal,
+    output logic       ocal,
     output logic [5:0] trim,
+    output logic [5:0] itrim,
     output logic       done
 );
 
@@ -55,22 +57,26 @@ module hg_cal (
             cmp_sampled <= cmp;
     end
 
-    // search
+    // searches
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state     <= IDLE;
             count     <= 2'd0;
             bit_index <= 3'd5;
             cal       <= 1'b0;
+            ocal      <= 1'b0;
             done      <= 1'b0;
             trim      <= 6'b100000;
+            itrim     <= 6'b100000;
         end else if (start) begin
             state     <= SETTLE;
             count     <= 2'd2;
             bit_index <= 3'd5;
             cal       <= 1'b1;
+            ocal      <= 1'b1;
             done      <= 1'b0;
             trim      <= 6'b100000;
+            itrim     <= 6'b100000;
         end else begin
             case (state)
                 // the MSB trial is already set, so its own settling cycle is the last of the four
@@ -83,18 +89,34 @@ module hg_cal (
 
                 TRIAL: state <= DECIDE;
 
+                // ocal high selects the output word, low the input word
                 DECIDE: begin
-                    if (!cmp_sampled)
-                        trim[bit_index] <= 1'b0;
+                    if (ocal) begin
+                        if (!cmp_sampled)
+                            trim[bit_index] <= 1'b0;
+                        if (bit_index != 3'd0)
+                            trim[bit_index - 3'd1] <= 1'b1;
+                    end else begin
+                        if (!cmp_sampled)
+                            itrim[bit_index] <= 1'b0;
+                        if (bit_index != 3'd0)
+                            itrim[bit_index - 3'd1] <= 1'b1;
+                    end
 
-                    if (bit_index == 3'd0) begin
+                    if (bit_index != 3'd0) begin
+                        bit_index <= bit_index - 3'd1;
+                        state     <= TRIAL;
+                    end else if (ocal) begin
+                        // Every gate net of the array switches as ocal falls, so the input
+                        // search gets the full settle before its MSB is decided.
+                        ocal      <= 1'b0;
+                        bit_index <= 3'd5;
+                        count     <= 2'd2;
+                        state     <= SETTLE;
+                    end else begin
                         state <= IDLE;
                         cal   <= 1'b0;
                         done  <= 1'b1;
-                    end else begin
-                        trim[bit_index - 3'd1] <= 1'b1;
-                        bit_index <= bit_index - 3'd1;
-                        state     <= TRIAL;
                     end
                 end
 

@@ -9,7 +9,9 @@ module hg_cal_reset_tb;
     logic       en = 1'bx;
     logic       cmp = 1'bx;
     logic       cal;
+    logic       ocal;
     logic [5:0] trim;
+    logic [5:0] itrim;
     logic       done;
 
     hg_cal dut (.*);
@@ -18,7 +20,8 @@ module hg_cal_reset_tb;
 
     // Icarus 13 reports a concatenation of known bits as unknown, so each output is tested alone.
     function automatic bit unknown();
-        return $isunknown(cal) || $isunknown(trim) || $isunknown(done);
+        return $isunknown(cal) || $isunknown(ocal) || $isunknown(trim) || $isunknown(itrim)
+               || $isunknown(done);
     endfunction
 
     task automatic check_known(input string label);
@@ -26,7 +29,8 @@ module hg_cal_reset_tb;
         ok = !unknown();
         if (!ok)
             failures++;
-        $display("%s %s: cal %b, trim %b, done %b", ok ? "PASS" : "FAIL", label, cal, trim, done);
+        $display("%s %s: cal %b, ocal %b, trim %b, itrim %b, done %b", ok ? "PASS" : "FAIL", label, cal,
+                 ocal, trim, itrim, done);
     endtask
 
     task automatic run_clock(input int cycles, input string label, input bit checked);
