@@ -15,9 +15,9 @@ export CORNERS = slow fast
 export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 
-# floorplan: a 60 um core inside the power ring
-export DIE_AREA = 0 0 100.8 100.8
-export CORE_AREA = 20.16 22.68 80.64 79.38
+# floorplan: a 74 x 72 um core inside the power ring, about half filled
+export DIE_AREA = 0 0 114.24 115.92
+export CORE_AREA = 20.16 22.68 94.08 94.5
 export PLACE_DENSITY = 0.6
 
 # The Liberty fanout limit of 8 binds the clock tree as well.
