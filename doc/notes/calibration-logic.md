@@ -185,7 +185,7 @@ We checked the wrapper on transistors with a scratch copy of the cal deck in whi
 | offset at the 10 dB code after done | 0.64 mV |
 | done after en falls | held |
 
-The differential output came within 0.2 mV of its final search value about 8 ns after ocal fell, apart from the latch's kick-back at each clock edge, so the 80 ns before the input MSB decision has a wide margin at typ. The other corners and the drawn core were not run.
+After ocal fell, the differential output moved from 1.08 mV (null state) to 0.21 mV and was within 0.01 mV of that level about 9 ns later, apart from the latch's kick-back at each clock edge, so the 80 ns before the input MSB decision has a wide margin at typ. The other corners and the drawn core were not run.
 
 ## Planted faults
 
