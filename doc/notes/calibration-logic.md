@@ -14,7 +14,7 @@ The controller `rtl/hg_cal.sv` trims the offset in two searches, one for each pa
 | itrim[5:0] | out | input DAC word (i5..i0) |
 | done | out | calibration finished; moves the input half cell from dp to dn |
 
-Every output resets low, and both words reset to 100000.
+cal, ocal and done reset low, and both words reset to 100000.
 
 ## Sequence
 
@@ -53,7 +53,7 @@ A bit at 1 in either word lowers outp - outn. A positive part (outp above outn) 
 | settling after ocal falls | 60 ns | the least time given to the array once every gate net has switched |
 | clock | 50 MHz, en raised 7.3 ns after a rising edge | |
 
-The steps run is an operating-point deck on the whole amplifier (hg_core from its schematic, typ, inputs shorted) that sets trim to 0 and 63 in the null state and at 10 dB, and itrim to 0 and 63 at every gain code with done high, through `signoff sim` on a scratch configuration, 2026-12-23. The deck is not part of the repository. The input DAC's step varies from 1.34 to 1.56 mV over the corners, which the testbench does not sweep.
+The steps run is an operating-point deck on the whole amplifier (hg_core from its schematic, typ, inputs shorted) that sets trim to 0 and 63 in the null state and at 10 dB, and itrim to 0 and 63 at every gain code with done high, through `signoff sim` on a scratch configuration, 2026-12-23. The deck is not part of the repository. The testbench models the typical steps only, and the steps at the other corners were not run.
 
 ### Ideal codes and tolerance
 
