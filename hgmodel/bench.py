@@ -223,8 +223,10 @@ PARAMETER_SOURCES = {
     "rd_ohm": ("rd", 1, "ohm", "hg_core ac, source drive"),
     "rl_ohm": ("rl", 1, "ohm", "hg_core ac, vc drive"),
     "g_loads_us": ("g_loads", 1e6, "uS", "hg_trimdac and hg_latch ac, output drive"),
+    "g_trim_dp_us": ("g_trim_dp", 1e6, "uS", "hg_trimdac ac, diode drive"),
     "c_in_ff": ("c_in", 1e15, "fF", "hg_pair ac at 50 MHz, gate drive"),
-    "c_dp_ff": ("c_dp", 1e15, "fF", "hg_core and hg_pair ac at 50 MHz, diode drive, code 5"),
+    "c_dp_ff": ("c_dp", 1e15, "fF", "hg_core, hg_pair and hg_trimdac ac at 50 MHz, diode drive, code 5"),
+    "tau_unit_ps": ("tau_unit", 1e12, "ps", "hg_core ac at 50 MHz: the unit's transconductance at code 0"),
     "c_out_ff": ("c_out", 1e15, "fF", "hg_core, loads and 0.5 pF ac at 50 MHz, output drive, code 5"),
     "r_source_ohm": ("r_source", 1, "ohm", "testbench fixture, each side"),
 }

@@ -3,8 +3,8 @@
 CODES = range(6)
 FREQUENCIES = (1e6, 10e6, 50e6)
 INNER_NETS = ("dp", "dn", "sp", "sn", "vc", "vrep", "pbias", "nbias")
-PIN_NETS = ("inp", "inn", "outp", "outn", "vicm", "vocm", "cal", "done", "clk",
-            "t0", "t1", "t2", "t3", "t4", "t5")
+TRIM_BITS = tuple(f"t{bit}" for bit in range(6)) + tuple(f"i{bit}" for bit in range(6))
+PIN_NETS = ("inp", "inn", "outp", "outn", "vicm", "vocm", "cal", "ocal", "done", "clk") + TRIM_BITS
 
 
 def _head(title, header, netlist):
@@ -107,12 +107,11 @@ SELECT_SLOPE_MV = 5
 def _core_instances(selects=True):
     lines = ["Xcore vdd 0 dp dn sp sn outp outn vc vrep pbias nbias"
              " + live1 live2 live3 live4 live5 base1 base2 base3 base4 base5"
-             " baseb1 baseb2 baseb3 baseb4 baseb5 hg_core".replace(" + ", "\n+ ")]
+             " baseb1 baseb2 baseb3 baseb4 baseb5 liveu baseu basebu hg_core".replace(" + ", "\n+ ")]
     if selects:
-        for k in range(1, 6):
-            lines.append(f"Xsel{k} vdd 0 g{k} cal live{k} base{k} baseb{k} hg_select")
-            lines.append(f"Vg{k} g{k} 0 dc 0")
-        lines.append("Vcal cal 0 dc 0")
+        lines += _selects()
+        lines += [f"Vg{k} g{k} 0 dc 0" for k in range(1, 6)]
+        lines += ["Vcal cal 0 dc 0", "Vocal ocal 0 dc 0"]
     return lines
 
 
@@ -157,10 +156,14 @@ def core(header, netlist, ops, output="core.txt"):
     return "\n".join(lines) + "\n"
 
 
-def _load_instances(op, cal=True):
-    lines = ["Xtrim vdd 0 outp outn t0 t1 t2 t3 t4 t5 done nbias hg_trimdac",
+def _load_instances(op, alone=True):
+    """Trim DACs and latch. Alone, they hold their own diode nodes and calibration pins."""
+    lines = ["Xtrim vdd 0 outp outn dp dn " + " ".join(TRIM_BITS) + " ocal done nbias hg_trimdac",
              "Xlatch vdd 0 outp outn clk cal cmp hg_latch"]
-    for port in ("t0", "t1", "t2", "t3", "t4", "t5", "done", "clk", "nbias") + (("cal",) if cal else ()):
+    ports = TRIM_BITS + ("done", "clk", "nbias")
+    if alone:
+        ports += ("cal", "ocal", "dp", "dn")
+    for port in ports:
         lines.append(_held(port, port, op[port]))
     return lines
 
@@ -172,10 +175,12 @@ def loads(header, netlist, op, load_capacitance, output="loads.txt"):
     lines += _load_instances(op)
     lines += [_held("outp", "outp", op["outp"]), _held("outn", "outn", op["outn"]),
               f"Cop outp 0 {load_capacitance:.6g}", f"Con outn 0 {load_capacitance:.6g}"]
-    measured = ("outp", "outn")
+    measured = ("outp", "outn", "dp", "dn")
     lines += ["", ".control", "set num_threads=1", "op", f"echo \"# op\" > {output}",
               f"print {' '.join(f'i(v{port})' for port in measured)} >> {output}"]
     lines += _drive_lines(output, "drive o", _differential("outp", "outn"), measured)
+    lines += _drive_lines(output, "drive d", _differential("dp", "dn"), measured,
+                          frequencies=(FREQUENCIES[0], FREQUENCIES[-1]))
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -195,12 +200,15 @@ def _held_core(op, drains=True):
     return [_held(port, port, op[port]) for port in ports]
 
 
-def _select_code(code, vdd):
-    return [f"Vg{k} g{k} 0 dc {vdd * (code >= k):.9g}" for k in range(1, 6)] + ["Vcal cal 0 dc 0"]
+def _select_code(code, vdd, null=False):
+    return [f"Vg{k} g{k} 0 dc {vdd * (code >= k):.9g}" for k in range(1, 6)] + [
+        "Vcal cal 0 dc 0", f"Vocal ocal 0 dc {vdd * null:.9g}"]
 
 
 def _selects():
-    return [f"Xsel{k} vdd 0 g{k} cal live{k} base{k} baseb{k} hg_select" for k in range(1, 6)]
+    # the unit's driver has its gain bit tied high, as in hg_pga
+    return [f"Xsel{k} vdd 0 g{k} cal ocal live{k} base{k} baseb{k} hg_select" for k in range(1, 6)] + [
+        "XselU vdd 0 vdd cal ocal liveu baseu basebu hg_select"]
 
 
 def _sweep_lines(output, span, measured):
@@ -252,7 +260,7 @@ def load_sweep(header, netlist, op, output="load_sweep.txt"):
               "Exp xp 0 sweep 0 0.5", "Exn xn 0 sweep 0 -0.5"]
     lines += _core_at(5, op["vdd"])
     lines += [port for port in _held_core(op) if not port.startswith(("Voutp", "Voutn", "Vnbias"))]
-    lines += _load_instances(op, cal=False)
+    lines += _load_instances(op, alone=False)
     lines += _sweep_lines(output, LOAD_SWEEP_V, ("outp", "outn"))
     return "\n".join(lines) + "\n"
 
@@ -300,12 +308,12 @@ def core_noise(header, netlist, op, source_weight, output_weight, output="core_n
 
 
 def loads_noise(header, netlist, op, output_weight, output="loads_noise.txt"):
-    """Trim DAC and latch noise at the outputs, referred to a current into the diode nodes."""
-    lines = _head("trim DAC and latch noise currents, outputs held", header, netlist)
+    """Trim DACs' and latch noise at the outputs and diode nodes, referred to a current into the diode nodes."""
+    lines = _head("trim DAC and latch noise currents, outputs and diode nodes held", header, netlist)
     lines += [f".param vdd={op['vdd']:.9g}", "Vvdd vdd 0 dc {vdd}"]
     lines += _load_instances(op)
     lines += [_held("outp", "outp", op["outp"]), _held("outn", "outn", op["outn"])]
-    lines += _sensed(("outp", "outn"))
-    lines.append(f"Bno no 0 v=-{output_weight:.9g}*(v(houtp)-v(houtn))")
+    lines += _sensed(("dp", "dn", "outp", "outn"))
+    lines.append(f"Bno no 0 v=v(hdp)-v(hdn)-{output_weight:.9g}*(v(houtp)-v(houtn))")
     lines += _noise_lines(output, "Vnbias")
     return "\n".join(lines) + "\n"

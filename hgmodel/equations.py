@@ -73,12 +73,13 @@ def parameters(pair, core, loads, source_resistance):
     p["c_in"] = _y(pair, f"drive g {at(HIGH)}", "g").imag / (2 * math.pi * HIGH)
     p["r_source"] = source_resistance
 
-    # mirror, per code
+    # mirror, per code; the input trim DAC hangs on the diode nodes too
+    p["g_trim_dp"] = _y(loads, f"drive d {at(LOW)}", "d").real
     p["g_dp"] = []
     p["g_mirror"] = []
     p["g_out"] = []
     for code in CODES:
-        y_dd = _y(core, f"code {code} drive d {at(LOW)}", "d").real
+        y_dd = _y(core, f"code {code} drive d {at(LOW)}", "d").real + p["g_trim_dp"]
         p["g_dp"].append(_positive(y_dd, f"diode node conductance at code {code}"))
         p["g_mirror"].append(_positive(_y(core, f"code {code} drive d {at(LOW)}", "o").real,
                                        f"mirror transconductance at code {code}"))
@@ -89,8 +90,13 @@ def parameters(pair, core, loads, source_resistance):
 
     # capacitances and gate-net poles at the 10 dB code
     omega = 2 * math.pi * HIGH
-    p["c_dp"] = (_y(core, f"code 5 drive d {at(HIGH)}", "d") + _y(pair, f"drive d {at(HIGH)}", "d")).imag / omega
+    p["c_dp"] = (_y(core, f"code 5 drive d {at(HIGH)}", "d") + _y(pair, f"drive d {at(HIGH)}", "d")
+                 + _y(loads, f"drive d {at(HIGH)}", "d")).imag / omega
     p["c_out"] = (_y(core, f"code 5 drive o {at(HIGH)}", "o") + _y(loads, f"drive o {at(HIGH)}", "o")).imag / omega
+    unit = _y(core, f"code 0 drive d {at(HIGH)}", "o")
+    if unit.real <= 0:
+        raise ModelError(f"the unit output gives no transconductance at {at(HIGH)} Hz")
+    p["tau_unit"] = -unit.imag / (omega * unit.real)
     p["tau_gate"] = []
     for k in range(1, 6):
         block = (_y(core, f"code {k} drive d {at(HIGH)}", "o") - _y(core, f"code {k - 1} drive d {at(HIGH)}", "o"))
@@ -144,7 +150,7 @@ def gain_error_db(model, transistors):
 def response(p, frequency, code=5):
     """Complex gain at a frequency, from the poles at the input, diode node, gate nets and output."""
     s = 2j * math.pi * np.asarray(frequency, dtype=float)
-    mirror = p["g_mirror"][0] + sum(
+    mirror = p["g_mirror"][0] / (1 + s * p["tau_unit"]) + sum(
         (p["g_mirror"][k] - p["g_mirror"][k - 1]) / (1 + s * p["tau_gate"][k - 1]) for k in range(1, code + 1))
     diode = p["g_dp"][code] + s * p["c_dp"]
     output = p["g_out"][code] + s * p["c_out"]
@@ -156,6 +162,7 @@ def poles_mhz(p, code=5):
     return {
         "output": p["g_out"][code] / (2 * math.pi * p["c_out"]) / 1e6,
         "mirror": p["g_dp"][code] / (2 * math.pi * p["c_dp"]) / 1e6,
+        "unit_gate": 1 / (2 * math.pi * p["tau_unit"]) / 1e6,
         "gate": [1 / (2 * math.pi * tau) / 1e6 for tau in p["tau_gate"]],
     }
 

@@ -54,7 +54,7 @@ def mirror_groups(devices):
             continue
         if drain == "dp" and gate == "dp":
             group = "diode"
-        elif drain == "outp" and gate == "dp":
+        elif drain == "outp" and gate == "gpu":
             group = "unit"
         elif drain == "outp" and gate.startswith("gp") and gate[2:].isdigit():
             group = f"block{gate[2:]}"

@@ -14,7 +14,8 @@ def _parameters(**changes):
     p = {
         "gm": 2e-3, "g_ds_pair": 0.0, "g_tail": 0.0, "rd": 1000.0,
         "g_dp": [1e-3] * 6, "g_mirror": [2e-3 * w for w in weights], "g_out": [2e-3] * 6,
-        "c_in": 0.0, "r_source": 25.0, "c_dp": 0.0, "c_out": 0.0, "tau_gate": [0.0] * 5,
+        "c_in": 0.0, "r_source": 25.0, "c_dp": 0.0, "c_out": 0.0, "tau_unit": 0.0,
+        "tau_gate": [0.0] * 5,
     }
     p.update(changes)
     return p
@@ -76,7 +77,18 @@ def test_gain_error_refuses_bad_input(model, transistors):
 def test_bandwidth_of_one_output_pole():
     c_out = 2e-3 / (2 * math.pi * 100e6)
     assert equations.bandwidth_hz(_parameters(c_out=c_out), code=0) == pytest.approx(100e6, rel=1e-4)
-    assert equations.poles_mhz(_parameters(c_out=c_out, c_dp=1e-12, tau_gate=[1e-9] * 5))["output"] == \
+    assert equations.poles_mhz(_parameters(c_out=c_out, c_dp=1e-12, tau_unit=1e-9,
+                                                  tau_gate=[1e-9] * 5))["output"] == \
+        pytest.approx(100.0)
+
+
+def test_bandwidth_of_the_unit_gate_pole():
+    # at code 0 the unit's gate net is the only pole; at code 5 it carries 1/3.162 of the gain
+    tau = 1 / (2 * math.pi * 100e6)
+    p = _parameters(tau_unit=tau)
+    assert equations.bandwidth_hz(p, code=0) == pytest.approx(100e6, rel=1e-4)
+    assert equations.bandwidth_hz(p, code=5) > 300e6
+    assert equations.poles_mhz(dict(p, c_out=1e-12, c_dp=1e-12, tau_gate=[1e-9] * 5))["unit_gate"] == \
         pytest.approx(100.0)
 
 
@@ -212,6 +224,22 @@ def test_netlist_groups_and_resistors(cases):
     assert len(netlist.instances(devices, "rppd", "vc", "outp")) == 2
     with pytest.raises(ModelError, match="block2"):
         netlist.mirror_groups(devices)
+    unit = [device for device in devices if device[1][:2] == ["outp", "gpu"]]
+    assert [device[0] for device in unit] == ["X3"]
+
+
+def test_unit_is_found_on_its_own_gate_net(cases):
+    devices = netlist.subcircuit(cases / "model_core.spice", "hg_core")
+    blocks = [("Xb", ["outp", f"gp{k}", "vss", "vss"], "sg13_lv_nmos", {"w": "0.56u", "l": "0.6u"})
+              for k in range(2, 6)]
+    groups = netlist.mirror_groups(devices + blocks)
+    assert groups["unit"] == [(0.56e-6, 0.6e-6, 1)]
+    assert netlist.fingers(groups["diode"]) == 2
+    # a unit whose gate sits on the diode node is a wiring fault, not the unit
+    rewired = [(name, ["outp", "dp", "vss", "vss"] if name == "X3" else nodes, model, values)
+               for name, nodes, model, values in devices]
+    with pytest.raises(ModelError, match="unit"):
+        netlist.mirror_groups(rewired + blocks)
     with pytest.raises(ModelError):
         netlist.subcircuit(cases / "model_core.spice", "hg_pair")
 

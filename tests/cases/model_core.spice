@@ -1,8 +1,8 @@
 * hg_core cut down to one finger of each group, in the extractor's layout
-.subckt hg_core vdd vss dp dn outp outn vc gp1
+.subckt hg_core vdd vss dp dn outp outn vc gp1 gpu
 X1 dp dp vss vss sg13_lv_nmos w=0.56u l=0.6u
 X2 dp dp vss vss sg13_lv_nmos w=0.56u l=0.6u
-X3 outp dp vss vss sg13_lv_nmos w=0.56u l=0.6u
+X3 outp gpu vss vss sg13_lv_nmos w=0.56u l=0.6u
 X4 outp gp1 vss vss sg13_lv_nmos w=0.56u
 + l=0.6u
 X5 outn dn vss vss sg13_lv_nmos w=0.56u l=0.6u
