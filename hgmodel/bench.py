@@ -88,23 +88,45 @@ def _input_range(transfer, largest):
     raise equations.ModelError("the composed transfer covers no input span")
 
 
-def distortion(folder, header, cells, ops, diode_current):
-    pair_sweep = _simulate_file(folder, "pair_sweep", decks.pair_sweep(header, cells, ops[5]))
-    mirror_sweep = _simulate_file(folder, "mirror_sweep", decks.mirror_sweep(header, cells, ops[5], diode_current))
-    load_sweep = _simulate_file(folder, "load_sweep", decks.load_sweep(header, cells, ops[5]))
+def composed_transfer(folder, header, cells, op, diode_current, code):
+    """The static transfer at one code from the pair, mirror and load sweeps, and the input span it covers."""
+    sweeps = {}
+    for name, deck in (("pair_sweep", decks.pair_sweep), ("mirror_sweep", decks.mirror_sweep),
+                       ("load_sweep", decks.load_sweep)):
+        arguments = (header, cells, op, diode_current) if name == "mirror_sweep" else (header, cells, op)
+        stem = f"{name}_code{code}"
+        sweeps[name] = _simulate_file(folder, stem, deck(*arguments, code=code, output=f"{stem}.txt"))
 
     # ngspice gives each held source's current into its positive node
-    x, drain = _sweep(pair_sweep)
-    pair = (x, drain)
-    x, output = _sweep(mirror_sweep)
+    pair = _sweep(sweeps["pair_sweep"])
+    x, output = _sweep(sweeps["mirror_sweep"])
     mirror = (x, -output)
-    x, load = _sweep(load_sweep)
+    x, load = _sweep(sweeps["load_sweep"])
     transfer = equations.static_transfer(pair, mirror, (x, -load))
+    return transfer, _input_range(transfer, decks.PAIR_SWEEP_V)
 
-    span = _input_range(transfer, decks.PAIR_SWEEP_V)
+
+def distortion(folder, header, cells, ops, diode_currents):
+    """THD at 300 mVppd at every code, and the 10 dB code's linearity, swing sweep and spectrum."""
+    by_code = {"code": [], "thd_dbc": [], "input_peak_mv": [], "hd2_dbc": [], "hd3_dbc": []}
+    transfers = {}
+    spectra = {}
+    for code in decks.CODES:
+        transfers[code] = composed_transfer(folder, header, cells, ops[code], diode_currents[code], code)
+        transfer, span = transfers[code]
+        amplitude = equations.amplitude_for_swing(transfer, THD_SWING, span)
+        spectra[code] = equations.spectrum_dbc(transfer, amplitude)
+        by_code["code"].append(code)
+        by_code["thd_dbc"].append(equations.thd_dbc(spectra[code]))
+        by_code["input_peak_mv"].append(1e3 * amplitude)
+        by_code["hd2_dbc"].append(spectra[code][1])
+        by_code["hd3_dbc"].append(spectra[code][2])
+    worst_code, worst_thd = equations.worst_thd(by_code["code"], by_code["thd_dbc"])
+
+    # records at the 10 dB code
+    transfer, span = transfers[5]
+    spectrum = spectra[5]
     vin, vout, error = equations.linearity(transfer, span)
-    amplitude = equations.amplitude_for_swing(transfer, THD_SWING, span)
-    spectrum = equations.spectrum_dbc(transfer, amplitude)
     swings = []
     thds = []
     for swing in THD_SWINGS:
@@ -115,8 +137,10 @@ def distortion(folder, header, cells, ops, diode_current):
         swings.append(1e3 * swing)
         thds.append(equations.thd_dbc(equations.spectrum_dbc(transfer, level)))
     return {
-        "thd_dbc": equations.thd_dbc(spectrum),
-        "input_peak_mv": 1e3 * amplitude,
+        "thd_dbc": worst_thd,
+        "thd_code": worst_code,
+        "thd_by_code": by_code,
+        "input_peak_mv": by_code["input_peak_mv"][5],
         "linearity": {"vin_mv": list(1e3 * vin), "vout_mv": list(1e3 * vout), "error_pct": list(error)},
         "thd_vs_swing": {"vout_mvppd": swings, "thd_dbc": thds},
         "spectrum": {"harmonic": list(range(1, len(spectrum) + 1)), "dbc": spectrum},
@@ -150,10 +174,7 @@ def mismatch(p, core, pair, cells):
     gm_sigma = [equations.group_sigma(groups[name], nmos, gm_slope) for name in names]
     steps = equations.step_sigma_db(block_gm, gm_sigma)
 
-    # untrimmed offset at the 10 dB code
-    r_out = 1 / p["g_out"][5]
-    gain = equations.gain(p, 5)
-    mirror_current = p["g_mirror"][5] / gm_over_i
+    # untrimmed offset in its two parts
     current_sigma = [equations.group_sigma(groups[name], nmos, gm_over_i) for name in names]
     pair_current = need(pair, "op", "i(vdp)").real
     pair_width, pair_length = netlist.gate_device(pair_devices, "sg13_lv_pmos", "dp", "gp")
@@ -162,19 +183,29 @@ def mismatch(p, core, pair, cells):
     pair_beta = equations.instance_sigma(pair_width, pair_length, pmos, 0.0)
     tail_sigma = equations.instance_sigma(tail_width, tail_length, pmos, p["gm_tail"] / pair_current)
     r_s = 1 / (2 / p["rd"] + p["g_tail"])
-    load_sigma = equations.resistor_sigma(netlist.instances(core_devices, "rppd", "vc", "outp"), rppd)
-    offsets = {
-        "mirrors": r_out * math.sqrt(2 * sum((mirror_current * g / p["g_mirror"][5] * s) ** 2
-                                             for g, s in zip(block_gm, current_sigma))),
-        "diodes": r_out * math.sqrt(2) * mirror_current * equations.group_sigma(groups["diode"], nmos, gm_over_i),
-        "pair": gain * math.sqrt(2 * (pair_vt ** 2 + (pair_beta / (p["gm"] / pair_current)) ** 2)),
-        "tails": gain * math.sqrt(2) * tail_sigma * pair_current * r_s,
-        "rl": r_out * math.sqrt(2) * mirror_current * load_sigma,
+    sigmas = {
+        "gm_over_i": gm_over_i,
+        "diode": equations.group_sigma(groups["diode"], nmos, gm_over_i),
+        "blocks": current_sigma,
+        "load": equations.resistor_sigma(netlist.instances(core_devices, "rppd", "vc", "outp"), rppd),
+        "pair_v": math.sqrt(2 * (pair_vt ** 2 + (pair_beta / (p["gm"] / pair_current)) ** 2)),
+        "tails_v": math.sqrt(2) * tail_sigma * pair_current * r_s,
     }
+    parts = [equations.offset_groups(p, code, sigmas) for code in decks.CODES]
+    input_part, output_part = parts[5]
     return {
         "step_sigma_db": steps,
-        "offset_sigma_mv": equations.offset_sigma_mv(offsets),
-        "offset_groups_mv": {name: 1e3 * value for name, value in offsets.items()},
+        "offset_sigma_mv": equations.offset_sigma_mv({**input_part, **output_part}),
+        "offset_input_sigma_mv": equations.offset_sigma_mv(input_part),
+        "offset_output_sigma_mv": equations.offset_sigma_mv(output_part),
+        "offset_by_code": {
+            "code": list(decks.CODES),
+            "input_mv": [equations.offset_sigma_mv(part) for part, _ in parts],
+            "output_mv": [equations.offset_sigma_mv(part) for _, part in parts],
+            "total_mv": [equations.offset_sigma_mv({**first, **second}) for first, second in parts],
+        },
+        "offset_groups_mv": {name: 1e3 * value for name, value in {**input_part, **output_part}.items()},
+        "offset_parts": {"input": list(input_part), "output": list(output_part)},
         "gm_slope_per_v": gm_slope,
         "gm_over_i_per_v": gm_over_i,
         "diode_current_ua": 1e6 * diode_current,
@@ -281,8 +312,8 @@ def main(argv=None):
         bandwidth = equations.bandwidth_hz(p) / 1e6
         poles = equations.poles_mhz(p)
         spread = mismatch(p, core, pair, cells)
-        diode_current = -need(core, "op 5", "i(vdp)").real
-        distorted = distortion(folder, header, cells, ops, diode_current)
+        diode_currents = [-need(core, f"op {code}", "i(vdp)").real for code in decks.CODES]
+        distorted = distortion(folder, header, cells, ops, diode_currents)
         noisy = input_noise(folder, header, cells, ops, pair, core, source_resistance,
                             float(environment["SIGNOFF_TEMP"]))
     except (SimulationError, equations.ModelError, MeasurementError) as failure:
@@ -304,19 +335,31 @@ def main(argv=None):
         "noise_weights": noisy["noise_weights"],
         "step_sigma_db": spread["step_sigma_db"],
         "offset_sigma_mv": spread["offset_sigma_mv"],
+        "offset_input_sigma_mv": spread["offset_input_sigma_mv"],
+        "offset_output_sigma_mv": spread["offset_output_sigma_mv"],
+        "offset_by_code": spread["offset_by_code"],
         "offset_groups_mv": spread["offset_groups_mv"],
+        "offset_parts": spread["offset_parts"],
         "fingers": spread["fingers"],
         "thd_dbc": distorted["thd_dbc"],
-        "thd_note": "memoryless: a static transfer from DC sweeps, evaluated as if at 10 MHz",
+        "thd_code": distorted["thd_code"],
+        "thd_by_code": distorted["thd_by_code"],
+        "thd_note": "memoryless: a static transfer from DC sweeps, evaluated as if at 10 MHz; "
+                    "thd_dbc is the worst code at 300 mVppd, the records are at the 10 dB code",
         "records": {key: distorted[key] for key in ("linearity", "thd_vs_swing", "spectrum")},
     }
     (folder / "model.json").write_text(json.dumps(record, indent=1) + "\n")
 
     print(f"gain_error_db = {error:.4f}")
     print(f"thd_dbc = {distorted['thd_dbc']:.2f}")
+    print(f"thd_code = {distorted['thd_code']}")
+    for code, value in zip(distorted["thd_by_code"]["code"], distorted["thd_by_code"]["thd_dbc"]):
+        print(f"model_thd_code{code}_dbc = {value:.2f}")
     print(f"model_bw_mhz = {bandwidth:.2f}")
     print(f"model_noise_nv = {noisy['noise_nv']:.3f}")
     print(f"model_offset_sigma_mv = {spread['offset_sigma_mv']:.3f}")
+    print(f"model_offset_input_sigma_mv = {spread['offset_input_sigma_mv']:.3f}")
+    print(f"model_offset_output_sigma_mv = {spread['offset_output_sigma_mv']:.3f}")
     print(f"model_step_sigma_db = {max(spread['step_sigma_db']):.4f}")
     for code in decks.CODES:
         print(f"model_gain_code{code}_db = {model[code]:.4f}")

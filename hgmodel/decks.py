@@ -222,7 +222,7 @@ def _core_at(code, vdd):
     return _core_instances(selects=False) + _selects() + _select_code(code, vdd)
 
 
-def pair_sweep(header, netlist, op, output="pair_sweep.txt"):
+def pair_sweep(header, netlist, op, code=5, output="pair_sweep.txt"):
     """Pair's differential drain current against differential input, Rd from hg_core.
 
     The pair's drains are held at the diode node's operating point through their own
@@ -235,30 +235,30 @@ def pair_sweep(header, netlist, op, output="pair_sweep.txt"):
               _held("vicm", "vicm", op["vicm"]),
               "Vsweep sweep 0 dc 0",
               "Einp inp vicm sweep 0 0.5", "Einn inn vicm sweep 0 -0.5"]
-    lines += _core_at(5, op["vdd"])
+    lines += _core_at(code, op["vdd"])
     lines += [port for port in _held_core(op) if not port.startswith(("Vsp", "Vsn"))]
     lines += _sweep_lines(output, PAIR_SWEEP_V, ("mp", "mn"))
     return "\n".join(lines) + "\n"
 
 
-def mirror_sweep(header, netlist, op, diode_current, output="mirror_sweep.txt"):
+def mirror_sweep(header, netlist, op, diode_current, code=5, output="mirror_sweep.txt"):
     """Core's output currents into held outputs against a differential current into the diodes."""
     lines = _head("hg_core DC current transfer, outputs held", header, netlist)
     lines += [f".param vdd={op['vdd']:.9g}", "Vvdd vdd 0 dc {vdd}", "Vsweep sweep 0 dc 0",
               f"Bdp 0 dp i={diode_current:.9g}+v(sweep)/2", f"Bdn 0 dn i={diode_current:.9g}-v(sweep)/2"]
-    lines += _core_at(5, op["vdd"])
+    lines += _core_at(code, op["vdd"])
     lines += _held_core(op, drains=False)
     lines += _sweep_lines(output, MIRROR_SWEEP_A, ("outp", "outn"))
     return "\n".join(lines) + "\n"
 
 
-def load_sweep(header, netlist, op, output="load_sweep.txt"):
+def load_sweep(header, netlist, op, code=5, output="load_sweep.txt"):
     """Current into the core, trim DAC and latch at the outputs against differential output voltage."""
     lines = _head("output load DC transfer, mirror gates held", header, netlist)
     lines += [f".param vdd={op['vdd']:.9g}", "Vvdd vdd 0 dc {vdd}", "Vsweep sweep 0 dc 0",
               f"Voutp outp xp dc {op['outp']:.9g}", f"Voutn outn xn dc {op['outn']:.9g}",
               "Exp xp 0 sweep 0 0.5", "Exn xn 0 sweep 0 -0.5"]
-    lines += _core_at(5, op["vdd"])
+    lines += _core_at(code, op["vdd"])
     lines += [port for port in _held_core(op) if not port.startswith(("Voutp", "Voutn", "Vnbias"))]
     lines += _load_instances(op, alone=False)
     lines += _sweep_lines(output, LOAD_SWEEP_V, ("outp", "outn"))

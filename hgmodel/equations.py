@@ -239,6 +239,15 @@ def thd_dbc(spectrum):
     return 10 * math.log10(np.sum(10 ** (spectrum[1:] / 10)))
 
 
+def worst_thd(codes, thds):
+    """(code, THD) of the code with the most distortion; a tie goes to the first code."""
+    thds = np.asarray(thds, dtype=float)
+    if len(codes) != thds.size or thds.size == 0 or not np.isfinite(thds).all():
+        raise ModelError("THD by code is missing or not finite")
+    index = int(np.argmax(thds))
+    return codes[index], float(thds[index])
+
+
 def amplitude_for_swing(transfer, swing_ppd, largest):
     """Input peak that gives the wanted differential peak-to-peak output."""
     phase = 2 * np.pi * np.arange(PERIOD_SAMPLES) / PERIOD_SAMPLES
@@ -312,6 +321,45 @@ def offset_sigma_mv(groups):
     if values.size == 0 or not np.isfinite(values).all() or (values < 0).any():
         raise ModelError("offset groups are missing or not finite")
     return 1e3 * math.sqrt(np.sum(values ** 2))
+
+
+OFFSET_SIGMAS = ("gm_over_i", "diode", "blocks", "load", "pair_v", "tails_v")
+
+
+def offset_groups(p, code, sigmas):
+    """Output offset sigma of each device group at one code in V: (input part, output part).
+
+    The input part (diodes, pair, tails) moves the diode nodes apart and reaches the outputs
+    through every live finger, so it follows the code's gain K·F·R_out. The output part
+    (mirrors, RL) is the output devices' and loads' own error. Every block carries its DC
+    current at every code, so that part changes only with R_out.
+
+    sigmas holds the diode's gm/I (gm_over_i), the relative current sigmas of the diode group
+    (diode), of the unit and each gain block (blocks) and of RL (load), and the pair's and the
+    tails' differential input offsets in V (pair_v, tails_v).
+    """
+    missing = [key for key in OFFSET_SIGMAS if key not in sigmas]
+    if missing:
+        raise ModelError(f"no offset sigma {', '.join(missing)}")
+    blocks = np.asarray(sigmas["blocks"], dtype=float)
+    scalars = np.array([sigmas[key] for key in OFFSET_SIGMAS if key != "blocks"], dtype=float)
+    if not (np.isfinite(blocks).all() and np.isfinite(scalars).all()):
+        raise ModelError("an offset sigma is not finite")
+    if blocks.size != len(p["g_mirror"]):
+        raise ModelError(f"{blocks.size} block sigmas for {len(p['g_mirror'])} codes")
+    r_out = 1 / p["g_out"][code]
+    live_current = p["g_mirror"][code] / sigmas["gm_over_i"]
+    block_current = np.diff(p["g_mirror"], prepend=0.0) / sigmas["gm_over_i"]
+    input_part = {
+        "diodes": r_out * math.sqrt(2) * live_current * sigmas["diode"],
+        "pair": gain(p, code) * sigmas["pair_v"],
+        "tails": gain(p, code) * sigmas["tails_v"],
+    }
+    output_part = {
+        "mirrors": r_out * math.sqrt(2 * np.sum((block_current * blocks) ** 2)),
+        "rl": r_out * math.sqrt(2) * block_current.sum() * sigmas["load"],
+    }
+    return input_part, output_part
 
 
 def resistor_sigma(instances, coefficients):

@@ -271,3 +271,68 @@ def test_operating_point_needs_every_code(cases):
     from hgmodel.bench import operating_points
     with pytest.raises(SimulationError):
         operating_points(read_sections(cases / "model_pair.txt"), 1.2)
+
+
+# offset in two parts
+
+SIGMAS = {"gm_over_i": 10.0, "diode": 0.01, "blocks": [0.0] * 6, "load": 0.0, "pair_v": 1e-3, "tails_v": 0.0}
+
+
+def test_input_part_follows_the_gain():
+    # code 0 is 0 dB: the pair's 1 mV comes out as 1 mV, the diode's 1 % of the unit's 0.2 mA over 500 ohm
+    # as sqrt(2) mV; at code 5 both grow by 3.162
+    p = _parameters()
+    for code, scale in ((0, 1.0), (5, 3.162)):
+        input_part, output_part = equations.offset_groups(p, code, SIGMAS)
+        assert input_part["pair"] == pytest.approx(1e-3 * scale)
+        assert input_part["diodes"] == pytest.approx(math.sqrt(2) * 1e-3 * scale)
+        assert input_part["tails"] == 0.0
+        assert output_part == {"mirrors": 0.0, "rl": 0.0}
+
+
+def test_output_part_is_the_same_at_every_code():
+    # six blocks of 0.2 to 0.632 mA, 1 % each, and a 1 % load on their 0.632 mA in total
+    p = _parameters()
+    sigmas = dict(SIGMAS, diode=0.0, pair_v=0.0, blocks=[0.01] * 6, load=0.01)
+    currents = np.diff([2e-4 * w for w in (0, 1, 1.259, 1.585, 1.995, 2.512, 3.162)])
+    mirrors = 500 * math.sqrt(2 * np.sum((0.01 * currents) ** 2))
+    for code in (0, 3, 5):
+        input_part, output_part = equations.offset_groups(p, code, sigmas)
+        assert output_part["mirrors"] == pytest.approx(mirrors)
+        assert output_part["rl"] == pytest.approx(500 * math.sqrt(2) * 0.01 * 6.324e-4)
+        assert equations.offset_sigma_mv(input_part) == 0.0
+
+
+def test_output_part_follows_the_block_with_the_error():
+    # the same 1 % on the unit or on block 5 weighs with each one's own current
+    p = _parameters()
+    unit = equations.offset_groups(p, 5, dict(SIGMAS, blocks=[0.01, 0, 0, 0, 0, 0]))[1]["mirrors"]
+    last = equations.offset_groups(p, 5, dict(SIGMAS, blocks=[0, 0, 0, 0, 0, 0.01]))[1]["mirrors"]
+    assert unit == pytest.approx(500 * math.sqrt(2) * 0.01 * 2e-4)
+    assert last == pytest.approx(unit * (3.162 - 2.512))
+
+
+def test_offset_groups_need_a_sigma_for_every_block():
+    with pytest.raises(ModelError):
+        equations.offset_groups(_parameters(), 5, dict(SIGMAS, blocks=[0.01] * 5))
+    with pytest.raises(ModelError, match="pair_v"):
+        equations.offset_groups(_parameters(), 5, {key: SIGMAS[key] for key in SIGMAS if key != "pair_v"})
+    with pytest.raises(ModelError, match="finite"):
+        equations.offset_groups(_parameters(), 5, dict(SIGMAS, load=math.nan))
+
+
+# THD over the codes
+
+@pytest.mark.parametrize("thds, expected", [
+    ([-32.8, -38.4, -43.2, -47.6, -51.8, -55.9], (0, -32.8)),
+    ([-55.9, -51.8, -47.6, -43.2, -38.4, -32.8], (5, -32.8)),
+    ([-50.0, -40.0, -45.0, -60.0, -41.0, -70.0], (1, -40.0)),
+])
+def test_worst_thd_in_either_order(thds, expected):
+    assert equations.worst_thd(list(range(6)), thds) == expected
+
+
+@pytest.mark.parametrize("codes, thds", [([0, 1], [-40.0]), ([], []), ([0, 1], [-40.0, math.nan])])
+def test_worst_thd_refuses_bad_input(codes, thds):
+    with pytest.raises(ModelError):
+        equations.worst_thd(codes, thds)
