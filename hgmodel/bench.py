@@ -274,7 +274,7 @@ def _parameter_table(p, distortion_figures, mismatch_figures):
         table[f"r_out_code{code}_ohm"] = {"value": r_out, "unit": "ohm",
                                           "from": "hg_core and loads ac, output drive"}
         table[f"g_dp_code{code}_ms"] = {"value": 1e3 * p["g_dp"][code], "unit": "mS",
-                                        "from": "hg_core ac, diode drive"}
+                                        "from": "hg_core and hg_trimdac ac, diode drive"}
     for k in range(1, 6):
         table[f"tau_gate{k}_ps"] = {"value": 1e12 * p["tau_gate"][k - 1], "unit": "ps",
                                     "from": f"hg_core ac at 50 MHz: block {k}'s mirror increment"}

@@ -225,3 +225,266 @@ def test_thinned_keeps_both_ends(count, stride, rows):
 def test_thinned_fails_on_an_empty_sweep():
     with pytest.raises(datasheet.DatasheetError, match="empty"):
         datasheet.thinned([])
+
+
+# two-part trim: samples, calibration, common mode
+
+def write_sample_logs(run, bench, texts, corner="typ"):
+    for index, text in enumerate(texts, start=1):
+        folder = run / "spec" / bench / f"{corner}_sample_{index}"
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text(text)
+
+
+def figure_lines(**figures):
+    return "".join(f"{name} = {value}\n" for name, value in figures.items())
+
+
+ROWS = {
+    "offset_untrimmed": {"figure": "trim.untrimmed_mv", "samples": 3, "statistic": "sigma"},
+    "offset_every_code": {"figure": "search.offset_codes_mv", "samples": 2, "max": 6},
+    "cm_mismatch": {"figure": "cm.cm_error_mv", "samples": 3, "min": -20, "max": 20},
+}
+
+
+def test_sampled_row_by_figure():
+    assert datasheet.sampled_row(ROWS, "cm.cm_error_mv") == ("cm_mismatch", 3)
+    with pytest.raises(datasheet.DatasheetError, match="0 rows judge cm.offset_mv"):
+        datasheet.sampled_row(ROWS, "cm.offset_mv")
+    with pytest.raises(datasheet.DatasheetError, match="no mismatch samples"):
+        datasheet.sampled_row({"cm": {"figure": "cm.cm_error_mv"}}, "cm.cm_error_mv")
+
+
+def test_sample_figures_need_every_sample_and_figure(tmp_path):
+    write_sample_logs(tmp_path, "cm", [figure_lines(cm_error_mv=1.5), figure_lines(cm_error_mv=-2.5)])
+    assert datasheet.sample_figures(tmp_path, "cm", ["cm_error_mv"], 2) == {
+        1: {"cm_error_mv": 1.5}, 2: {"cm_error_mv": -2.5}}
+    with pytest.raises(datasheet.DatasheetError, match="expected 1 to 3"):
+        datasheet.sample_figures(tmp_path, "cm", ["cm_error_mv"], 3)
+    with pytest.raises(datasheet.DatasheetError, match="no line 'offset_mv"):
+        datasheet.sample_figures(tmp_path, "cm", ["cm_error_mv", "offset_mv"], 2)
+
+
+def search_logs(run, offsets, largest=None):
+    texts = []
+    for index, values in enumerate(offsets):
+        figures = {f"offset_code{code}_mv": value for code, value in enumerate(values)}
+        figures["offset_codes_mv"] = largest[index] if largest else max(abs(value) for value in values)
+        texts.append(figure_lines(**figures))
+    write_sample_logs(run, "search", texts)
+
+
+@pytest.mark.parametrize("order", [[0, 1], [1, 0]])
+def test_search_offsets_by_sample_and_code(tmp_path, order):
+    # sample A's largest is code 0 at -3.2 mV, sample B's code 5 at 2.5 mV
+    offsets = [[-3.2, -2.0, 1.1, 0.4, 0.2, 0.3], [0.5, 0.7, -1.0, 1.9, 2.2, 2.5]]
+    search_logs(tmp_path, [offsets[index] for index in order])
+    _, largest, by_code, lines = datasheet.search_offsets(tmp_path, 2)
+    first = order.index(0) + 1
+    assert largest[first] == pytest.approx(3.2)
+    assert datasheet.worst(largest) == (first, pytest.approx(3.2))
+    assert by_code == pytest.approx({0: 3.2, 1: 2.0, 2: 1.1, 3: 1.9, 4: 2.2, 5: 2.5})
+    assert lines[1 + first] == f"| {first} | -3.20 | -2.00 | 1.10 | 0.40 | 0.20 | 0.30 | 3.20 |"
+
+
+def test_search_offsets_check_the_bench_largest(tmp_path):
+    search_logs(tmp_path, [[-3.2, 0, 0, 0, 0, 1.0], [0.5, 0, 0, 0, 0, 0]], largest=[1.0, 0.5])
+    with pytest.raises(datasheet.DatasheetError, match="sample 1: offset_codes_mv = 1.0"):
+        datasheet.search_offsets(tmp_path, 2)
+
+
+def test_search_offsets_fail_on_a_missing_code(tmp_path):
+    write_sample_logs(tmp_path, "search", [figure_lines(offset_code0_mv=1, offset_codes_mv=1)] * 2)
+    with pytest.raises(datasheet.DatasheetError, match="offset_code1_mv"):
+        datasheet.search_offsets(tmp_path, 2)
+
+
+def write_cal(run, corner, **changes):
+    figures = dict(done_ns=612.3, offset_mv=-0.42, trim_code=35, itrim_code=27, done_held=1)
+    figures.update(changes)
+    folder = run / "spec" / "cal" / corner
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text(figure_lines(**{k: v for k, v in figures.items() if v is not None}))
+
+
+def test_calibration_table(tmp_path):
+    write_cal(tmp_path, "typ")
+    write_cal(tmp_path, "ss_hot", trim_code=28, itrim_code=40, done_held=0)
+    figures, lines = datasheet.calibration_table(tmp_path, ["typ", "ss_hot"])
+    assert lines[2] == "| typ | 612.3 | 35 | 27 | -0.42 | yes |"
+    assert lines[3] == "| ss_hot | 612.3 | 28 | 40 | -0.42 | no |"
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"itrim_code": None}, "no line 'itrim_code"),
+    ({"trim_code": 35.5}, "trim_code = 35.5 is not a 6-bit code"),
+    ({"itrim_code": 64}, "itrim_code = 64.0 is not a 6-bit code"),
+    ({"done_ns": "nan"}, "done_ns is not finite"),
+])
+def test_calibration_table_fails_on_a_bad_figure(tmp_path, change, message):
+    write_cal(tmp_path, "typ", **change)
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.calibration_table(tmp_path, ["typ"])
+
+
+def test_calibration_section_names_the_worst_sample(tmp_path):
+    write_cal(tmp_path, "typ")
+    search_logs(tmp_path, [[0.5, 0.7, -1.0, 1.9, 2.2, 2.5], [-3.2, -2.0, 1.1, 0.4, 0.2, 0.3]])
+    text = "\n".join(datasheet.calibration_section(tmp_path, ROWS, ["typ"]))
+    assert "ocal" in text and "i0 .. i5" in text
+    assert "The largest magnitude is 3.20 mV, in sample 2" in text
+    assert "3.20, 2.00, 1.10, 1.90, 2.20, 2.50 mV at codes 0 to 5" in text
+
+
+UNTRIMMED = [(4.0, 1.0), (-2.0, 3.0), (7.0, -1.0)]   # (input part, output part)
+
+
+def write_trim(run, samples, swap=False):
+    texts = []
+    for input_part, output_part in samples:
+        total = input_part + output_part
+        texts.append(figure_lines(untrimmed_mv=total, untrimmed_output_mv=output_part,
+                                  untrimmed_input_mv=-input_part if swap else input_part))
+    write_sample_logs(run, "trim", texts)
+
+
+MODEL_PARTS = {"offset_sigma_mv": 7.7, "offset_input_sigma_mv": 7.04, "offset_output_sigma_mv": 3.12}
+
+
+def test_untrimmed_section_gives_both_parts(tmp_path):
+    import statistics
+    write_trim(tmp_path, UNTRIMMED)
+    totals = [a + b for a, b in UNTRIMMED]
+    values = {"offset_untrimmed": {"typ": (statistics.stdev(totals), "mV", "")}, "trim_span": {"typ": (0.16, "", "")}}
+    lines = datasheet.untrimmed_section(tmp_path, ROWS, values, MODEL_PARTS)
+    text = "\n".join(lines)
+    # inputs 4, -2, 7: sigma 4.58, mean 3; outputs 1, 3, -1: sigma 2, mean 1
+    assert "| input part at 10 dB (untrimmed_input_mv) | 4.58 | 3.00 | 7.04 |" in text
+    assert "| output part, null state (untrimmed_output_mv) | 2.00 | 1.00 | 3.12 |" in text
+    assert f"| total at 10 dB (untrimmed_mv) | {statistics.stdev(totals):.2f} | 4.00 | 7.70 |" in text
+    assert "spans 6.2 sigma" in text
+
+
+def test_untrimmed_section_refuses_a_swapped_input_part(tmp_path):
+    import statistics
+    write_trim(tmp_path, UNTRIMMED, swap=True)
+    values = {"offset_untrimmed": {"typ": (statistics.stdev([5.0, 1.0, 6.0]), "mV", "")},
+              "trim_span": {"typ": (0.16, "", "")}}
+    with pytest.raises(datasheet.DatasheetError, match="sample 1: untrimmed_input_mv = -4.0"):
+        datasheet.untrimmed_section(tmp_path, ROWS, values, MODEL_PARTS)
+
+
+def test_untrimmed_section_checks_the_signoff_sigma(tmp_path):
+    write_trim(tmp_path, UNTRIMMED)
+    values = {"offset_untrimmed": {"typ": (1.0, "mV", "")}, "trim_span": {"typ": (0.16, "", "")}}
+    with pytest.raises(datasheet.DatasheetError, match="the sign-off run 1.000 mV"):
+        datasheet.untrimmed_section(tmp_path, ROWS, values, MODEL_PARTS)
+    with pytest.raises(datasheet.DatasheetError, match="no figure of offset_untrimmed"):
+        datasheet.untrimmed_section(tmp_path, ROWS, {}, MODEL_PARTS)
+
+
+@pytest.mark.parametrize("values, worst", [([3.0, -7.5, 6.0], "-7.50 mV, in sample 2"),
+                                           ([-6.0, 7.5, 3.0], "7.50 mV, in sample 2"),
+                                           ([8.0, -7.5, 3.0], "8.00 mV, in sample 1")])
+def test_common_mode_section_worst_by_magnitude(tmp_path, values, worst):
+    write_sample_logs(tmp_path, "cm", [figure_lines(cm_error_mv=value) for value in values])
+    text = "\n".join(datasheet.common_mode_section(tmp_path, ROWS))
+    assert f"the largest {worst}" in text
+    assert "row cm_mismatch" in text
+
+
+def test_common_mode_section_fails_without_every_sample(tmp_path):
+    write_sample_logs(tmp_path, "cm", [figure_lines(cm_error_mv=1.0)] * 2)
+    with pytest.raises(datasheet.DatasheetError, match="cm bench: samples \\[1, 2\\], expected 1 to 3"):
+        datasheet.common_mode_section(tmp_path, ROWS)
+
+
+# model: offset parts and THD by code
+
+def model_parts(**changes):
+    model = {
+        "offset_input_sigma_mv": 7.04, "offset_output_sigma_mv": 3.12, "thd_dbc": -32.75, "thd_code": 0,
+        "offset_by_code": {"code": list(range(6)), "input_mv": [2.3, 2.9, 3.6, 4.5, 5.6, 7.04],
+                           "output_mv": [3.1] * 5 + [3.12], "total_mv": [3.9, 4.2, 4.8, 5.5, 6.4, 7.7]},
+        "thd_by_code": {"code": list(range(6)), "thd_dbc": [-32.75, -38.4, -43.2, -47.6, -51.8, -55.9],
+                        "input_peak_mv": [155.0, 123.0, 98.0, 78.0, 62.0, 49.0],
+                        "hd2_dbc": [-80.0] * 6, "hd3_dbc": [-33.0, -38.5, -43.3, -47.7, -51.9, -56.0]},
+    }
+    model.update(changes)
+    return model
+
+
+def write_model(tmp_path, model):
+    import json
+    path = tmp_path / "typ.json"
+    path.write_text(json.dumps(model))
+    return path
+
+
+def test_model_parts_read(tmp_path):
+    parts = datasheet.read_model_parts(write_model(tmp_path, model_parts()), "typ")
+    assert parts["offset_input_sigma_mv"] == 7.04
+    assert parts["thd_code"] == 0
+    assert parts["thd_by_code"]["input_peak_mv"][0] == 155.0
+
+
+def test_thd_worst_must_match_its_codes(tmp_path):
+    # a model that kept the 10 dB figure as its worst
+    wrong = model_parts(thd_dbc=-55.9, thd_code=5)
+    with pytest.raises(datasheet.DatasheetError, match="worst code is 0"):
+        datasheet.read_model_parts(write_model(tmp_path, wrong), "typ")
+    reversed_codes = model_parts(thd_dbc=-32.75, thd_code=5)
+    reversed_codes["thd_by_code"]["thd_dbc"] = reversed_codes["thd_by_code"]["thd_dbc"][::-1]
+    assert datasheet.read_model_parts(write_model(tmp_path, reversed_codes), "typ")["thd_code"] == 5
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda model: model.pop("offset_output_sigma_mv"), "no offset_output_sigma_mv"),
+    (lambda model: model["thd_by_code"]["thd_dbc"].pop(), "thd_by_code.thd_dbc is not a list of 6"),
+    (lambda model: model["offset_by_code"].update(code=[5, 4, 3, 2, 1, 0]), "offset_by_code is not given"),
+    (lambda model: model["thd_by_code"]["hd3_dbc"].__setitem__(2, "x"), "hd3_dbc\\[2\\] is not a finite"),
+])
+def test_model_parts_fail_on_a_missing_figure(tmp_path, change, message):
+    model = model_parts()
+    change(model)
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.read_model_parts(write_model(tmp_path, model), "typ")
+
+
+def test_thd_code_table():
+    models = {"typ": model_parts(), "ss_cold": model_parts()}
+    models["ss_cold"]["thd_by_code"] = dict(models["typ"]["thd_by_code"],
+                                            thd_dbc=[-34.0, -39.0, -44.0, -48.0, -52.0, -57.1])
+    lines = datasheet.thd_code_lines(models, ["typ", "ss_cold"])
+    assert lines[0] == "| Code | differential input peak at typ (mV) | typ | ss_cold |"
+    assert lines[2] == "| 0 (0 dB) | 155.0 | -32.8 | -34.0 |"
+    assert lines[7] == "| 5 (10 dB) | 49.0 | -55.9 | -57.1 |"
+
+
+# calibration record
+
+def test_calibration_record_codes_and_edges(tmp_path, write_wrdata):
+    # output code 35 (100011) from 200 ns, input code 12 (001100) from 400 ns, ocal falls at 250 ns
+    t = np.arange(0, 600e-9, 1e-9)
+    high = 1.2
+    late = t >= 200e-9
+    later = t >= 400e-9
+    ocal = np.where((t >= 50e-9) & (t < 250e-9), high, 0.0)
+    cal = np.where((t >= 50e-9) & (t < 450e-9), high, 0.0)
+    done = np.where(t >= 450e-9, high, 0.0)
+    trim_bits = [np.full_like(t, high * bit) * late for bit in (1, 0, 0, 0, 1, 1)]
+    input_bits = [np.full_like(t, high * bit) * later for bit in (0, 0, 1, 1, 0, 0)]
+    path = write_wrdata(tmp_path / "cal.txt", t, np.zeros_like(t), cal, ocal, done, *trim_bits, *input_bits,
+                        single_scale=True)
+    record = datasheet.calibration_record(path)
+    assert int(record["trim"][-1]) == 35 and int(record["itrim"][-1]) == 12
+    assert int(record["trim"][100]) == 0
+    assert record["ocal_falls"] == pytest.approx(250e-9)
+    assert record["done_rises"] == pytest.approx(450e-9)
+
+
+def test_calibration_record_of_the_old_layout_fails(tmp_path, write_wrdata):
+    t = np.arange(0, 10e-9, 1e-9)
+    path = write_wrdata(tmp_path / "cal.txt", t, *([np.zeros_like(t)] * 9), single_scale=True)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.calibration_record(path)

@@ -221,14 +221,83 @@ def row_lines(config, run, run_label, pending, name):
 
 # figures from the sign-off run
 
-def untrimmed_samples(run, count):
+def sample_figures(run, bench, names, count, corner="typ", log="run.log"):
+    """Each mismatch sample's printed figures of one bench, {sample: {name: value}}, samples 1 to count."""
     values = {}
-    for folder in sorted((Path(run) / "spec" / "trim").glob("typ_sample_*")):
+    for folder in sorted((Path(run) / "spec" / bench).glob(f"{corner}_sample_*")):
         sample = int(folder.name.rsplit("_", 1)[1])
-        values[sample] = measured(read_printed, folder / "run.log", ["untrimmed_mv"])["untrimmed_mv"]
+        values[sample] = measured(read_printed, folder / log, names)
     if sorted(values) != list(range(1, count + 1)):
-        raise DatasheetError(f"trim bench: samples {sorted(values)}, expected 1 to {count}")
+        raise DatasheetError(f"{bench} bench: samples {sorted(values)}, expected 1 to {count}")
     return values
+
+
+def sampled_row(config_rows, figure):
+    """Name and sample count of the row that judges a bench figure over mismatch samples."""
+    found = [(name, row) for name, row in config_rows.items() if row.get("figure") == figure]
+    if len(found) != 1:
+        raise DatasheetError(f"{len(found)} rows judge {figure}, expected 1")
+    name, row = found[0]
+    if not isinstance(row.get("samples"), int) or row["samples"] < 2:
+        raise DatasheetError(f"row {name} ({figure}) has no mismatch samples")
+    return name, row["samples"]
+
+
+def sample_table(values, digits=2, columns=10):
+    """Samples in rows of ten."""
+    count = len(values)
+    lines = ["| Samples | " + " | ".join(str(k) for k in range(1, columns + 1)) + " |",
+             "|---|" + "---|" * columns]
+    for first in range(1, count + 1, columns):
+        lines.append(f"| {first} to {min(first + columns - 1, count)} | " + " | ".join(
+            f"{values[k]:.{digits}f}" for k in range(first, min(first + columns, count + 1))) + " |")
+    return lines
+
+
+UNTRIMMED_FIGURES = ["untrimmed_mv", "untrimmed_output_mv", "untrimmed_input_mv"]
+SEARCH_FIGURES = [f"offset_code{code}_mv" for code in range(GAIN_CODES)] + ["offset_codes_mv"]
+CAL_FIGURES = ["done_ns", "offset_mv", "trim_code", "itrim_code", "done_held"]
+# ngspice prints six significant digits, so a largest magnitude is checked to this much
+PRINT_TOLERANCE = 1e-4
+THD_LIMIT_DBC = -46
+
+
+def search_offsets(run, count):
+    """Offset at every code after both searches, by sample, with each sample's largest magnitude.
+
+    The bench's own offset_codes_mv must be that largest magnitude.
+    """
+    samples = sample_figures(run, "search", SEARCH_FIGURES, count)
+    lines = ["| Sample | " + " | ".join(f"code {code}" for code in range(GAIN_CODES)) + " | largest |",
+             "|---|" + "---|" * (GAIN_CODES + 1)]
+    largest = {}
+    for sample, figures in samples.items():
+        offsets = [figures[f"offset_code{code}_mv"] for code in range(GAIN_CODES)]
+        largest[sample] = max(abs(value) for value in offsets)
+        if abs(largest[sample] - figures["offset_codes_mv"]) > PRINT_TOLERANCE * max(1.0, largest[sample]):
+            raise DatasheetError(f"search bench, sample {sample}: offset_codes_mv = {figures['offset_codes_mv']}, "
+                                 f"but the largest magnitude over the codes is {largest[sample]}")
+        lines.append(f"| {sample} | " + " | ".join(f"{value:.2f}" for value in offsets)
+                     + f" | {largest[sample]:.2f} |")
+    by_code = {code: max(abs(figures[f"offset_code{code}_mv"]) for figures in samples.values())
+               for code in range(GAIN_CODES)}
+    return samples, largest, by_code, lines
+
+
+def calibration_table(run, corners):
+    figures = {corner: measured(read_printed, run_folder(run, "cal", corner) / "run.log", CAL_FIGURES)
+               for corner in corners}
+    lines = ["| Corner | done after en (ns) | Output trim code | Input trim code | Offset at 10 dB (mV) | "
+             "done held after en falls |", "|---|---|---|---|---|---|"]
+    for corner in corners:
+        values = figures[corner]
+        for name in ("trim_code", "itrim_code"):
+            if values[name] != int(values[name]) or not 0 <= values[name] <= 63:
+                raise DatasheetError(f"cal bench at {corner}: {name} = {values[name]} is not a 6-bit code")
+        lines.append(f"| {corner} | {values['done_ns']:.1f} | {int(values['trim_code'])} | "
+                     f"{int(values['itrim_code'])} | {values['offset_mv']:.2f} | "
+                     f"{'yes' if values['done_held'] else 'no'} |")
+    return figures, lines
 
 
 def gain_table(run, corners):
@@ -335,25 +404,50 @@ def plot_step(record, change, corner, path):
     save(figure, path)
 
 
-def plot_calibration(path_in, path):
-    t, vectors = measured(read_wrdata, path_in, vectors=9)
-    vdiff, cal, done, *bits = vectors
+def word(bits, threshold):
+    """Code of six logic waveforms, MSB first."""
+    return sum((bit > threshold).astype(int) << (len(bits) - 1 - index) for index, bit in enumerate(bits))
+
+
+def first_edge(t, v, threshold, rising):
+    """Time of the first crossing of threshold in the given direction."""
+    above = v > threshold
+    crossings = np.flatnonzero(above[1:] & ~above[:-1]) if rising else np.flatnonzero(~above[1:] & above[:-1])
+    if crossings.size == 0:
+        raise DatasheetError(f"the calibration record has no {'rising' if rising else 'falling'} edge")
+    return float(t[crossings[0] + 1])
+
+
+def calibration_record(path):
+    """The calibration transient: vd, cal, ocal, done, then t5..t0 and i5..i0, with both codes over time."""
+    t, vectors = measured(read_wrdata, path, vectors=16)
+    vdiff, cal, ocal, done = vectors[:4]
     threshold = np.max(done) / 2
-    code = sum((bit > threshold).astype(int) << (5 - index) for index, bit in enumerate(bits))
-    figure, axes = plt.subplots(3, 1, figsize=(7, 5), sharex=True)
-    axes[0].plot(t * 1e9, vdiff * 1e3)
+    if not np.max(done) > 0:
+        raise DatasheetError(f"{path}: done never rises")
+    return {"t": t, "vdiff": vdiff, "cal": cal, "ocal": ocal, "done": done,
+            "trim": word(vectors[4:10], threshold), "itrim": word(vectors[10:16], threshold),
+            "ocal_falls": first_edge(t, ocal, threshold, rising=False),
+            "done_rises": first_edge(t, done, threshold, rising=True)}
+
+
+def plot_calibration(record, path):
+    t = record["t"] * 1e9
+    figure, axes = plt.subplots(3, 1, figsize=(7, 5.5), sharex=True)
+    axes[0].plot(t, record["vdiff"] * 1e3)
     axes[0].set_ylabel("outp - outn (mV)")
-    axes[1].step(t * 1e9, code, where="post", color="C2")
+    axes[1].step(t, record["trim"], where="post", color="C2", label="output DAC")
+    axes[1].step(t, record["itrim"], where="post", color="C3", label="input DAC")
     axes[1].set_ylabel("trim code")
-    axes[2].plot(t * 1e9, cal, label="cal")
-    axes[2].plot(t * 1e9, done, label="done")
+    axes[1].legend(fontsize=8)
+    for name in ("cal", "ocal", "done"):
+        axes[2].plot(t, record[name], label=name)
     axes[2].set_ylabel("V")
     axes[2].set_xlabel("time (ns), typ")
     axes[2].legend(fontsize=8)
     for item in axes:
         item.grid(True, alpha=0.3)
     save(figure, path)
-    return int(code[-1])
 
 
 # latch decision noise
@@ -383,6 +477,82 @@ def latch_noise(folder, corners):
 
 # model
 
+MODEL_PART_NUMBERS = ["offset_input_sigma_mv", "offset_output_sigma_mv"]
+MODEL_BY_CODE = {
+    "offset_by_code": ["input_mv", "output_mv", "total_mv"],
+    "thd_by_code": ["thd_dbc", "input_peak_mv", "hd2_dbc", "hd3_dbc"],
+}
+
+
+def read_model_parts(path, corner):
+    """The offset's two parts and the THD at every code from one corner's model file.
+
+    thd_dbc must be the worst of the codes and thd_code that code.
+    """
+    try:
+        model = json.loads(Path(path).read_text())
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise DatasheetError(f"{path}: {error}") from None
+
+    def fail(message):
+        raise DatasheetError(f"{path}: {message}")
+
+    def number(value, name):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            fail(f"{name} is not a finite number")
+        return float(value)
+
+    if not isinstance(model, dict):
+        fail("not an object")
+    parts = {}
+    for key in MODEL_PART_NUMBERS + ["thd_dbc", "thd_code"] + list(MODEL_BY_CODE):
+        if key not in model:
+            fail(f"no {key}")
+    for key in MODEL_PART_NUMBERS + ["thd_dbc"]:
+        parts[key] = number(model[key], key)
+    for key, columns in MODEL_BY_CODE.items():
+        record = model[key]
+        if not isinstance(record, dict) or record.get("code") != list(range(GAIN_CODES)):
+            fail(f"{key} is not given for codes 0 to {GAIN_CODES - 1}")
+        parts[key] = {}
+        for column in columns:
+            values = record.get(column)
+            if not isinstance(values, list) or len(values) != GAIN_CODES:
+                fail(f"{key}.{column} is not a list of {GAIN_CODES} numbers")
+            parts[key][column] = [number(value, f"{key}.{column}[{index}]") for index, value in enumerate(values)]
+    thds = parts["thd_by_code"]["thd_dbc"]
+    worst_code = int(np.argmax(thds))
+    if model["thd_code"] != worst_code or abs(parts["thd_dbc"] - thds[worst_code]) > 1e-9:
+        fail(f"thd_dbc is {parts['thd_dbc']} at code {model['thd_code']}, "
+             f"but the worst code is {worst_code} at {thds[worst_code]}")
+    parts["thd_code"] = worst_code
+    return parts
+
+
+def thd_code_lines(models, corners):
+    """THD at 300 mVppd by code and corner, with the input peak that each code needs at the first corner."""
+    first = corners[0]
+    lines = ["| Code | differential input peak at " + first + " (mV) | " + " | ".join(corners) + " |",
+             "|---|---|" + "---|" * len(corners)]
+    for code in range(GAIN_CODES):
+        lines.append(f"| {code} ({2 * code} dB) | {models[first]['thd_by_code']['input_peak_mv'][code]:.1f} | "
+                     + " | ".join(f"{models[corner]['thd_by_code']['thd_dbc'][code]:.1f}" for corner in corners)
+                     + " |")
+    return lines
+
+
+def plot_thd(models, corners, limit, path):
+    figure, axes = plt.subplots(figsize=(7, 3.5))
+    for corner in corners:
+        axes.plot(range(GAIN_CODES), models[corner]["thd_by_code"]["thd_dbc"], "o-", label=corner)
+    axes.axhline(limit, color="k", linestyle="--", linewidth=1, label=f"{limit:g} dBc (stretch)")
+    axes.set_xlabel("gain code (2 dB a code)")
+    axes.set_ylabel("THD at 300 mVppd, 10 MHz (dBc)")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=8)
+    save(figure, path)
+
+
 def model_sections(models, corners):
     text = []
     header = "| Code | " + " | ".join(f"{corner} model | {corner} transistors" for corner in corners) + " |"
@@ -399,8 +569,11 @@ def model_sections(models, corners):
     for label, key, digits in [("gain against transistors, largest difference (dB)", "gain_error_db", 4),
                                ("bandwidth at 10 dB (MHz)", "bw_mhz", 1),
                                ("input noise at 10 MHz (nV/rtHz)", "noise_nv", 2),
-                               ("untrimmed offset, sigma (mV)", "offset_sigma_mv", 2),
-                               ("THD at 10 MHz, 300 mVppd (dBc)", "thd_dbc", 1)]:
+                               ("untrimmed offset at 10 dB, sigma (mV)", "offset_sigma_mv", 2),
+                               ("its input part at 10 dB, sigma (mV)", "offset_input_sigma_mv", 2),
+                               ("its output part, sigma (mV)", "offset_output_sigma_mv", 2),
+                               ("THD at 10 MHz, 300 mVppd, worst code (dBc)", "thd_dbc", 1),
+                               ("code of that THD", "thd_code", 0)]:
         lines.append(f"| {label} | " + " | ".join(f"{models[corner][key]:.{digits}f}"
                                                   for corner in corners) + " |")
     for step in range(5):
@@ -414,6 +587,18 @@ def model_sections(models, corners):
     text += ["", "Its figures by corner:", ""] + lines
 
     typ = models["typ"] if "typ" in models else models[corners[0]]
+    text += ["", "The output swing is the same at every code, so the input grows as the code falls. THD at "
+             "10 MHz and 300 mVppd at each code (dBc), with the input that each code needs:", ""]
+    text += thd_code_lines(models, corners)
+    by_code = typ["offset_by_code"]
+    lines = ["| Code | input part | output part | total |", "|---|---|---|---|"]
+    for code in range(GAIN_CODES):
+        lines.append(f"| {code} | {by_code['input_mv'][code]:.2f} | {by_code['output_mv'][code]:.2f} | "
+                     f"{by_code['total_mv'][code]:.2f} |")
+    text += ["", "The untrimmed offset has two parts. The input part (pair, tails and diodes) moves the diode "
+             "nodes apart and reaches the outputs through every live finger, so it follows the gain. The "
+             "output part (the output devices and RL) is the same at every code. The model's sigma of each "
+             f"at {typ['corner']} (mV):", ""] + lines
     lines = ["| Parameter | Value | Unit | Taken from |", "|---|---|---|---|"]
     for name, entry in typ["parameters"].items():
         lines.append(f"| {name} | {entry['value']:.4g} | {entry['unit']} | {entry['from']} |")
@@ -437,13 +622,14 @@ def model_sections(models, corners):
         if record["vout_mvppd"] != typ["records"]["thd_vs_swing"]["vout_mvppd"]:
             raise DatasheetError(f"model {corner}: THD sweep at other swings than {typ['corner']}")
         lines.append(f"| {corner} | " + " | ".join(f"{value:.1f}" for value in record["thd_dbc"]) + " |")
-    text += ["", "THD at 10 MHz (dBc) against the differential output swing (mVppd):", ""] + lines
+    text += ["", "THD at 10 MHz (dBc) against the differential output swing (mVppd) at the 10 dB code:",
+             ""] + lines
 
     record = typ["records"]["spectrum"]
     lines = ["| Harmonic | " + " | ".join(f"{int(value)}" for value in record["harmonic"]) + " |",
              "|---|" + "---|" * len(record["harmonic"]),
              "| dBc | " + " | ".join(f"{value:.1f}" for value in record["dbc"]) + " |"]
-    text += ["", f"The spectrum at 300 mVppd and 10 MHz, {typ['corner']}:", ""] + lines
+    text += ["", f"The spectrum at 300 mVppd and 10 MHz at the 10 dB code, {typ['corner']}:", ""] + lines
     return text
 
 
@@ -458,6 +644,93 @@ def thinned(points, rows=24):
     return stride, shown
 
 
+# sections
+
+def untrimmed_section(run, config_rows, values, model):
+    """The untrimmed offset's samples, and its two parts beside the model's sigmas."""
+    _, count = sampled_row(config_rows, "trim.untrimmed_mv")
+    samples = sample_figures(run, "trim", UNTRIMMED_FIGURES, count)
+    for sample, figures in samples.items():
+        difference = figures["untrimmed_mv"] - figures["untrimmed_output_mv"]
+        if abs(figures["untrimmed_input_mv"] - difference) > PRINT_TOLERANCE * max(1.0, abs(difference)):
+            raise DatasheetError(f"trim bench, sample {sample}: untrimmed_input_mv = "
+                                 f"{figures['untrimmed_input_mv']} is not untrimmed_mv less "
+                                 f"untrimmed_output_mv ({difference})")
+    totals = {sample: figures["untrimmed_mv"] for sample, figures in samples.items()}
+    if "offset_untrimmed" not in values or "trim_span" not in values:
+        raise DatasheetError("the sign-off run has no figure of offset_untrimmed or trim_span")
+    sigma = next(iter(values["offset_untrimmed"].values()))[0]
+    ratio = next(iter(values["trim_span"].values()))[0]
+    if abs(statistics.stdev(totals.values()) - sigma) > 0.01 * sigma:
+        raise DatasheetError(f"the trim samples give a sigma of {statistics.stdev(totals.values()):.3f} mV, "
+                             f"the sign-off run {sigma:.3f} mV")
+    parts = ["| Figure | trim bench sigma (mV) | trim bench mean (mV) | model sigma (mV) |",
+             "|---|---|---|---|"]
+    for label, name, key in [("total at 10 dB", "untrimmed_mv", "offset_sigma_mv"),
+                             ("output part, null state", "untrimmed_output_mv", "offset_output_sigma_mv"),
+                             ("input part at 10 dB", "untrimmed_input_mv", "offset_input_sigma_mv")]:
+        column = [figures[name] for figures in samples.values()]
+        parts.append(f"| {label} ({name}) | {statistics.stdev(column):.2f} | {statistics.mean(column):.2f} | "
+                     f"{model[key]:.2f} |")
+    return ["## Untrimmed offset", "",
+            f"Before the calibration the differential output offset at the 10 dB code has a sigma of "
+            f"{sigma:.2f} mV and a mean of {statistics.mean(totals.values()):.2f} mV over {count} mismatch "
+            f"samples at typ (trim bench, sign-off run). Over the output trim DAC's half range that is a "
+            f"sigma of {ratio:.3f}, so that DAC spans {1 / ratio:.1f} sigma. The samples, in mV:", ""] \
+        + sample_table(totals) + [
+            "", "The offset has two parts. The output part is the output devices' and RL's own, and the "
+            "trim bench takes it in the null state, with every output gate on V_base. The input part, from "
+            "the pair, its tails and the diodes, is the total at 10 dB less the output part. It reaches the "
+            "outputs through every live finger, so it follows the gain code, while the output part is the "
+            "same at every code. The model's sigmas are at typ (`make model`):", ""] + parts
+
+
+def calibration_section(run, config_rows, corners):
+    """The cal bench at each corner and the offset at every code after the search bench's two searches."""
+    _, cal_lines = calibration_table(run, corners)
+    _, count = sampled_row(config_rows, "search.offset_codes_mv")
+    _, largest, by_code, search_lines = search_offsets(run, count)
+    worst_sample, worst_offset = worst(largest)
+    lines = [
+        "## Calibration", "",
+        "A rising edge of en raises cal and ocal and loads both trim words with 100000. cal shorts the "
+        "inputs to vicm, selects every gain block and starts the latch clock. While ocal is high every "
+        "output gate sits on V_base (the null state), so the outputs show only the offset of the output "
+        "devices and RL. Once the amplifier has settled, the controller searches the output DAC (t0 .. t5) "
+        "in this state, one bit at a time from the MSB, and keeps a bit if outp is still above outn. Then "
+        "ocal falls. The output DAC's half-unit cell moves to outp, and the gain blocks and the unit "
+        "rejoin the live diode nodes at the 10 dB code. The controller searches the input DAC (i0 .. i5) "
+        "the same way at 10 dB, so that search takes in the output half code. After its last bit cal "
+        "falls, done rises and the input DAC's half-unit cell moves. Both words and done hold after en "
+        "falls, until rst_n or the next rising edge of en.", "",
+        "The cal bench at each corner (sign-off run), with the offset read at the 10 dB code:", ""]
+    lines += cal_lines
+    lines += [
+        "", "The input DAC's step at the output follows the code as the input part of the offset does, "
+        "so the two searches trim the offset at every code, not at 10 dB alone. The search bench runs both "
+        f"searches on transistors in each of {count} mismatch samples at typ and then gives the offset at "
+        f"every code (sign-off run, mV). The largest magnitude is {worst_offset:.2f} mV, in sample "
+        f"{worst_sample}, and by code it is " + ", ".join(f"{by_code[code]:.2f}" for code in range(GAIN_CODES))
+        + " mV at codes 0 to 5.", ""]
+    return lines + search_lines
+
+
+def common_mode_section(run, config_rows):
+    """The cm bench's settled output common mode against vocm over its mismatch samples."""
+    row, count = sampled_row(config_rows, "cm.cm_error_mv")
+    samples = {sample: figures["cm_error_mv"]
+               for sample, figures in sample_figures(run, "cm", ["cm_error_mv"], count).items()}
+    worst_sample, _ = worst({sample: abs(value) for sample, value in samples.items()})
+    return ["## Output common mode", "",
+            "The common-mode loop holds a replica node at vocm, so the outputs sit at vocm only as far as "
+            "the V_base and sense replicas match the live array. The cm bench reads the settled output "
+            "common mode against vocm from an operating point at the 10 dB code, in each of "
+            f"{count} mismatch samples at typ (sign-off run, row {row}). The mean is "
+            f"{statistics.mean(samples.values()):.2f} mV, the sigma {statistics.stdev(samples.values()):.2f} mV "
+            f"and the largest {samples[worst_sample]:.2f} mV, in sample {worst_sample}. The samples, in mV:", ""] \
+        + sample_table(samples)
+
+
 # document
 
 INTRO = """\
@@ -465,8 +738,9 @@ hammock-gain is a fully differential programmable gain amplifier on IHP SG13G2 (
 It is placed between the column read-out of an image sensor and the column ADC, and sets 0 to 10 dB \
 of gain in 2 dB steps from five thermometer-coded pins. At 10 dB its bandwidth is at least 80 MHz \
 into 0.5 pF on each output. A rising edge of en starts a calibration that trims the output offset \
-with a 6-bit current DAC, a StrongARM latch and a successive-approximation controller, and done \
-rises when the trim is found.
+in two parts, with a StrongARM latch, a successive-approximation controller and two 6-bit current \
+DACs: one at the outputs, and one into the diode nodes whose step follows the gain code. done rises \
+when both trims are found.
 
 The input pair is degenerated by Rd, and NMOS mirrors copy its signal current into loads RL = Rd/2. \
 Every gain block carries its full current at every code, because an unselected block keeps its gate \
@@ -499,13 +773,15 @@ PINS = """\
 | vocm | in | output common-mode reference |
 | ibias | in | 10 uA bias current |
 | g1 .. g5 | in | thermometer gain code, g1 adds the first 2 dB and 11111 is 10 dB |
-| cal | in | from the controller, shorts the inputs and clocks the latch |
-| done | in | from the controller, calibration finished (moves the half-unit trim cell) |
-| t0 .. t5 | in | trim code from the controller (a 1 steers that cell to outp, which lowers outp) |
+| cal | in | from the controller, shorts the inputs, selects every gain block and clocks the latch |
+| ocal | in | from the controller, high through the output DAC's search: every output gate on V_base (the null state) and the output DAC's half-unit cell on outn |
+| done | in | from the controller, calibration finished (moves the input DAC's half-unit cell) |
+| t0 .. t5 | in | output trim code from the controller (a 1 steers that cell to outp, which lowers outp) |
+| i0 .. i5 | in | input trim code from the controller (a 1 steers that cell to the diode node dn, which raises outn) |
 | clk | in | latch clock |
 | cmp | out | latch decision, 1 when outp is above outn |
 
-The controller (rtl/hg_cal.sv) has the ports clk, rst_n, en and cmp in, and cal, trim[5:0] and done out."""
+The calibration controller drives cal, ocal, done, t0 .. t5 and i0 .. i5 from clk, rst_n, en and cmp."""
 
 
 def write(arguments):
@@ -516,6 +792,8 @@ def write(arguments):
                                  "because the datasheet is never written without the model")
     models = {corner: measured(read_model, Path(arguments.model) / f"{corner}.json", corner)
               for corner in corners}
+    for corner in corners:
+        models[corner].update(read_model_parts(Path(arguments.model) / f"{corner}.json", corner))
     model_time = max((Path(arguments.model) / f"{corner}.json").stat().st_mtime for corner in corners)
     model_time = datetime.datetime.fromtimestamp(model_time, datetime.timezone.utc)
 
@@ -560,25 +838,15 @@ def write(arguments):
         rows += row_lines(arguments.core_config, arguments.core_run, "core sign-off", pending,
                           Path(arguments.core_config).stem)
 
-    # untrimmed offset
+    # offsets and common mode
     config_rows, _, _ = read_config(arguments.config)
-    count = config_rows["offset_untrimmed"]["samples"]
-    samples = untrimmed_samples(arguments.run, count)
     try:
         values = read_values(arguments.run)
     except TableError as error:
         raise DatasheetError(str(error)) from None
-    sigma = next(iter(values["offset_untrimmed"].values()))[0]
-    ratio = next(iter(values["trim_span"].values()))[0]
-    if abs(statistics.stdev(samples.values()) - sigma) > 0.01 * sigma:
-        raise DatasheetError(f"the trim samples give a sigma of {statistics.stdev(samples.values()):.3f} mV, "
-                             f"the sign-off run {sigma:.3f} mV")
-    mean = statistics.mean(samples.values())
-    sample_lines = ["| Samples | " + " | ".join(str(k) for k in range(1, 11)) + " |",
-                    "|---|" + "---|" * 10]
-    for first in range(1, count + 1, 10):
-        sample_lines.append(f"| {first} to {min(first + 9, count)} | " + " | ".join(
-            f"{samples[k]:.2f}" for k in range(first, min(first + 10, count + 1))) + " |")
+    typ = "typ" if "typ" in models else corners[0]
+    untrimmed_lines = untrimmed_section(arguments.run, config_rows, values, models[typ])
+    common_mode_lines = common_mode_section(arguments.run, config_rows)
 
     # gain and settling
     gains, gain_lines = gain_table(arguments.run, corners)
@@ -599,13 +867,7 @@ def write(arguments):
     plot_step(records[settle_corner], changes[slowest_index], settle_corner, plots / "gain_step.png")
 
     # calibration
-    cal_lines = ["| Corner | done after en (ns) | Trim code | Offset (mV) | done held after en falls |",
-                 "|---|---|---|---|---|"]
-    for corner in corners:
-        figures = measured(read_printed, run_folder(arguments.run, "cal", corner) / "run.log",
-                           ["done_ns", "trim_code", "offset_mv", "done_held"])
-        cal_lines.append(f"| {corner} | {figures['done_ns']:.1f} | {int(figures['trim_code'])} | "
-                         f"{figures['offset_mv']:.2f} | {'yes' if figures['done_held'] else 'no'} |")
+    calibration_lines = calibration_section(arguments.run, config_rows, corners)
     noise_figures, amplifier_source = latch_noise(arguments.latchnoise, corners)
     noise_corner, noise_worst = worst({corner: noise_figures[corner]["decision_noise_uv"]
                                        for corner in corners})
@@ -616,8 +878,9 @@ def write(arguments):
         noise_lines.append(f"| {corner} | {figures['t_int_ns']:.2f} | {figures['latch_density_nv']:.1f} | "
                            f"{figures['latch_noise_uv']:.0f} | {figures['amp_noise_uv']:.0f} | "
                            f"{figures['decision_noise_uv']:.0f} |")
-    record_code = plot_calibration(run_folder(arguments.cal, "cal", "typ") / "cal.txt",
-                                   plots / "calibration.png")
+    record = calibration_record(run_folder(arguments.cal, "cal", "typ") / "cal.txt")
+    plot_calibration(record, plots / "calibration.png")
+    plot_thd(models, corners, THD_LIMIT_DBC, plots / "thd_by_code.png")
 
     # curves
     shown, bandwidth_table, _ = plot_gain(arguments.curves, corners, plots / "gain_response.png")
@@ -641,11 +904,7 @@ def write(arguments):
              "over the corners or samples. The status words are this datasheet's: a pending row "
              "is still open in the project, with the reason given, and an unmet row missed its "
              "limit in the run named.", ""] + rows
-    text += ["", "## Untrimmed offset", "",
-             f"Before the calibration the differential output offset at the 10 dB code has a sigma "
-             f"of {sigma:.2f} mV and a mean of {mean:.2f} mV over {count} mismatch samples at typ "
-             f"(trim bench, sign-off run, extracted core). Over the trim DAC's half range that is a sigma of {ratio:.3f}, so "
-             f"the DAC spans {1 / ratio:.1f} sigma. The samples, in mV:", ""] + sample_lines
+    text += [""] + untrimmed_lines
     text += ["", "## Gain", "",
              "The gain at 1 MHz at each code, in dB, from the gain bench at each corner (sign-off "
              "run, extracted core). The spread is the largest less the smallest over the corners. "
@@ -661,15 +920,7 @@ def write(arguments):
              f"{settle_worst * 1e9:.2f} ns, at {settle_corner} on the change from code "
              f"{WALK[slowest_index]} to {WALK[slowest_index + 1]} (sign-off run, extracted core). "
              "Times in ns:", ""] + settle_lines
-    text += ["", "## Calibration", "",
-             "A rising edge of en raises cal, which shorts the inputs to vicm, selects every gain "
-             "block and starts the latch clock. The controller loads trim with 100000 and waits "
-             "four clock cycles for the amplifier to settle. It then spends two cycles on each bit "
-             "from the MSB, one to settle the trial and one for the latch to decide, and keeps the "
-             "bit if outp is still above outn. After bit 0 cal falls and done rises, and the "
-             "half-unit trim cell moves. At 50 MHz this takes about 18 cycles. The trim and done "
-             "hold after en falls, until rst_n or the next rising edge of en.", "",
-             "The cal bench at each corner (sign-off run, extracted core):", ""] + cal_lines
+    text += [""] + calibration_lines
     text += ["", "Each decision of the latch during the search carries noise, which adds to its "
              "0.91 mV sigma of offset (latch bench, 20 samples at typ, schematic). ngspice has no "
              "periodic noise analysis and its devices are silent in a transient, so this figure is "
@@ -680,6 +931,7 @@ def write(arguments):
              f"shorted, 10 dB code, {amplifier_source}) is weighted by the same average from 1 MHz "
              "up, and the two add in power. The largest is "
              f"{noise_worst:.0f} uV rms at {noise_corner}.", ""] + noise_lines
+    text += [""] + common_mode_lines
     text += ["", "## Model", "",
              "These figures come from the Python model (`make model`), which takes its parameters "
              "from block simulations at the same corner. Records too long for the transistor "
@@ -695,9 +947,14 @@ def write(arguments):
              "it reads " + ", ".join(f"{noise_10mhz[corner]:.2f}" for corner in corners)
              + " nV/rtHz at " + ", ".join(corners) + ".", "",
              f"![input noise]({image('input_noise.png')})", "",
-             "The calibration search at typ (calibration record run, extracted core). The gain pins "
-             f"are at 0 dB until 500 ns and en falls at 600 ns. The search ends at code {record_code}.",
+             "The calibration at typ (calibration record run). ocal falls at "
+             f"{record['ocal_falls'] * 1e9:.0f} ns and done rises at {record['done_rises'] * 1e9:.0f} ns. "
+             f"The searches end at output code {int(record['trim'][-1])} and input code "
+             f"{int(record['itrim'][-1])}.",
              "", f"![calibration]({image('calibration.png')})", "",
+             "THD at 10 MHz and 300 mVppd against the gain code, from the model at each corner. The "
+             f"dashed line is the stretch row's {THD_LIMIT_DBC:g} dBc:", "",
+             f"![THD against code]({image('thd_by_code.png')})", "",
              "The drawn core (144 x 123 um), from `make layout-png`:", "",
              f"![hg_core layout]({layout})"]
     out.write_text("\n".join(text) + "\n")
