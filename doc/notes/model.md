@@ -1,6 +1,6 @@
 # The Python model
 
-The model in `hgmodel/` predicts the gain at each code, the bandwidth at 10 dB, the step and offset sigmas, the input noise and the distortion from small simulations of the blocks at one corner. Every parameter comes from those simulations, which the model bench makes afresh at each corner. Nothing is typed in except the finger sizes that the netlist gives and the kit's mismatch coefficients, which are read from the PDK's model files.
+The model in `hgmodel/` predicts the gain at each code, the bandwidth at 10 dB, the step sigmas, the two parts of the untrimmed offset, the input noise and the distortion at each code from small simulations of the blocks at one corner. Every parameter comes from those simulations, which the model bench makes afresh at each corner. Nothing is typed in except the finger sizes that the netlist gives and the kit's mismatch coefficients, which are read from the PDK's model files.
 
 The bench (`signoff sim signoff/hammock_gain.toml model --corner typ`) runs these decks in `$SIGNOFF_DIR`:
 
@@ -8,9 +8,9 @@ The bench (`signoff sim signoff/hammock_gain.toml model --corner typ`) runs thes
 |---|---|---|
 | reference | the whole amplifier in the gain bench's fixture | port voltages at each code's operating point, and the transistors' gain at 1 MHz at each code |
 | pair | hg_pair with every port held at the operating point | gm, g_ds, the tail's conductance and gm, input capacitance |
-| core | hg_core with its five hg_select drivers, ports held, at each code | diode node conductance, mirror transconductance, output conductance, Rd, RL, capacitances, gate-net delays |
-| loads | hg_trimdac, hg_latch and the 0.5 pF loads on held outputs | their conductance and capacitance at the outputs |
-| pair_sweep, mirror_sweep, load_sweep | DC transfers at the 10 dB code | the static transfer for linearity and THD |
+| core | hg_core with its six hg_select drivers (the unit's with its gain bit tied high, as in hg_pga), ports held, at each code | diode node conductance, mirror transconductance, output conductance, Rd, RL, capacitances, the gate-net delays of the unit and the gain blocks |
+| loads | hg_trimdac (both DACs), hg_latch and the 0.5 pF loads, outputs and diode nodes held | their conductance and capacitance at the outputs, and the input DAC's at the diode nodes |
+| pair_sweep, mirror_sweep, load_sweep | DC transfers at each code | the static transfer for linearity and THD |
 | pair_noise, core_noise, loads_noise | .noise of each block with its ports held | device noise currents at 10 MHz |
 
 A port is held by a voltage source at the reference run's operating point, and small-signal figures are currents through those sources with a differential ac drive (+0.5 V on one side, -0.5 V on the other). hg_core is the extraction in the sign-off, so we never name a device inside it. Only the noise split looks at its instances, and it sorts them by what they connect to in `$SIGNOFF_NETLIST`.
@@ -26,7 +26,7 @@ Per side, with v_g half the differential input:
 | gm | the pair's transconductance with source and drain held | pair, gate drive |
 | R_s | Rd/2 in parallel with the tail's output resistance | core, source drive (Rd); pair, source drive (tail) |
 | g_ds | the pair's own output conductance | pair, drain drive |
-| g_dp | conductance into hg_core at the diode node | core, diode drive |
+| g_dp | conductance into hg_core and the input trim DAC at the diode node | core and loads, diode drive |
 | K | unit output's transconductance over g_dp | core, diode drive at code 0 |
 | F | mirror transconductance at the code over that at code 0 | core, diode drive at each code |
 | R_out | RL in parallel with the array, trim DAC and latch | core and loads, output drive |
@@ -35,13 +35,15 @@ This is the architecture's Av = K·F·RL/(Rd/2 + 1/gm) with the parts that the t
 
 ## Bandwidth
 
-The model's response at 10 dB has these poles: the output pole from R_out and the output node's capacitance, the mirror pole from g_dp and the diode node's capacitance, and one gate-net pole behind each select switch. The capacitances are the imaginary parts of the held-port admittances at 50 MHz. A block's gate-net delay comes from the phase of the transconductance it adds when it is selected. The source's 25 ohm against the pair's input capacitance adds one more pole. The -3 dB point is found on the full expression, not from the dominant pole alone.
+The model's response at 10 dB has these poles: the output pole from R_out and the output node's capacitance, the mirror pole from g_dp and the diode node's capacitance, and one gate-net pole behind each select switch, the unit's included. The unit's gate has had its own switch since the two-part trim, and its delay comes from the phase of its transconductance at code 0. The capacitances are the imaginary parts of the held-port admittances at 50 MHz. A block's gate-net delay comes from the phase of the transconductance it adds when it is selected. The source's 25 ohm against the pair's input capacitance adds one more pole. The -3 dB point is found on the full expression, not from the dominant pole alone.
 
 ## Mismatch
 
 Each step of the gain depends only on the gain blocks' transconductances, because the diode and the loads are common to both codes. Each group's relative gm sigma uses the kit's per-instance terms (V_T, mobility, dW, dL), with the V_T term weighted by d ln(gm)/dV_GS. The core deck measures that slope at code 0 with both diode nodes raised by 5 mV. An extracted core has one instance a finger, so the kit draws dW and dL once a finger, and the model follows whichever netlist is simulated.
 
-The untrimmed offset at 10 dB adds in power the output offsets of the mirrors, the diodes, the pair, the tails and RL. The current terms use the diode's gm/I. The trim DAC's own mismatch is not in the model.
+The untrimmed offset has two parts, and the model gives each from the kit's coefficients by device group. The input part comes from the pair, its tails and the diodes. It moves the diode nodes apart, so it reaches the outputs through every live finger and scales with the code's K·F·R_out. The output part comes from the output devices' own mismatch and from RL. Every block carries its DC current at every code, so this part changes only with R_out. The groups add in power within each part, and the current terms use the diode's gm/I. The model gives both parts at every code, and the total at 10 dB is their sum in power. Rd carries no DC current, so its mismatch adds no offset. Neither trim DAC's own mismatch is in the model.
+
+The two parts are what the calibration trims apart. The output DAC is searched in the null state, with every output gate on V_base, where the outputs show the output part alone. The input DAC's step at the output scales with the code as the input part does, and it is searched at 10 dB. The trim bench takes the output part in the null state and the input part as the total at 10 dB less the output part, and `make model` puts the sigma of each beside the model's.
 
 ## Noise
 
@@ -49,9 +51,26 @@ Each block's noise comes from its own .noise run with its ports held, as current
 
 ## Distortion
 
-The THD comes from three DC transfers at the 10 dB code: the pair's differential drain current against differential input (with the core's Rd between its sources), the core's output current into held outputs against a differential current into its diodes, and the current that the core, trim DAC and latch draw at the outputs against the output voltage with the mirror gates held. The model composes them into one static transfer and takes the spectrum of a sine through it. The THD is memoryless. It says nothing about distortion that the poles add at 10 MHz.
+The THD at each code comes from three DC transfers at that code: the pair's differential drain current against differential input (with the core's Rd between its sources), the core's output current into held outputs against a differential current into its diodes, and the current that the core, trim DAC and latch draw at the outputs against the output voltage with the mirror gates held. The model composes them into one static transfer and takes the spectrum of a sine through it. The THD is memoryless. It says nothing about distortion that the poles add at 10 MHz.
+
+The specification's THD row names no code, so it holds at every code. The output swing is fixed at 300 mVppd, so the input grows as the code falls, and `thd_dbc` is the worst of the six codes (`thd_code` names it, and `model.json` keeps every code's figure). The linearity sweep, the THD against swing and the spectrum stay at the 10 dB code.
 
 ## Results
+
+### With the two-part trim
+
+The circuit with the two-part trim was run with hg_core from its schematic (`--schematic`), because the core's layout is being redrawn for the unit's switch. The schematic core has no estimate on its gate nets, so the model's bandwidth is far above what the extracted core will give. Each row below comes from `signoff sim signoff/hammock_gain.toml model --corner CORNER --schematic`, one corner at a time:
+
+| Corner | Largest gain difference | Model bandwidth | Model noise | THD at code 0 | THD at 10 dB | Offset, input part at 10 dB | Offset, output part | Offset at 10 dB |
+|---|---|---|---|---|---|---|---|---|
+| typ | 0.0002 dB | 155.5 MHz | 9.72 nV/rtHz | -32.7 dBc | -55.9 dBc | 7.04 mV | 3.12 mV | 7.70 mV |
+| ss_cold | 0.0002 dB | 159.8 MHz | 9.83 nV/rtHz | -34.6 dBc | -57.3 dBc | 8.05 mV | 3.47 mV | 8.77 mV |
+| ss_hot | 0.0004 dB | 136.0 MHz | 11.43 nV/rtHz | -33.9 dBc | -56.1 dBc | 6.64 mV | 3.11 mV | 7.33 mV |
+| ff_cold | 0.0002 dB | 173.8 MHz | 8.39 nV/rtHz | -31.2 dBc | -55.2 dBc | 7.30 mV | 3.11 mV | 7.94 mV |
+
+The offsets are sigmas. The gain still meets the transistors well within the specification's 0.15 dB. The diodes take most of the input part (6.73 mV of 7.04 mV at typ), and the mirrors (2.46 mV) and RL (1.93 mV) make up the output part. At typ the input part reads 2.22, 2.80, 3.52, 4.44, 5.59 and 7.04 mV at codes 0 to 5, which is the gain's ratio of 3.16 from code 0 to code 5. The output part is 3.12 mV at every code. The trim bench's two parts have not yet been sampled through `make model` on this circuit, so the model's sigmas stand alone here. The THD by code at typ is -32.7, -38.4, -43.2, -47.6, -51.8 and -55.9 dBc, and codes 0 to 2 miss the stretch row's -46 dBc at every corner (see "THD at the low codes" below).
+
+### Before the two-part trim
 
 The figures below come from `make model` (`signoff sim signoff/hammock_gain.toml model ac noise --corner typ,ss_cold,ss_hot,ff_cold --samples 0`), with hg_core extracted (capacitance only) and the other blocks as schematics. `doc/model.md` holds the full tables from the same run.
 
@@ -68,6 +87,10 @@ At typ the same `make model` run also sampled the gain and trim benches (`signof
 
 The whole of `make model` took 852 s with `CORES=2`, and 15 min 22 s with `CORES=3` while a whole sign-off ran beside it.
 
+## THD at the low codes
+
+The model's THD is the worst code's since the two-part trim, and code 0 misses the stretch row by 11.4 to 14.8 dB (-31.2 dBc at ff_cold is the worst). At code 0 the 300 mVppd output needs a differential input peak of 149 to 167 mV, about ±75 to ±83 mV on each gate, against I_t·Rd/2 = 50 mV of degeneration. With gm·Rd/2 near 1 the pair's own square law then sets a third harmonic that the degeneration does not hold down. HD3 alone is within 0.02 dB of the THD at every code and corner. No change to the model can cure this, because the model reads the circuit's transfer. The remedy planned in the architecture's section "The gm-boosted pair" closes a local loop around each input device. Until then the row is a stretch row and gates nothing, and the figure is reported as it stands.
+
 ## Attempts
 
 | Attempt | Figure | Run |
@@ -81,6 +104,10 @@ The whole of `make model` took 852 s with `CORES=2`, and 15 min 22 s with `CORES
 
 `tests/faults/select_bit_copied.patch` wires gain block 4's driver to g3, as if its line in hg_pga had been copied from block 3's. The whole amplifier then gains 2 dB more at code 3, while the model composes the blocks with their own drivers, so `gain_error_db` reads 2.013 to 2.015 dB at the four corners against the 0.15 dB limit. In the whole `signoff run signoff/hammock_gain.toml` of the merged tree (2026-12-23) the fault check passed on all three planted faults. On this fault's patched copy model_gain failed at all four corners, 2.013 to 2.015 dB, worst at ss_cold.
 
+The two-part trim gave every hg_select an ocal port, so the patch was brought to the new select lines. On a copy of the tree with the patch applied, `signoff sim signoff/hammock_gain.toml model --corner typ --schematic` read 2.013 dB, so the fault is still caught. That run had hg_core from its schematic, and the fault check of a whole sign-off has not been run on this circuit.
+
 ## Run time
 
 The model bench took 80 and 90 s of one core in two runs at ss_cold and 91 s at typ, hg_core's extraction included. The reference run of the whole amplifier takes about half of it.
+
+With the DC sweeps at all six codes the bench took 60 s of one core at typ with hg_core from its schematic, against 32 s with the sweeps at 10 dB only. The 18 sweeps take about 5 s a code. It has not been timed on the extracted core.
