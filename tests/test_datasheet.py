@@ -147,6 +147,7 @@ def test_gain_table_garbled(tmp_path):
 @pytest.mark.parametrize("corners, garble, message", [
     ("typ,ss_hot", None, "ss_hot.json is missing"),
     ("typ", '"bw_mhz": 118.0,', "no bw_mhz"),
+    ("typ", None, "no offset_input_sigma_mv"),
 ])
 def test_no_datasheet_without_the_model(tmp_path, capsys, cases, corners, garble, message):
     model = tmp_path / "model"

@@ -1,4 +1,5 @@
 import math
+import pathlib
 
 import numpy as np
 import pytest
@@ -336,3 +337,49 @@ def test_worst_thd_in_either_order(thds, expected):
 def test_worst_thd_refuses_bad_input(codes, thds):
     with pytest.raises(ModelError):
         equations.worst_thd(codes, thds)
+
+
+# decks against the circuit's ports
+
+def _ports(name):
+    text = (pathlib.Path(__file__).parent.parent / "circuit" / f"{name}.spice").read_text().replace("\n+", " ")
+    for line in text.splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", name]:
+            return [word for word in words[2:] if "=" not in word]
+    raise AssertionError(f"no subcircuit {name}")
+
+
+def _instances(deck, cell):
+    joined = deck.replace("\n+", " ")
+    return [line.split()[1:-1] for line in joined.splitlines() if line.split() and line.split()[-1] == cell]
+
+
+def test_decks_follow_the_block_ports():
+    from hgmodel import decks
+    op = {net: 0.5 for net in decks.INNER_NETS + decks.PIN_NETS}
+    op["vdd"] = 1.2
+    core = decks.core("header", "cells", {code: op for code in decks.CODES})
+    loads = decks.loads("header", "cells", op, 0.5e-12)
+    for deck, cell, count in ((core, "hg_core", 1), (core, "hg_select", 6), (loads, "hg_trimdac", 1)):
+        found = _instances(deck, cell)
+        assert len(found) == count
+        assert all(len(nodes) == len(_ports(cell)) for nodes in found)
+    # the unit's driver has its gain bit tied high and every driver sees ocal
+    selects = {tuple(nodes) for nodes in _instances(core, "hg_select")}
+    assert ("vdd", "0", "vdd", "cal", "ocal", "liveu", "baseu", "basebu") in selects
+    assert ("vdd", "0", "g4", "cal", "ocal", "live4", "base4", "baseb4") in selects
+    # alone, the trim DACs hold their own diode nodes, input bits and ocal
+    held = {line.split()[0] for line in loads.splitlines() if line.startswith("V")}
+    assert {"Vdp", "Vdn", "Vocal", "Vi0", "Vi5", "Vt0"} <= held
+
+
+def test_sweeps_at_each_code_select_their_blocks():
+    from hgmodel import decks
+    op = {net: 0.5 for net in decks.INNER_NETS + decks.PIN_NETS}
+    op["vdd"] = 1.2
+    for code in (0, 3):
+        deck = decks.mirror_sweep("header", "cells", op, 100e-6, code=code)
+        levels = {line.split()[0]: float(line.split()[-1]) for line in deck.splitlines() if line.startswith("Vg")}
+        assert levels == {f"Vg{k}": 1.2 * (code >= k) for k in range(1, 6)}
+        assert "Vocal ocal 0 dc 0" in deck
