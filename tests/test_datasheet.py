@@ -264,6 +264,9 @@ def test_sample_figures_need_every_sample_and_figure(tmp_path):
         datasheet.sample_figures(tmp_path, "cm", ["cm_error_mv"], 3)
     with pytest.raises(datasheet.DatasheetError, match="no line 'offset_mv"):
         datasheet.sample_figures(tmp_path, "cm", ["cm_error_mv", "offset_mv"], 2)
+    (tmp_path / "spec" / "cm" / "typ_sample_x").mkdir()
+    with pytest.raises(datasheet.DatasheetError, match="not a numbered sample"):
+        datasheet.sample_figures(tmp_path, "cm", ["cm_error_mv"], 2)
 
 
 def search_logs(run, offsets, largest=None):
@@ -404,7 +407,8 @@ def test_common_mode_section_fails_without_every_sample(tmp_path):
 
 def model_parts(**changes):
     model = {
-        "offset_input_sigma_mv": 7.04, "offset_output_sigma_mv": 3.12, "thd_dbc": -32.75, "thd_code": 0,
+        "corner": "typ", "offset_input_sigma_mv": 7.04, "offset_output_sigma_mv": 3.12, "thd_dbc": -32.75,
+        "thd_code": 0,
         "offset_by_code": {"code": list(range(6)), "input_mv": [2.3, 2.9, 3.6, 4.5, 5.6, 7.04],
                            "output_mv": [3.1] * 5 + [3.12], "total_mv": [3.9, 4.2, 4.8, 5.5, 6.4, 7.7]},
         "thd_by_code": {"code": list(range(6)), "thd_dbc": [-32.75, -38.4, -43.2, -47.6, -51.8, -55.9],
@@ -423,6 +427,8 @@ def write_model(tmp_path, model):
 
 
 def test_model_parts_read(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="not 'ss_hot'"):
+        datasheet.read_model_parts(write_model(tmp_path, model_parts()), "ss_hot")
     parts = datasheet.read_model_parts(write_model(tmp_path, model_parts()), "typ")
     assert parts["offset_input_sigma_mv"] == 7.04
     assert parts["thd_code"] == 0

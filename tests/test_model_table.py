@@ -104,8 +104,10 @@ def test_trim_samples_need_both_parts(tmp_path):
 # THD by code
 
 def test_thd_by_code_and_corner():
-    records = {"typ": {"thd_by_code": {"code": list(range(6)), "thd_dbc": [-32.8, -38.4, -43.2, -47.6, -51.8, -55.9]}},
-               "ss_cold": {"thd_by_code": {"code": list(range(6)), "thd_dbc": [-34.0, -39.0, -44.0, -48.0, -52.0, -57.1]}}}
+    typ = [-32.8, -38.4, -43.2, -47.6, -51.8, -55.9]
+    ss_cold = [-34.0, -39.0, -44.0, -48.0, -52.0, -57.1]
+    records = {"typ": {"thd_by_code": {"code": list(range(6)), "thd_dbc": typ}},
+               "ss_cold": {"thd_by_code": {"code": list(range(6)), "thd_dbc": ss_cold}}}
     lines = model_table.thd_lines(records)
     assert lines[0] == "| Code | typ | ss_cold |"
     assert lines[2] == "| 0 | -32.8 | -34.0 |"

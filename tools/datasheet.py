@@ -225,8 +225,10 @@ def sample_figures(run, bench, names, count, corner="typ", log="run.log"):
     """Each mismatch sample's printed figures of one bench, {sample: {name: value}}, samples 1 to count."""
     values = {}
     for folder in sorted((Path(run) / "spec" / bench).glob(f"{corner}_sample_*")):
-        sample = int(folder.name.rsplit("_", 1)[1])
-        values[sample] = measured(read_printed, folder / log, names)
+        number = folder.name.rsplit("_", 1)[1]
+        if not number.isdigit():
+            raise DatasheetError(f"{folder}: not a numbered sample")
+        values[int(number)] = measured(read_printed, folder / log, names)
     if sorted(values) != list(range(1, count + 1)):
         raise DatasheetError(f"{bench} bench: samples {sorted(values)}, expected 1 to {count}")
     return values
@@ -504,6 +506,8 @@ def read_model_parts(path, corner):
 
     if not isinstance(model, dict):
         fail("not an object")
+    if model.get("corner") != corner:
+        fail(f"corner is {model.get('corner')!r}, not {corner!r}")
     parts = {}
     for key in MODEL_PART_NUMBERS + ["thd_dbc", "thd_code"] + list(MODEL_BY_CODE):
         if key not in model:
