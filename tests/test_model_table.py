@@ -132,14 +132,17 @@ def whole_record():
     return record
 
 
-def run_table(tmp_path, trim_texts):
+def run_table(tmp_path, trim_texts, gain=True):
     import json
     nominal = tmp_path / "nominal"
     (nominal / "spec" / "model" / "typ").mkdir(parents=True)
     (nominal / "spec" / "model" / "typ" / "model.json").write_text(json.dumps(whole_record()))
     mismatch = tmp_path / "mismatch"
-    write_samples(mismatch, "gain", "post.log", ["".join(f"gain_code{c}_db = {2 * c + s}\n" for c in range(6))
-                                                 for s in (0.0, 0.1)])
+    if gain:
+        write_samples(mismatch, "gain", "post.log", ["".join(f"gain_code{c}_db = {2 * c + s}\n" for c in range(6))
+                                                     for s in (0.0, 0.1)])
+    else:
+        (mismatch / "spec").mkdir(parents=True)
     write_samples(mismatch, "trim", "run.log", trim_texts)
     for name in ("nominal", "mismatch"):
         (tmp_path / f"{name}.status").write_text("0\n")
@@ -168,3 +171,12 @@ def test_table_fails_without_the_output_part(tmp_path):
     assert status == 1
     assert "## Failures" in text and "no untrimmed_input_mv, untrimmed_output_mv" in text
     assert "| input part at 10 dB |" not in text
+
+
+def test_table_keeps_the_offset_parts_without_gain_samples(tmp_path):
+    status, text = run_table(tmp_path, ["untrimmed_mv = -1\nuntrimmed_output_mv = 1\nuntrimmed_input_mv = -2\n",
+                                        "untrimmed_mv = 5\nuntrimmed_output_mv = 3\nuntrimmed_input_mv = 2\n"],
+                             gain=False)
+    assert status == 1
+    assert "- No mismatch samples of the gain bench were found at typ." in text
+    assert "| output part | 3.12 | 1.41 | untrimmed_output_mv |" in text

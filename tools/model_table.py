@@ -228,7 +228,11 @@ def main(argv=None):
         row(group, [number(record["noise_groups"].get(group), 2) for record in records.values()])
 
     lines += ["", "## Mismatch at typ", ""]
-    if "typ" in records and gain_samples:
+    if "typ" not in records:
+        failures.append("The model bench wrote no record at typ, so the mismatch tables are missing.")
+    elif not gain_samples:
+        failures.append("No mismatch samples of the gain bench were found at typ.")
+    else:
         model_steps = records["typ"]["step_sigma_db"]
         lines += [f"The gain bench ran {len(gain_samples)} mismatch samples and the trim bench"
                   f" {len(trim_samples)}.", "",
@@ -237,12 +241,12 @@ def main(argv=None):
             measured = sigma([sample[f"gain_code{step}_db"] - sample[f"gain_code{step - 1}_db"]
                               for sample in gain_samples])
             lines.append(f"| {step - 1} to {step} | {number(model_steps[step - 1], 4)} | {number(measured, 4)} |")
+        lines += [""]
+    if "typ" in records:
         try:
-            lines += [""] + offset_lines(records["typ"], trim_samples, nominal_command, mismatch_command)
+            lines += offset_lines(records["typ"], trim_samples, nominal_command, mismatch_command)
         except SampleError as error:
             failures.append(f"{error}.")
-    else:
-        failures.append("No mismatch samples of the gain bench were found at typ.")
 
     if failures:
         lines += ["", "## Failures", ""] + [f"- {failure}" for failure in failures]
