@@ -110,4 +110,4 @@ The two-part trim gave every hg_select an ocal port, so the patch was brought to
 
 The model bench took 80 and 90 s of one core in two runs at ss_cold and 91 s at typ, hg_core's extraction included. The reference run of the whole amplifier takes about half of it.
 
-With the DC sweeps at all six codes the bench took 60 s of one core at typ with hg_core from its schematic, against 32 s with the sweeps at 10 dB only. The 18 sweeps take about 5 s a code. It has not been timed on the extracted core.
+With the DC sweeps at all six codes the bench took 60 and 82 s of one core in two runs at typ with hg_core from its schematic, against 32 s with the sweeps at 10 dB only. The 18 sweeps take about 5 s a code. It has not been timed on the extracted core.
