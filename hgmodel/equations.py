@@ -73,12 +73,13 @@ def parameters(pair, core, loads, source_resistance):
     p["c_in"] = _y(pair, f"drive g {at(HIGH)}", "g").imag / (2 * math.pi * HIGH)
     p["r_source"] = source_resistance
 
-    # mirror, per code
+    # mirror, per code; the input trim DAC hangs on the diode nodes too
+    p["g_trim_dp"] = _y(loads, f"drive d {at(LOW)}", "d").real
     p["g_dp"] = []
     p["g_mirror"] = []
     p["g_out"] = []
     for code in CODES:
-        y_dd = _y(core, f"code {code} drive d {at(LOW)}", "d").real
+        y_dd = _y(core, f"code {code} drive d {at(LOW)}", "d").real + p["g_trim_dp"]
         p["g_dp"].append(_positive(y_dd, f"diode node conductance at code {code}"))
         p["g_mirror"].append(_positive(_y(core, f"code {code} drive d {at(LOW)}", "o").real,
                                        f"mirror transconductance at code {code}"))
@@ -89,8 +90,13 @@ def parameters(pair, core, loads, source_resistance):
 
     # capacitances and gate-net poles at the 10 dB code
     omega = 2 * math.pi * HIGH
-    p["c_dp"] = (_y(core, f"code 5 drive d {at(HIGH)}", "d") + _y(pair, f"drive d {at(HIGH)}", "d")).imag / omega
+    p["c_dp"] = (_y(core, f"code 5 drive d {at(HIGH)}", "d") + _y(pair, f"drive d {at(HIGH)}", "d")
+                 + _y(loads, f"drive d {at(HIGH)}", "d")).imag / omega
     p["c_out"] = (_y(core, f"code 5 drive o {at(HIGH)}", "o") + _y(loads, f"drive o {at(HIGH)}", "o")).imag / omega
+    unit = _y(core, f"code 0 drive d {at(HIGH)}", "o")
+    if unit.real <= 0:
+        raise ModelError(f"the unit output gives no transconductance at {at(HIGH)} Hz")
+    p["tau_unit"] = -unit.imag / (omega * unit.real)
     p["tau_gate"] = []
     for k in range(1, 6):
         block = (_y(core, f"code {k} drive d {at(HIGH)}", "o") - _y(core, f"code {k - 1} drive d {at(HIGH)}", "o"))
@@ -144,7 +150,7 @@ def gain_error_db(model, transistors):
 def response(p, frequency, code=5):
     """Complex gain at a frequency, from the poles at the input, diode node, gate nets and output."""
     s = 2j * math.pi * np.asarray(frequency, dtype=float)
-    mirror = p["g_mirror"][0] + sum(
+    mirror = p["g_mirror"][0] / (1 + s * p["tau_unit"]) + sum(
         (p["g_mirror"][k] - p["g_mirror"][k - 1]) / (1 + s * p["tau_gate"][k - 1]) for k in range(1, code + 1))
     diode = p["g_dp"][code] + s * p["c_dp"]
     output = p["g_out"][code] + s * p["c_out"]
@@ -156,6 +162,7 @@ def poles_mhz(p, code=5):
     return {
         "output": p["g_out"][code] / (2 * math.pi * p["c_out"]) / 1e6,
         "mirror": p["g_dp"][code] / (2 * math.pi * p["c_dp"]) / 1e6,
+        "unit_gate": 1 / (2 * math.pi * p["tau_unit"]) / 1e6,
         "gate": [1 / (2 * math.pi * tau) / 1e6 for tau in p["tau_gate"]],
     }
 
@@ -232,6 +239,15 @@ def thd_dbc(spectrum):
     return 10 * math.log10(np.sum(10 ** (spectrum[1:] / 10)))
 
 
+def worst_thd(codes, thds):
+    """(code, THD) of the code with the most distortion; a tie goes to the first code."""
+    thds = np.asarray(thds, dtype=float)
+    if len(codes) != thds.size or thds.size == 0 or not np.isfinite(thds).all():
+        raise ModelError("THD by code is missing or not finite")
+    index = int(np.argmax(thds))
+    return codes[index], float(thds[index])
+
+
 def amplitude_for_swing(transfer, swing_ppd, largest):
     """Input peak that gives the wanted differential peak-to-peak output."""
     phase = 2 * np.pi * np.arange(PERIOD_SAMPLES) / PERIOD_SAMPLES
@@ -305,6 +321,45 @@ def offset_sigma_mv(groups):
     if values.size == 0 or not np.isfinite(values).all() or (values < 0).any():
         raise ModelError("offset groups are missing or not finite")
     return 1e3 * math.sqrt(np.sum(values ** 2))
+
+
+OFFSET_SIGMAS = ("gm_over_i", "diode", "blocks", "load", "pair_v", "tails_v")
+
+
+def offset_groups(p, code, sigmas):
+    """Output offset sigma of each device group at one code in V: (input part, output part).
+
+    The input part (diodes, pair, tails) moves the diode nodes apart and reaches the outputs
+    through every live finger, so it follows the code's gain K·F·R_out. The output part
+    (mirrors, RL) is the output devices' and loads' own error. Every block carries its DC
+    current at every code, so that part changes only with R_out.
+
+    sigmas holds the diode's gm/I (gm_over_i), the relative current sigmas of the diode group
+    (diode), of the unit and each gain block (blocks) and of RL (load), and the pair's and the
+    tails' differential input offsets in V (pair_v, tails_v).
+    """
+    missing = [key for key in OFFSET_SIGMAS if key not in sigmas]
+    if missing:
+        raise ModelError(f"no offset sigma {', '.join(missing)}")
+    blocks = np.asarray(sigmas["blocks"], dtype=float)
+    scalars = np.array([sigmas[key] for key in OFFSET_SIGMAS if key != "blocks"], dtype=float)
+    if not (np.isfinite(blocks).all() and np.isfinite(scalars).all()):
+        raise ModelError("an offset sigma is not finite")
+    if blocks.size != len(p["g_mirror"]):
+        raise ModelError(f"{blocks.size} block sigmas for {len(p['g_mirror'])} codes")
+    r_out = 1 / p["g_out"][code]
+    live_current = p["g_mirror"][code] / sigmas["gm_over_i"]
+    block_current = np.diff(p["g_mirror"], prepend=0.0) / sigmas["gm_over_i"]
+    input_part = {
+        "diodes": r_out * math.sqrt(2) * live_current * sigmas["diode"],
+        "pair": gain(p, code) * sigmas["pair_v"],
+        "tails": gain(p, code) * sigmas["tails_v"],
+    }
+    output_part = {
+        "mirrors": r_out * math.sqrt(2 * np.sum((block_current * blocks) ** 2)),
+        "rl": r_out * math.sqrt(2) * block_current.sum() * sigmas["load"],
+    }
+    return input_part, output_part
 
 
 def resistor_sigma(instances, coefficients):

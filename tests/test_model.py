@@ -1,4 +1,5 @@
 import math
+import pathlib
 
 import numpy as np
 import pytest
@@ -14,7 +15,8 @@ def _parameters(**changes):
     p = {
         "gm": 2e-3, "g_ds_pair": 0.0, "g_tail": 0.0, "rd": 1000.0,
         "g_dp": [1e-3] * 6, "g_mirror": [2e-3 * w for w in weights], "g_out": [2e-3] * 6,
-        "c_in": 0.0, "r_source": 25.0, "c_dp": 0.0, "c_out": 0.0, "tau_gate": [0.0] * 5,
+        "c_in": 0.0, "r_source": 25.0, "c_dp": 0.0, "c_out": 0.0, "tau_unit": 0.0,
+        "tau_gate": [0.0] * 5,
     }
     p.update(changes)
     return p
@@ -76,7 +78,18 @@ def test_gain_error_refuses_bad_input(model, transistors):
 def test_bandwidth_of_one_output_pole():
     c_out = 2e-3 / (2 * math.pi * 100e6)
     assert equations.bandwidth_hz(_parameters(c_out=c_out), code=0) == pytest.approx(100e6, rel=1e-4)
-    assert equations.poles_mhz(_parameters(c_out=c_out, c_dp=1e-12, tau_gate=[1e-9] * 5))["output"] == \
+    assert equations.poles_mhz(_parameters(c_out=c_out, c_dp=1e-12, tau_unit=1e-9,
+                                                  tau_gate=[1e-9] * 5))["output"] == \
+        pytest.approx(100.0)
+
+
+def test_bandwidth_of_the_unit_gate_pole():
+    # at code 0 the unit's gate net is the only pole; at code 5 it carries 1/3.162 of the gain
+    tau = 1 / (2 * math.pi * 100e6)
+    p = _parameters(tau_unit=tau)
+    assert equations.bandwidth_hz(p, code=0) == pytest.approx(100e6, rel=1e-4)
+    assert equations.bandwidth_hz(p, code=5) > 300e6
+    assert equations.poles_mhz(dict(p, c_out=1e-12, c_dp=1e-12, tau_gate=[1e-9] * 5))["unit_gate"] == \
         pytest.approx(100.0)
 
 
@@ -212,6 +225,22 @@ def test_netlist_groups_and_resistors(cases):
     assert len(netlist.instances(devices, "rppd", "vc", "outp")) == 2
     with pytest.raises(ModelError, match="block2"):
         netlist.mirror_groups(devices)
+    unit = [device for device in devices if device[1][:2] == ["outp", "gpu"]]
+    assert [device[0] for device in unit] == ["X3"]
+
+
+def test_unit_is_found_on_its_own_gate_net(cases):
+    devices = netlist.subcircuit(cases / "model_core.spice", "hg_core")
+    blocks = [("Xb", ["outp", f"gp{k}", "vss", "vss"], "sg13_lv_nmos", {"w": "0.56u", "l": "0.6u"})
+              for k in range(2, 6)]
+    groups = netlist.mirror_groups(devices + blocks)
+    assert groups["unit"] == [(0.56e-6, 0.6e-6, 1)]
+    assert netlist.fingers(groups["diode"]) == 2
+    # a unit whose gate sits on the diode node is a wiring fault, not the unit
+    rewired = [(name, ["outp", "dp", "vss", "vss"] if name == "X3" else nodes, model, values)
+               for name, nodes, model, values in devices]
+    with pytest.raises(ModelError, match="unit"):
+        netlist.mirror_groups(rewired + blocks)
     with pytest.raises(ModelError):
         netlist.subcircuit(cases / "model_core.spice", "hg_pair")
 
@@ -243,3 +272,114 @@ def test_operating_point_needs_every_code(cases):
     from hgmodel.bench import operating_points
     with pytest.raises(SimulationError):
         operating_points(read_sections(cases / "model_pair.txt"), 1.2)
+
+
+# offset in two parts
+
+SIGMAS = {"gm_over_i": 10.0, "diode": 0.01, "blocks": [0.0] * 6, "load": 0.0, "pair_v": 1e-3, "tails_v": 0.0}
+
+
+def test_input_part_follows_the_gain():
+    # code 0 is 0 dB: the pair's 1 mV comes out as 1 mV, the diode's 1 % of the unit's 0.2 mA over 500 ohm
+    # as sqrt(2) mV; at code 5 both grow by 3.162
+    p = _parameters()
+    for code, scale in ((0, 1.0), (5, 3.162)):
+        input_part, output_part = equations.offset_groups(p, code, SIGMAS)
+        assert input_part["pair"] == pytest.approx(1e-3 * scale)
+        assert input_part["diodes"] == pytest.approx(math.sqrt(2) * 1e-3 * scale)
+        assert input_part["tails"] == 0.0
+        assert output_part == {"mirrors": 0.0, "rl": 0.0}
+
+
+def test_output_part_is_the_same_at_every_code():
+    # six blocks of 0.2 to 0.632 mA, 1 % each, and a 1 % load on their 0.632 mA in total
+    p = _parameters()
+    sigmas = dict(SIGMAS, diode=0.0, pair_v=0.0, blocks=[0.01] * 6, load=0.01)
+    currents = np.diff([2e-4 * w for w in (0, 1, 1.259, 1.585, 1.995, 2.512, 3.162)])
+    mirrors = 500 * math.sqrt(2 * np.sum((0.01 * currents) ** 2))
+    for code in (0, 3, 5):
+        input_part, output_part = equations.offset_groups(p, code, sigmas)
+        assert output_part["mirrors"] == pytest.approx(mirrors)
+        assert output_part["rl"] == pytest.approx(500 * math.sqrt(2) * 0.01 * 6.324e-4)
+        assert equations.offset_sigma_mv(input_part) == 0.0
+
+
+def test_output_part_follows_the_block_with_the_error():
+    # the same 1 % on the unit or on block 5 weighs with each one's own current
+    p = _parameters()
+    unit = equations.offset_groups(p, 5, dict(SIGMAS, blocks=[0.01, 0, 0, 0, 0, 0]))[1]["mirrors"]
+    last = equations.offset_groups(p, 5, dict(SIGMAS, blocks=[0, 0, 0, 0, 0, 0.01]))[1]["mirrors"]
+    assert unit == pytest.approx(500 * math.sqrt(2) * 0.01 * 2e-4)
+    assert last == pytest.approx(unit * (3.162 - 2.512))
+
+
+def test_offset_groups_need_a_sigma_for_every_block():
+    with pytest.raises(ModelError):
+        equations.offset_groups(_parameters(), 5, dict(SIGMAS, blocks=[0.01] * 5))
+    with pytest.raises(ModelError, match="pair_v"):
+        equations.offset_groups(_parameters(), 5, {key: SIGMAS[key] for key in SIGMAS if key != "pair_v"})
+    with pytest.raises(ModelError, match="finite"):
+        equations.offset_groups(_parameters(), 5, dict(SIGMAS, load=math.nan))
+
+
+# THD over the codes
+
+@pytest.mark.parametrize("thds, expected", [
+    ([-32.8, -38.4, -43.2, -47.6, -51.8, -55.9], (0, -32.8)),
+    ([-55.9, -51.8, -47.6, -43.2, -38.4, -32.8], (5, -32.8)),
+    ([-50.0, -40.0, -45.0, -60.0, -41.0, -70.0], (1, -40.0)),
+])
+def test_worst_thd_in_either_order(thds, expected):
+    assert equations.worst_thd(list(range(6)), thds) == expected
+
+
+@pytest.mark.parametrize("codes, thds", [([0, 1], [-40.0]), ([], []), ([0, 1], [-40.0, math.nan])])
+def test_worst_thd_refuses_bad_input(codes, thds):
+    with pytest.raises(ModelError):
+        equations.worst_thd(codes, thds)
+
+
+# decks against the circuit's ports
+
+def _ports(name):
+    text = (pathlib.Path(__file__).parent.parent / "circuit" / f"{name}.spice").read_text().replace("\n+", " ")
+    for line in text.splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", name]:
+            return [word for word in words[2:] if "=" not in word]
+    raise AssertionError(f"no subcircuit {name}")
+
+
+def _instances(deck, cell):
+    joined = deck.replace("\n+", " ")
+    return [line.split()[1:-1] for line in joined.splitlines() if line.split() and line.split()[-1] == cell]
+
+
+def test_decks_follow_the_block_ports():
+    from hgmodel import decks
+    op = {net: 0.5 for net in decks.INNER_NETS + decks.PIN_NETS}
+    op["vdd"] = 1.2
+    core = decks.core("header", "cells", {code: op for code in decks.CODES})
+    loads = decks.loads("header", "cells", op, 0.5e-12)
+    for deck, cell, count in ((core, "hg_core", 1), (core, "hg_select", 6), (loads, "hg_trimdac", 1)):
+        found = _instances(deck, cell)
+        assert len(found) == count
+        assert all(len(nodes) == len(_ports(cell)) for nodes in found)
+    # the unit's driver has its gain bit tied high and every driver sees ocal
+    selects = {tuple(nodes) for nodes in _instances(core, "hg_select")}
+    assert ("vdd", "0", "vdd", "cal", "ocal", "liveu", "baseu", "basebu") in selects
+    assert ("vdd", "0", "g4", "cal", "ocal", "live4", "base4", "baseb4") in selects
+    # alone, the trim DACs hold their own diode nodes, input bits and ocal
+    held = {line.split()[0] for line in loads.splitlines() if line.startswith("V")}
+    assert {"Vdp", "Vdn", "Vocal", "Vi0", "Vi5", "Vt0"} <= held
+
+
+def test_sweeps_at_each_code_select_their_blocks():
+    from hgmodel import decks
+    op = {net: 0.5 for net in decks.INNER_NETS + decks.PIN_NETS}
+    op["vdd"] = 1.2
+    for code in (0, 3):
+        deck = decks.mirror_sweep("header", "cells", op, 100e-6, code=code)
+        levels = {line.split()[0]: float(line.split()[-1]) for line in deck.splitlines() if line.startswith("Vg")}
+        assert levels == {f"Vg{k}": 1.2 * (code >= k) for k in range(1, 6)}
+        assert "Vocal ocal 0 dc 0" in deck
