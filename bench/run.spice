@@ -23,16 +23,19 @@ Vclk clks 0 pulse(0 {vdd} 2.005u 100p 100p 9.9n 20n)
 Vsp srcp vicm sin(0 10m 20e6)
 Vsn srcn vicm sin(0 -10m 20e6)
 
-* gain pins low through the calibration, then one code up every 150 ns from 2.6 us
-Vg1 g1s 0 pwl(0 0 2.75u 0 2.7501u {vdd})
-Vg2 g2s 0 pwl(0 0 2.9u 0 2.9001u {vdd})
-Vg3 g3s 0 pwl(0 0 3.05u 0 3.0501u {vdd})
-Vg4 g4s 0 pwl(0 0 3.2u 0 3.2001u {vdd})
-Vg5 g5s 0 pwl(0 0 3.35u 0 3.3501u {vdd})
+* gain pins low through the calibration, which ends near 2.76 us, then one code up every 150 ns from 2.92 us
+Vg1 g1s 0 pwl(0 0 2.92u 0 2.9201u {vdd})
+Vg2 g2s 0 pwl(0 0 3.07u 0 3.0701u {vdd})
+Vg3 g3s 0 pwl(0 0 3.22u 0 3.2201u {vdd})
+Vg4 g4s 0 pwl(0 0 3.37u 0 3.3701u {vdd})
+Vg5 g5s 0 pwl(0 0 3.52u 0 3.5201u {vdd})
 
 .control
 set num_threads=1
-tran 200p 3.5u uic
+* The step is left to the error control up to 1 ns: the 20 MHz tone needs no finer, and the
+* clock, pins and controller give the edges their own breakpoints. A 200 ps ceiling spent most
+* of the run's steps on the 2 us wait before en.
+tran 200p 3.65u 0 1n uic
 let vd = v(outp)-v(outn)
 wrdata run.txt vd v(done)
 meas tran tdone when v(done)=0.6 rise=1
