@@ -9,21 +9,25 @@ import klayout.db as db
 FINGER_W = 0.56
 FINGER_L = 0.6
 SWITCH_L = 0.13
-SWITCH_W = [6.0, 7.5, 9.5, 12.0, 15.0]
-DUMMY_SWITCH_W = [3.0, 3.75, 4.75, 6.0, 7.5]
+# select switches of the unit and of gain blocks 1 to 5, and their dummies
+SWITCH_NAMES = ["u", "1", "2", "3", "4", "5"]
+SWITCH_W = [23.0, 6.0, 7.5, 9.5, 12.0, 15.0]
+DUMMY_SWITCH_W = [11.5, 3.0, 3.75, 4.75, 6.0, 7.5]
 MIM_W = 20.0
 MIM_L = 20.0
 UNIT_W = 2.0
 UNIT_L = 7.45
-TAIL_W, TAIL_L, TAIL_FINGERS = 46.6, 1.0, 10
-SINK_W, SINK_L = 1.8, 4.0
+TAIL_W, TAIL_L, TAIL_FINGERS = 45.3, 1.0, 10
+SINK_W, SINK_L = 2.8, 4.0
+SHARE_W, SHARE_L = 5.0, 8.0
 
 # fingers a side
 DIODE = 19
 UNIT = 46
 BLOCKS = [12, 15, 19, 24, 30]
-REPLICA_DIODE = 10
-SENSE = 8
+# each replica is a stack of two devices of this many fingers
+REPLICA_DIODE = 20
+SENSE = 16
 ROWS = 4
 
 # grid
@@ -138,10 +142,28 @@ def keep_best(first, first_count, second, second_count, offset):
     return best[1], best[2]
 
 
-SECTIONS = []
-offset = 0
-GROUPS = [("replica", (("vbase", REPLICA_DIODE), ("sense", SENSE))), ("diode", (("p", DIODE), ("n", DIODE))),
-          ("unit", (("p", UNIT), ("n", UNIT)))]
+def replica_roles(width):
+    # Both replicas fill their band without a spare slot. In the folded frame the V_base stack
+    # takes the even columns and the sense stack the odd ones, with upper and lower devices
+    # alternating, so each of the four devices sits on the array's centre.
+    roles = {}
+    for half, row, column in group_slots(width):
+        pair = column // 2 + fold(row)
+        if column % 2 == 0:
+            roles[(half, row, column)] = "vbase_top" if pair % 2 == 0 else "vbase_bottom"
+        else:
+            roles[(half, row, column)] = "sense_top" if pair % 2 == 0 else "sense_bottom"
+    counts = {role: list(roles.values()).count(role) for role in set(roles.values())}
+    wanted = {"vbase_top": REPLICA_DIODE, "vbase_bottom": REPLICA_DIODE, "sense_top": SENSE, "sense_bottom": SENSE}
+    if counts != wanted:
+        raise ValueError("replica band holds %s, not %s" % (counts, wanted))
+    return roles
+
+
+width = math.ceil(2 * (REPLICA_DIODE + SENSE) / (2 * ROWS))
+SECTIONS = [("replica", 0, width, replica_roles(width))]
+offset = width
+GROUPS = [("diode", (("p", DIODE), ("n", DIODE))), ("unit", (("p", UNIT), ("n", UNIT)))]
 GROUPS += [("b%d" % (k + 1), (("p", n), ("n", n))) for k, n in enumerate(BLOCKS)]
 for name, ((first, first_count), (second, second_count)) in GROUPS:
     width = math.ceil((first_count + second_count) / (2 * ROWS))
@@ -155,15 +177,17 @@ for name, ((first, first_count), (second, second_count)) in GROUPS:
     offset += width
 HALF = offset + 1
 
-# finger connections: gate track, drain track (ga and gb carry vbase and vrep over the replica
-# group, dp and dn over the diode and unit, gpk and gnk over gain block k)
+# Finger connections: gate, drain and source track, the source None on the rail. Over the
+# replica band ga carries vbase, gb vrep, da vbm and db vcm. Over the diode ga and gb carry dp
+# and dn, over the unit gpu and gnu, and over gain block k gpk and gnk.
 CONNECT = {
-    ("replica", "vbase"): ("ga", "ga"), ("replica", "sense"): ("ga", "gb"),
-    ("diode", "p"): ("ga", "ga"), ("diode", "n"): ("gb", "gb"),
+    ("replica", "vbase_top"): ("ga", "ga", "da"), ("replica", "vbase_bottom"): ("ga", "da", None),
+    ("replica", "sense_top"): ("ga", "gb", "db"), ("replica", "sense_bottom"): ("ga", "db", None),
+    ("diode", "p"): ("ga", "ga", None), ("diode", "n"): ("gb", "gb", None),
 }
 for name in ["unit"] + ["b%d" % (k + 1) for k in range(5)]:
-    CONNECT[(name, "p")] = ("ga", "da")
-    CONNECT[(name, "n")] = ("gb", "db")
+    CONNECT[(name, "p")] = ("ga", "da", None)
+    CONNECT[(name, "n")] = ("gb", "db", None)
 
 
 # Finger and row drawing
@@ -209,6 +233,27 @@ def live_finger(x, row, gate_track, drain_track):
         rect("m1", x + 0.18, gate_y - 0.2, x + 1.33, gate_y + 0.2)
 
 
+def top_finger(x, row, gate_track, drain_track, source_track):
+    # The upper finger of a stack takes its source up to a track, so its gate strip moves
+    # right, clear of the source strip.
+    y = row * PITCH_Y
+    pcell("nmos", {"w": um(FINGER_W), "l": um(FINGER_L), "ng": 1}, x, y)
+    rect("poly", x + 0.34, y + 0.74, x + 0.94, y + 1.06)
+    rect("cont", x + 0.56, y + 0.83, x + 0.72, y + 0.99)
+    source_y = track_y(row, source_track)
+    rect("m1", x + 0.05, y, x + 0.25, source_y)
+    via(x + 0.15, source_y, "m1", "m2", pads={"m1"})
+    drain_y = track_y(row, drain_track)
+    rect("m1", x + 1.03, y, x + 1.23, drain_y)
+    via(x + 1.13, drain_y, "m1", "m2", pads={"m1"})
+    if gate_track == drain_track:
+        rect("m1", x + 0.54, y + 0.78, x + 1.23, y + 1.04)
+    else:
+        gate_y = track_y(row, gate_track)
+        rect("m1", x + 0.54, y + 0.78, x + 0.74, gate_y)
+        via(x + 0.64, gate_y, "m1", "m2", pads={"m1"})
+
+
 ROW_X2 = finger_x(1, HALF - 1) + 1.28 + 1.6
 ROW_X1 = -ROW_X2
 ARRAY_ROWS = ROWS + 2
@@ -233,8 +278,11 @@ for row in range(ARRAY_ROWS):
             if role is None:
                 dummy_finger(x, y)
             else:
-                gate_track, drain_track = CONNECT[(section, role)]
-                live_finger(x, row, gate_track, drain_track)
+                gate_track, drain_track, source_track = CONNECT[(section, role)]
+                if source_track is None:
+                    live_finger(x, row, gate_track, drain_track)
+                else:
+                    top_finger(x, row, gate_track, drain_track, source_track)
 
 ARRAY_TOP = (ARRAY_ROWS - 1) * PITCH_Y + 1.06
 BOTTOM_RAIL = -37.0
@@ -258,16 +306,14 @@ for name, start, width, roles in SECTIONS:
         spans[(name, half)] = section_span(half, start, width)
 
 for row in range(1, ROWS + 1):
-    # the replica group is one piece across the centre, diode and unit share their gate tracks
+    # the replica band's four tracks are one piece across the centre, every other band has its own gate tracks
     replica = (spans[("replica", -1)][0], spans[("replica", 1)][1])
+    for track in ("ga", "gb", "da", "db"):
+        hline("m2", replica[0], replica[1], track_y(row, track), TRACK_W)
     for gate_track in ("ga", "gb"):
-        hline("m2", replica[0], replica[1], track_y(row, gate_track), TRACK_W)
         for half in (-1, 1):
-            x1 = min(spans[("diode", half)][0], spans[("unit", half)][0])
-            x2 = max(spans[("diode", half)][1], spans[("unit", half)][1])
-            hline("m2", x1, x2, track_y(row, gate_track), TRACK_W)
-            for k in range(5):
-                x1, x2 = spans[("b%d" % (k + 1), half)]
+            for name in ["diode", "unit"] + ["b%d" % (k + 1) for k in range(5)]:
+                x1, x2 = spans[(name, half)]
                 hline("m2", x1, x2, track_y(row, gate_track), TRACK_W)
     for drain_track in ("da", "db"):
         for half in (-1, 1):
@@ -291,11 +337,16 @@ def strap(x, track, y_end, going_up=True):
     vline("m3", x, y1, y2, STRAP_W)
 
 
-def group_centre(name):
+def group_band(name):
     for section, start, width, roles in SECTIONS:
         if section == name:
-            return start + width / 2.0
+            return start, width
     raise KeyError(name)
+
+
+def group_centre(name):
+    start, width = group_band(name)
+    return start + width / 2.0
 
 
 # Run channel over the array in Metal4. The p side's runs are kept together and apart from
@@ -303,8 +354,8 @@ def group_centre(name):
 RUN_Y0 = ARRAY_TOP + 1.5
 RUN_PITCH = 1.6
 RUN_GAP = 3.0
-RUNS = ["gp5", "gp4", "gp3", "gp2", "gp1", "dp", "dn", "gn1", "gn2", "gn3", "gn4", "gn5"]
-run_y = {net: RUN_Y0 + index * RUN_PITCH + (RUN_GAP if index >= 6 else 0.0) for index, net in enumerate(RUNS)}
+RUNS = ["gp5", "gp4", "gp3", "gp2", "gp1", "gpu", "dp", "dn", "gnu", "gn1", "gn2", "gn3", "gn4", "gn5"]
+run_y = {net: RUN_Y0 + index * RUN_PITCH + (RUN_GAP if index >= len(RUNS) // 2 else 0.0) for index, net in enumerate(RUNS)}
 run_span = {}
 
 
@@ -327,7 +378,7 @@ live_span = {-1: [], 1: []}
 base_span = []
 stub_x = []
 
-for k in range(5):
+for k, suffix in enumerate(SWITCH_NAMES):
     for side in (-1, 1):
         anchor = side * (0.6 + k * UNIT_PITCH)
         width = SWITCH_W[k]
@@ -354,7 +405,7 @@ for k in range(5):
             base_span.append(columns[column])
         vline("m1", columns["gate"], BUS_GATE, SWITCH_Y, 0.16)
         via(columns["gate"], BUS_GATE, "m1", "m3")
-        net = ("gn%d" if side > 0 else "gp%d") % (k + 1)
+        net = ("gn" if side > 0 else "gp") + suffix
         vline("m3", columns["gate"], run_y[net], BUS_GATE, STRAP_W)
         on_run(net, columns["gate"])
         stub_x.append(columns["gate"])
@@ -372,7 +423,7 @@ for k in range(5):
             level = CONTROL_Y0 + (3 * k + index) * CONTROL_PITCH
             vline("m2", x, y + 0.3, level + 0.15, 0.26)
             via(x, level, "m2", "m3", pads=())
-            control_x.setdefault(control + str(k + 1), []).append((x, level))
+            control_x.setdefault(control + suffix, []).append((x, level))
 
 # buses under the switches
 for side in (-1, 1):
@@ -388,7 +439,7 @@ for net, points in control_x.items():
     label("m3", net, (min(xs) + max(xs)) / 2, level)
 
 # substrate ties beside the switches, joined to the top rail
-SWITCH_X = 0.6 + 4 * UNIT_PITCH + 3.81
+SWITCH_X = 0.6 + (len(SWITCH_NAMES) - 1) * UNIT_PITCH + 3.81
 # The centre tie keeps the inner switches within 20 um of a tie (LU.b).
 for x, width in ((-(SWITCH_X + 1.5), 0.78), (0.0, 0.5), (SWITCH_X + 1.5, 0.78)):
     pcell("ptap1", {"w": um(width), "l": um(max(SWITCH_W))}, x - width / 2, SWITCH_Y)
@@ -407,16 +458,17 @@ def pick(x, going_up=True):
 
 taken = []
 # gate buses fed at each group's centre
-for k in range(5):
-    centre = group_centre("b%d" % (k + 1))
+for group, suffix in zip(["unit"] + ["b%d" % (k + 1) for k in range(5)], SWITCH_NAMES):
+    centre = group_centre(group)
     for half in (-1, 1):
-        for net, track, shift in (("gp%d" % (k + 1), "ga", -0.5), ("gn%d" % (k + 1), "gb", 0.5)):
+        for net, track, shift in (("gp" + suffix, "ga", -0.5), ("gn" + suffix, "gb", 0.5)):
             x = pick(half * (centre + shift) * PITCH_X)
             strap(x, track, run_y[net])
             on_run(net, x)
 
 # dp and dn, each half joined on its run, one strap a side carried on to its switch bus
-for net, track, position in (("dp", "ga", 4.5), ("dn", "gb", 7.0)):
+diode_start = group_band("diode")[0]
+for net, track, position in (("dp", "ga", diode_start + 1.5), ("dn", "gb", diode_start + 4.0)):
     for half in (-1, 1):
         x = pick(half * position * PITCH_X)
         goes_on = (net == "dp" and half < 0) or (net == "dn" and half > 0)
@@ -523,6 +575,11 @@ strap(x, "gb", BOTTOM_TRACKS["vrep"], going_up=False)
 via(x, BOTTOM_TRACKS["vrep"], "m2", "m3")
 on_track("vrep", x)
 
+# the stacks' middle nodes vbm and vcm only join their rows
+for net, track, x in (("vbm", "da", -PITCH_X), ("vcm", "db", -2 * PITCH_X)):
+    x = pick(x, going_up=False)
+    strap(x, track, max(track_y(row, track) for row in range(1, ROWS + 1)))
+
 
 # V_base tail copy with its n-well tie, left of the resistors
 TAIL_X = -66.0
@@ -552,20 +609,24 @@ for finger in range(TAIL_FINGERS):
 hline("m1", TAIL_X + 0.5, TAIL_X + TAIL_FINGERS * step - 0.2, gate_y + 0.49, 0.26)
 label("m1", "pbias", TAIL_X + 3.0, gate_y + 0.49)
 
-# sink for half the trim DAC current into vrep
+# Sinks on nbias: XCT takes half the trim DAC current from vrep, XIR the replica diode's share of
+# the input DAC's from vbase. XIR sits under XCT and their gate contacts meet on one bar between them.
 SINK_X = -48.0
-SINK_Y = BOTTOM_TRACKS["vbase"] - 3.0
-box = pcell("nmos", {"w": um(SINK_W), "l": um(SINK_L), "ng": 1}, SINK_X, SINK_Y)
-drain_x = SINK_X + box.right - 0.15
-vline("m1", drain_x, SINK_Y, BOTTOM_TRACKS["vrep"], 0.2)
-via(drain_x, BOTTOM_TRACKS["vrep"], "m1", "m2")
-on_track("vrep", drain_x)
+SINK_Y = BOTTOM_TRACKS["vbase"] - 1.2 - SINK_W
+SHARE_Y = SINK_Y - 1.2 - SHARE_W
+for y, width, length, net in ((SINK_Y, SINK_W, SINK_L, "vrep"), (SHARE_Y, SHARE_W, SHARE_L, "vbase")):
+    box = pcell("nmos", {"w": um(width), "l": um(length), "ng": 1}, SINK_X, y)
+    drain_x = SINK_X + box.right - 0.15
+    vline("m1", drain_x, y, BOTTOM_TRACKS[net], 0.2)
+    via(drain_x, BOTTOM_TRACKS[net], "m1", "m2")
+    on_track(net, drain_x)
 vline("m1", SINK_X + 0.15, BOTTOM_RAIL - 1.0, SINK_Y + SINK_W, 0.2)
-gate_x = SINK_X + 0.34 + SINK_L / 2
-rect("poly", gate_x - 0.3, SINK_Y + SINK_W, gate_x + 0.3, SINK_Y + SINK_W + 0.6)
-rect("cont", gate_x - 0.08, SINK_Y + SINK_W + 0.32, gate_x + 0.08, SINK_Y + SINK_W + 0.48)
-rect("m1", gate_x - 0.5, SINK_Y + SINK_W + 0.25, gate_x + 0.5, SINK_Y + SINK_W + 0.55)
-label("m1", "nbias", gate_x, SINK_Y + SINK_W + 0.4)
+for gate_x, edge, direction in ((SINK_X + 0.34 + SINK_L / 2, SINK_Y, -1), (SINK_X + 0.34 + SHARE_L / 2, SHARE_Y + SHARE_W, 1)):
+    rect("poly", gate_x - 0.3, edge, gate_x + 0.3, edge + direction * 0.6)
+    rect("cont", gate_x - 0.08, edge + direction * 0.32, gate_x + 0.08, edge + direction * 0.48)
+bar_x1, bar_x2 = SINK_X + 0.34 + SINK_L / 2 - 0.5, SINK_X + 0.34 + SHARE_L / 2 + 0.5
+rect("m1", bar_x1, SINK_Y - 0.95, bar_x2, SINK_Y - 0.25)
+label("m1", "nbias", (bar_x1 + bar_x2) / 2, SINK_Y - 0.6)
 
 
 # V_base MIM right of the resistors; top plate reaches vbase through an island of Metal5
