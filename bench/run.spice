@@ -19,9 +19,10 @@ Vrst rst_n 0 pwl(0 0 100n {vdd} 120n {vdd} 120.1n 0 150n 0 150.1n {vdd})
 Ven en 0 pwl(0 0 2.1u 0 2.1001u {vdd})
 Vclk clks 0 pulse(0 {vdd} 2.005u 100p 100p 9.9n 20n)
 
-* 20 MHz tone, 20 mV peak differential
-Vsp srcp vicm sin(0 10m 20e6)
-Vsn srcn vicm sin(0 -10m 20e6)
+* 20 MHz tone, 20 mV peak differential, from just after done
+* A tone through the 2 us wait and the calibration would only set the step there, with the inputs open.
+Vsp srcp vicm sin(0 10m 20e6 2.77u)
+Vsn srcn vicm sin(0 -10m 20e6 2.77u)
 
 * gain pins low through the calibration, which ends near 2.76 us, then one code up every 150 ns from 2.92 us
 Vg1 g1s 0 pwl(0 0 2.92u 0 2.9201u {vdd})
@@ -33,8 +34,7 @@ Vg5 g5s 0 pwl(0 0 3.52u 0 3.5201u {vdd})
 .control
 set num_threads=1
 * The step is left to the error control up to 1 ns: the 20 MHz tone needs no finer, and the
-* clock, pins and controller give the edges their own breakpoints. A 200 ps ceiling spent most
-* of the run's steps on the 2 us wait before en.
+* clock, pins and controller give the edges their own breakpoints.
 tran 200p 3.65u 0 1n uic
 let vd = v(outp)-v(outn)
 wrdata run.txt vd v(done)

@@ -1,7 +1,7 @@
 hammock-gain search: the calibration's two searches on transistors, an operating point and one latch decision a trial
 
 * inputs shorted; the output DAC's search in the null state, the input DAC's at the 10 dB code
-.param code=0 trim=32 itrim=32 ocalon=1 calon=1 doneon=0 tclk=1n inz=0
+.param code=0 trim=32 itrim=32 ocalon=1 calon=1 doneon=0 tclk=1n
 .include bench/common/supply.spice
 .include bench/common/state.spice
 .include bench/common/code.spice
@@ -11,7 +11,7 @@ Vsp srcp vicm 0
 Vsn srcn vicm 0
 
 * decision noise, a bench current between the outputs, drawn anew for each trial
-Inz outn outp dc {inz}
+Inz outn outp dc 0
 
 * temperature probe, to pick the corner's noise
 Btemp tprobe 0 V=temper
@@ -19,8 +19,7 @@ Btemp tprobe 0 V=temper
 .control
 set num_threads=1
 
-* Every draw is made before the first reset, because reset restarts the generator from the seed,
-* which follows the mismatch sample.
+* Every draw is made before the first analysis. The seed follows the mismatch sample.
 let draws = sgauss(vector(12))
 set noise = ( )
 let k = 0
@@ -53,42 +52,50 @@ if sigma eq 0
   quit 1
 end
 set sigma = "$&sigma"
+set vtop = "$&vtop"
 let microvolts = sigma*1e6
 echo "noise_sigma_uv = $&microvolts"
+
+* The pins are moved with alter, not alterparam, because a reset parses the whole deck again.
 
 * current that moves outp - outn by 1 V, from 1 uA
 let vbefore = v(outp)-v(outn)
 set vbefore = "$&vbefore"
-alterparam inz = 1u
-reset
+alter inz = 1u
 op
 let transfer = 1u/(v(outp)-v(outn)-$vbefore)
 set transfer = "$&transfer"
 
-* the same decision rule and timing as the controller: keep a bit while outp stays above outn
-* phase 1 searches the output DAC in the null state, phase 2 the input DAC at 10 dB
+* the same decision rule as the controller: keep a bit while outp stays above outn
+* phase 1 searches the output DAC (vt0..vt5) in the null state, phase 2 the input DAC (vi0..vi5) at 10 dB
 set disagree = 0
 set trial = 1
 foreach phase 1 2
+  if $phase eq 1
+    set word = t
+  else
+    set word = i
+    alter vocal = 0
+  end
   set kept = 0
   foreach bit 32 16 8 4 2 1
-    let next = $kept + $bit
-    set next = "$&next"
-    let current = $noise[$trial] * $sigma * $transfer
-    set current = "$&current"
-    if $phase eq 1
-      alterparam trim = $next
-    else
-      alterparam itrim = $next
+    let rest = $kept + $bit
+    set next = "$&rest"
+    foreach k 0 1 2 3 4 5
+      let level = (rest - 2*floor(rest/2))*$vtop
+      let rest = floor(rest/2)
+      alter v{$word}{$k} = $&level
     end
-    alterparam inz = $current
-    reset
-    tran 20p 11.2n
+    let current = $noise[$trial] * $sigma * $transfer
+    alter inz = $&current
+
+    * The step is left to the error control up to 0.2 ns, and cmp is read 10 ns after the edge,
+    * where the controller samples it.
+    tran 20p 11.2n 0 0.2n
     let vdiff = v(outp)-v(outn)
     meas tran vdc find vdiff at=0.9n
     meas tran vcmp find v(cmp) at=11n
-    meas tran vtop find v(vdd) at=11n
-    let high = vcmp gt vtop/2
+    let high = vcmp gt $vtop/2
     let positive = vdc gt 0
     if high ne positive
       let count = $disagree + 1
@@ -102,31 +109,37 @@ foreach phase 1 2
   end
   if $phase eq 1
     set trimcode = $kept
-    alterparam trim = $kept
-    alterparam ocalon = 0
   else
     set itrimcode = $kept
-    alterparam itrim = $kept
+  end
+
+  * the words as the searches left them
+  let rest = $kept
+  foreach k 0 1 2 3 4 5
+    let level = (rest - 2*floor(rest/2))*$vtop
+    let rest = floor(rest/2)
+    alter v{$word}{$k} = $&level
   end
 end
-alterparam inz = 0
+alter inz = 0
 echo "trim_code = $trimcode"
 echo "itrim_code = $itrimcode"
 echo "decision_disagreements = $disagree"
 
 * at the end of the searches, input half cell still on dp
-reset
 op
 let before = (v(outp)-v(outn))*1e3
 echo "residual_before_mv = $&before"
 
 * after done: half cell moved, cal low, inputs at the source, every code on the pins
-alterparam doneon = 1
-alterparam calon = 0
+alter vdone = $vtop
+alter vcal = 0
 set largest = 0
 foreach c 0 1 2 3 4 5
-  alterparam code = $c
-  reset
+  foreach k 1 2 3 4 5
+    let level = ($c ge $k)*$vtop
+    alter vg$k = $&level
+  end
   op
   let offset = (v(outp)-v(outn))*1e3
   echo "offset_code{$c}_mv = $&offset"

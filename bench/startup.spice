@@ -17,7 +17,9 @@ Vsn srcn vicm 0
 
 .control
 set num_threads=1
-tran 0.2n 1u uic
+* The step is left to the error control up to 2 ns: a 0.2 ns ceiling gave the same figures at
+* ss_hot in six times the time.
+tran 0.2n 1u 0 2n uic
 wrdata startup.txt v(outp) v(outn) v(vocm)
 meas tran vc_end find v(xdut.vc) at=1u
 echo "vc_v = $&vc_end"

@@ -18,7 +18,9 @@ Vg5 g5s 0 pwl(0 0 100n 0 100.1n {vdd} 120n {vdd} 120.1n 0)
 
 .control
 set num_threads=1
-tran 20p 220n
+* The step is left to the error control up to 0.2 ns: a 20 ps ceiling gave the same figures at
+* ss_hot in four times the time.
+tran 20p 220n 0 0.2n
 let vd = v(outp)-v(outn)
 let cm = (v(outp)+v(outn))/2
 let vsdp = v(xdut.sp)-v(xdut.dp)
