@@ -36,16 +36,16 @@ let vtop = v(vdd)
 let temperature = v(tprobe)
 let sigma = 0
 if abs(vtop - 1.2) lt 1m and abs(temperature - 27) lt 0.5
-  let sigma = 448u
+  let sigma = 440u
 end
 if abs(vtop - 1.08) lt 1m and abs(temperature + 20) lt 0.5
-  let sigma = 431u
+  let sigma = 428u
 end
 if abs(vtop - 1.08) lt 1m and abs(temperature - 85) lt 0.5
-  let sigma = 472u
+  let sigma = 465u
 end
 if abs(vtop - 1.32) lt 1m and abs(temperature + 20) lt 0.5
-  let sigma = 427u
+  let sigma = 419u
 end
 if sigma eq 0
   echo "search: no decision noise estimate for $&vtop V and $&temperature C"
