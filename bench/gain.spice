@@ -12,10 +12,21 @@ Ecmn srcn vicm vsig 0 -0.5
 
 .control
 set num_threads=1
+
+* The operating point goes straight to source stepping, which converges in about a third of the
+* iterations that the direct and gmin attempts take on the extracted core.
+option noopiter gminsteps=0
+
+* The pins are moved with alter, not alterparam, because a reset parses the whole deck again.
+op
+let vtop = v(vdd)
+set vtop = "$&vtop"
 echo "# gain_db per gain code" > gain.txt
 foreach c 0 1 2 3 4 5
-  alterparam code=$c
-  reset
+  foreach k 1 2 3 4 5
+    let level = ($c ge $k)*$vtop
+    alter vg$k = $&level
+  end
   ac lin 1 1e6 1e6
   let g = db(mag(v(outp)-v(outn)))
   echo "$c $&g" >> gain.txt

@@ -12,25 +12,38 @@ Vsn srcn vicm 0
 
 .control
 set num_threads=1
+
+* The operating point goes straight to source stepping, which converges in about a third of the
+* iterations that the direct and gmin attempts take on the extracted core.
+option noopiter gminsteps=0
+
 op
 let vd = (v(outp)-v(outn))*1e3
 set vmid = "$&vd"
-alterparam trim=0
-reset
+let vtop = v(vdd)
+set vtop = "$&vtop"
+
+* The pins are moved with alter, not alterparam, because a reset parses the whole deck again.
+* trim 0, then 63
+foreach k 0 1 2 3 4 5
+  alter vt$k = 0
+end
 op
 let vd = (v(outp)-v(outn))*1e3
 set vlow = "$&vd"
-alterparam trim=63
-reset
+foreach k 0 1 2 3 4 5
+  alter vt$k = $vtop
+end
 op
 let vd = (v(outp)-v(outn))*1e3
 set vhigh = "$&vd"
 
 * null state: every output gate on V_base, so only the output devices' and loads' part is left
 * ocal also puts the output half cell on outn, half a code above where it sits at 10 dB, so that is taken off
-alterparam trim=32
-alterparam ocalon=1
-reset
+foreach k 0 1 2 3 4
+  alter vt$k = 0
+end
+alter vocal = $vtop
 op
 let vd = (v(outp)-v(outn))*1e3
 set voutput = "$&vd"

@@ -21,7 +21,7 @@ XRLN2 vc outn vss rppd w=2u l=7.45u
 XDP dp dp vss vss sg13_lv_nmos w=10.64u l=0.6u ng=19
 XDN dn dn vss vss sg13_lv_nmos w=10.64u l=0.6u ng=19
 
-* unit outputs, always live
+* unit outputs, live except in the calibration's null state
 * 46 fingers: K = 2.42 makes up the pair's 1/gm and the array's own output conductance
 XUP outp gpu vss vss sg13_lv_nmos w=25.76u l=0.6u ng=46
 XUN outn gnu vss vss sg13_lv_nmos w=25.76u l=0.6u ng=46
@@ -43,6 +43,8 @@ XB5N outn gn5 vss vss sg13_lv_nmos w=16.8u l=0.6u ng=30
 * starve the gate pole; wider ones load the live node and cost bandwidth at ss_hot.
 * Each base switch has a half-size dummy on V_base (XSD), driven by baseb, and each live switch one on the
 * live node (XSE), driven by base, so a gain change leaves neither node a net channel charge.
+* The unit's switches put its gates on V_base for the output DAC's search, so the outputs then show
+* their own offset alone. They toggle only in calibration.
 XSLUP dp liveu gpu vss sg13_lv_nmos w=23u l=0.13u ng=1
 XSBUP vbase baseu gpu vss sg13_lv_nmos w=23u l=0.13u ng=1
 XSDUP vbase basebu vbase vss sg13_lv_nmos w=11.5u l=0.13u ng=1
@@ -92,9 +94,11 @@ XSB5N vbase base5 gn5 vss sg13_lv_nmos w=15u l=0.13u ng=1
 XSD5N vbase baseb5 vbase vss sg13_lv_nmos w=7.5u l=0.13u ng=1
 XSE5N dn base5 dn vss sg13_lv_nmos w=7.5u l=0.13u ng=1
 
-* V_base replica: a tail copy of 52.6 uA into a 10-finger diode, the live diode's 5.26 uA a finger
-* 10 fingers rather than 5 halve its share of the output common-mode error under mismatch
-* The copy runs at 0.25 V more V_SD than the live tails, so it is drawn 1.6% narrow to put V_base on the live node.
+* V_base replica: a tail copy into a diode at the live diode's density
+* The diode is a series pair of 20-finger groups of the array's own finger, so 10 fingers' W/L at four
+* times their area for the common mode under mismatch. A longer finger would have sat 35 mV off the live node.
+* The copy's width puts V_base within 1.2 mV of the live node at every corner (cm bench), with its
+* higher V_SD, the stack and the input DAC's share below.
 XRT vbase pbias vdd vdd sg13_lv_pmos w=45.3u l=1u ng=10
 XRD1 vbase vbase vbm vss sg13_lv_nmos w=11.2u l=0.6u ng=20
 XRD2 vbm vbase vss vss sg13_lv_nmos w=11.2u l=0.6u ng=20
@@ -106,8 +110,8 @@ XIR vbase nbias vss vss sg13_lv_nmos w=5u l=8u ng=1
 * 20/20 um (about 0.6 pF) holds V_base within 8 mV on a gain change once the dummies take the switch charge
 XCB vbase vss cap_cmim w=20u l=20u
 
-* CMFB sense replica: 8 of one side's 146 fingers into 18.3 RL
-* 2 fingers gave 11 mV sigma of output common mode in the startup bench's mismatch samples
+* CMFB sense replica: the current of 8 of one side's 146 fingers into 18.3 RL
+* a series pair of 16-finger groups, four times the area of 8 fingers, as the V_base diode
 XCR vrep vbase vcm vss sg13_lv_nmos w=8.96u l=0.6u ng=16
 XCR2 vcm vbase vss vss sg13_lv_nmos w=8.96u l=0.6u ng=16
 
@@ -130,7 +134,8 @@ XRQ5 rr9 vrep vss rppd w=2u l=7.45u
 XRQ6 rr9 vrep vss rppd w=2u l=7.45u
 XRQ7 rr9 vrep vss rppd w=2u l=7.45u
 
-* half the trim DAC's current over 18.3 would be 2.18/4 um; 1.8/4 um centres the settled common mode over the corners (startup bench)
+* half the output trim DAC's current over 18.3 would be 2.18/4 um; 2.8/4 um centres the settled common mode
+* over the corners with the stacked replicas (cm bench)
 XCT vrep nbias vss vss sg13_lv_nmos w=2.8u l=4u ng=1
 
 * array dummies, all terminals on vss
