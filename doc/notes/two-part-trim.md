@@ -35,4 +35,21 @@ ngspice's devices are silent in a transient, so the latch's decision noise is ad
 
 ## Results
 
-RESULTS_PLACEHOLDER
+The figures are from `signoff run signoff/hammock_gain.toml` on the merged tree (23 December, ended 14:03 UTC, SIGNOFF PASS), with hg_core extracted and the other blocks as schematics.
+
+| Figure | Bench | Value |
+|---|---|---|
+| offset at every code, worst of 20 samples at typ (own row offset_every_code, at most 6 mV) | search | 3.33 mV (sample 10, code 0) |
+| offset at 10 dB, worst of 20 samples (offset_mismatch) | search | 3.09 mV (sample 10) |
+| offset at codes 0 to 5, sigma of 20 samples | search | 1.34, 1.31, 1.28, 1.25, 1.22, 1.21 mV |
+| output DAC code, 20 samples | search | 28 to 37 |
+| input DAC code, 20 samples | search | 27 to 40 |
+| decisions against the sign of the DC output, all 240 | search | 25 |
+| untrimmed offset at 10 dB, sigma of 30 samples | trim | 5.94 mV |
+| its output part (null state), sigma | trim | 2.75 mV |
+| its input part, sigma | trim | 5.55 mV |
+| offset after the calibration transient, nominal devices | cal | 0.64, 0.16, 0.32, 0.90 mV at typ, ss_cold, ss_hot, ff_cold |
+| calibration time from en | cal | 655.2 to 655.3 ns |
+| codes after the calibration transient | cal | 31 and 32 at every corner |
+
+The review's runs on the previous circuit (an ideal sign search at 10 dB, then an operating point at each code) gave up to 8.2 mV at code 0 in 20 samples. Now the offset hardly changes with the code, because what is left reaches every code alike: the latch's own threshold, the decision noise and the half-code quantisation. In sample 10, four of the twelve decisions went against the sign of the DC output at the latch (noise current included), and 3.9 mV were left at 10 dB before the input half cell moved.
