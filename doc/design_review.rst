@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reading it against the specification and working concrete cases through it by hand. Each finding below names the failing case, how bad it was, what the design does about it, and the test or run that covers it. R10 to R12 came from a second reading of the plan, R13 to R15 from the review of the first cut and R16 to R20 from the review of the layout plan. Results are from the `make corners` run in `doc/corners.md`, with hg_core extracted from its layout and the other blocks as schematics with estimated wire loads, unless a row says otherwise.
+The plan was reviewed before any circuit existed, by reading it against the specification and working concrete cases through it by hand. Each finding below names the failing case, how bad it was, what the design does about it, and the test or run that covers it. R10 to R12 came from a second reading of the plan, R13 to R15 from the review of the first cut, R16 to R20 from the review of the layout plan, and R21 to R29 from runs on copies of the signed-off stage and a reading of the plan beyond it. Results are from the `make corners` run in `doc/corners.md` or from `signoff run signoff/hammock_gain.toml` on the same tree, with hg_core extracted from its layout and the other blocks as schematics with estimated wire loads, unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -111,4 +111,49 @@ The plan was reviewed before any circuit existed, by reading it against the spec
      - The gate nets gp1..gp5, gn1..gn5 had no wire estimate. With 60 fF on each, the first cut's bandwidth at ss_hot fell from 105.1 to 84.1 MHz, and wider switches made it worse (78.3 MHz at twice the width).
      - blocks the bandwidth row on the extracted core
      - Fingers 0.56/0.6 um instead of 0.74/0.8 um at the same density, switches kept at 0.5 um a finger, trim DAC unit a quarter larger for the higher untrimmed offset. Gate buses fed at each group's centre in the layout, MIM off the array.
-     - ac bench with 60 fF on each gate net, schematic: 105.6 MHz at ss_hot and 105.4 at ss_cold (note on gate nets and bandwidth). Extracted gate nets 28.5 to 55.6 fF (design note on the drawn core). ac with the core extracted: 123.1, 110.8, 104.1 and 139.6 MHz at typ, ss_cold, ss_hot, ff_cold (bandwidth and core_bandwidth rows).
+     - ac bench with 60 fF on each gate net, schematic: 105.6 MHz at ss_hot and 105.4 at ss_cold (note on gate nets and bandwidth). Extracted gate nets 28.5 to 55.6 fF (design note on the drawn core). ac with the core extracted: 123.1, 110.8, 104.1 and 139.6 MHz at typ, ss_cold, ss_hot, ff_cold (bandwidth and core_bandwidth rows). Since the unit got its own switches (R21) the same rows read 110.5, 103.4, 94.2 and 124.7 MHz.
+   * - R21
+     - After a calibration at 10 dB, 20 samples at typ read 1.18, 2.78, 4.63, 6.12, 7.29 and 8.22 mV worst at codes 5 to 0. The trim sits at the outputs, while the pair, tail and diode part of the offset scales with the code.
+     - a user at any code but 10 dB gets an uncalibrated part
+     - Two-part trim: a second 6-bit DAC into the diode nodes for the part that scales, the output DAC for the rest. The output DAC is searched in a null state with every output gate on V_base (the unit now has select switches like a gain block), then the input DAC at 10 dB. A short between the diode nodes was tried for the null state and dropped, because the switch barely conducts at ss_cold (note on the two-part trim).
+     - search bench, own row offset_every_code, 20 samples at typ: 3.33 mV worst over the six codes (sample 10, code 0), 1.2 to 1.3 mV sigma at each code. offset_mismatch at 10 dB: 3.09 mV. cal bench: codes 31 and 32 and 0.16 to 0.90 mV at the four corners, done 655 ns after en.
+   * - R22
+     - Start-up bench, 20 samples at typ: the settled output common mode had 10.5 mV sigma and one sample settled 21.4 mV off vocm, never inside the start-up row's window. The two replicas gave most of it.
+     - a column ADC's input range, and the start-up row under mismatch
+     - Both replicas grown to four times their area at the same W/L and current, as series pairs of the array's own finger (a longer finger put V_base 35 mV under the live node). Tail copy and XCT re-centred (note on the output common mode under mismatch).
+     - cm bench, an operating point at 10 dB, own row cm_mismatch, 20 samples at typ: worst -15.9 mV (sample 4), 7.0 mV sigma. cm_error on the startup bench: -2.8 to -0.2 mV at the four corners.
+   * - R23
+     - The latch's 0.45 to 0.5 mV rms decision noise was absent from the search's transients and added to the offset margin only on paper.
+     - the offset row was judged without a known error
+     - The search bench adds a seeded random current between the outputs at each of its twelve decisions, sized from the latchnoise estimate of the corner (440, 428, 465 and 419 uV rms with the core extracted). The seed follows the mismatch sample.
+     - offset_mismatch and offset_every_code with the noise, as in R21.
+   * - R24
+     - Two clean clones' CI took 34 and 40 minutes on an 8-core review machine, about twice the development machine's time. The calibration transient at ss_hot alone took 21 to 24 minutes of one core there.
+     - eats the CI aim, worse with each drawn block
+     - ss_hot's cost was not its step count (22020 time points against 22449 at typ) but the sparse solver's pivot order: 30641 fill-ins against 2511 at typ. With pivrel=1e-6 ss_hot runs as fast as typ. The transients leave their step to error control (a ceiling of 0.2 to 2 ns instead of 20 to 200 ps), the operating-point benches move pins with alter and go straight to source stepping, and the whole run's tone starts after done (note on the cost of the transients).
+     - R24_RESULT
+   * - R25
+     - If both half cells moved at done, the output DAC's half code would be counted twice at 10 dB (0.70 mV at typ), and a sample at 3.49 mV would read 4.19 mV.
+     - eats the offset margin past 6 mV
+     - The output DAC's half cell is steered by ocal and moves when its search ends, so the input search takes it in. Only the input DAC's half cell moves at done.
+     - search bench, residual_before_mv and offset_code5_mv in each sample; the logic testbench's ideal codes model both half cells (calibration logic note).
+   * - R26
+     - A drawn latch's systematic offset (about 2 mV from 2.5 fF more clock coupling to one integrating node) passes both a sigma row and a 6 mV row.
+     - eats the offset margin unseen
+     - Belongs to the drawn latch: an own row on its nominal offset, at most 0.3 mV at every corner.
+     - not built yet: the latch is still a schematic, and the row comes with its layout (hg_latch in signoff/pending).
+   * - R27
+     - The drawn latch's row on the whole amplifier would cost about 77 core-minutes.
+     - eats the CI aim
+     - Belongs to the drawn latch: its own configuration runs the latch-alone bench.
+     - not built yet, as R26.
+   * - R28
+     - The three-stage plan rested on the two-part trim, but each stage still ends at its latch's threshold plus half a code, about 31 mV sigma behind a 30 dB stage.
+     - misdirects the later work
+     - The cascade's trims are searched at the chain's output, or the stages get offset cancellation between them. The cascade gets its own plan and review.
+     - none yet; no row depends on it (cascade in signoff/pending).
+   * - R29
+     - The THD row fixes the output swing and names no code, but the model judged it at 10 dB only. At code 0 each gate sees up to 75 mV against 50 mV of degeneration.
+     - a stretch row shown as met that is missed
+     - The model's thd_dbc is the worst of the six codes. The gm-boosted pair of the reference design is planned for it.
+     - model bench in the sign-off run: -31.2 dBc at code 0 (ff_cold) against -46 dBc, and -57.3 to -55.2 dBc at 10 dB. Codes 0 to 2 miss at every corner. The stretch row stands in signoff/pending.
