@@ -1,0 +1,29 @@
+# What the benches cost
+
+With the core extracted the whole amplifier is about 3,600 circuit equations, and each Newton iteration costs a few milliseconds, nearly all of it device evaluation. The sign-off's time is therefore the number of iterations, and most of them came from three places: step ceilings that forced far more time points than the waveforms need, operating points that fell back to gmin stepping, and a bad pivot order at ss_hot.
+
+## ss_hot's sparse matrix
+
+On the review machine the calibration transient at ss_hot took twice as long as at the other corners. The step count was not the cause. With `rusage all` after the old 800 ns calibration transient, ss_hot took 22,020 time points and 56,492 iterations, typ 22,449 and 57,449, but ss_hot took 659 s against 281 s. A 60 ns slice of the same deck showed why: ngspice's sparse solver chose a pivot order at ss_hot that left 30,641 fill-ins, against 2,511 at typ, and factoring took 26 s of the 50 s. Only the slow process at 85 C did it; typ at 85 C and ss at 27 C were normal. With `pivrel=1e-6` (the solver may take a smaller pivot to keep the matrix sparse) the fill-in at ss_hot is 2,083 and the slice runs as fast as at typ. KLU also avoided the fill-in, but it needed twice the iterations, and it breaks .noise. `pivrel=1e-6` is now in the configuration's spice options, so every bench has it.
+
+## Step ceilings
+
+A transient's largest step defaults to its print step, so `tran 50p 820n` never stepped more than 50 ps. Each transient bench now names its ceiling, and the error control picks the steps below it. The clock, the pins and the controller's events are breakpoints, so every edge is still met.
+
+| Bench | Ceiling before | Now | Check at the change |
+|---|---|---|---|
+| cal | 50 ps | 0.5 ns | same codes and offset at typ and ss_hot, 307 s against 509 s at typ |
+| step | 20 ps | 0.2 ns | same figures at ss_hot to 0.03 mV of cm_step, 38 s against 152 s |
+| startup | 0.2 ns | 2 ns | same settling time and error at ss_hot, 13 s against 79 s |
+| search, each decision | 20 ps | 0.2 ns | same codes and offsets at typ |
+| run | 200 ps | 1 ns | the tone now starts after done; 20,622 time points, most of them in the calibration |
+
+These were single runs with `signoff sim ... --out` on scratch copies of the decks while other runs shared the machine, so the times are rough.
+
+## Operating points
+
+The operating-point benches (gain, trim, cm, search) ran a `reset` before each point, which parses the 140,000-line deck again (about 2.5 s), and each point failed direct Newton and went through dynamic gmin stepping, about 800 iterations. They now move the pins with `alter` and set `option noopiter gminsteps=0`, so each point goes straight to source stepping, about 245 iterations to the same solution. The search bench went from 4 min 26 s to 52 s a sample at typ, and the gain, trim and cm benches together from about a minute to 11 s at typ, with every printed figure the same.
+
+## The sign-off run
+
+COST_PLACEHOLDER
