@@ -62,11 +62,14 @@ These are the figures that each bench printed, as the run's log gives them.
 | latch | offset_mv | 0 | 0 | 0.0039062 | 0.0039062 |  |  |
 | latch | hysteresis_mv | -0.0078125 | -0.0078125 | 0 | 0 |  |  |
 | trim | untrimmed_mv | -1.0207 | -1.3135 | -1.362 | -1.1832 |  |  |
+| trim | untrimmed_output_mv | -1.0461 | -1.1555 | -1.1358 | -1.0082 |  |  |
+| trim | untrimmed_input_mv | 0.025388 | -0.15795 | -0.22625 | -0.17499 |  |  |
 | trim | trim_half_range_mv | 39.67 | 48.739 | 48.258 | 41.368 |  |  |
 | trim | offset_ratio | -0.02573 | -0.026949 | -0.028224 | -0.028601 |  |  |
 | cal | done_ns | 655.27 | 655.21 | 655.18 | 655.21 |  |  |
 | cal | offset_mv | 0.13287 | 0.94024 | 1.0673 | 0.46477 |  |  |
 | cal | trim_code | 31 | 31 | 31 | 31 |  |  |
+| cal | itrim_code | 32 | 32 | 32 | 32 |  |  |
 | cal | done_held | 1 | 1 | 1 | 1 |  |  |
 | fullscale | gain_small_db |  |  |  |  | 0.47239 | -0.50664 |
 | fullscale | compression_db |  |  |  |  | -0.57087 | -0.62343 |
