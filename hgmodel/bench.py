@@ -88,20 +88,32 @@ def _input_range(transfer, largest):
     raise equations.ModelError("the composed transfer covers no input span")
 
 
-def composed_transfer(folder, header, cells, op, diode_current, code):
-    """The static transfer at one code from the pair, mirror and load sweeps, and the input span it covers."""
-    sweeps = {}
-    for name, deck in (("pair_sweep", decks.pair_sweep), ("mirror_sweep", decks.mirror_sweep),
-                       ("load_sweep", decks.load_sweep)):
-        arguments = (header, cells, op, diode_current) if name == "mirror_sweep" else (header, cells, op)
-        stem = f"{name}_code{code}"
-        sweeps[name] = _simulate_file(folder, stem, deck(*arguments, code=code, output=f"{stem}.txt"))
+def sweeps(folder, header, cells, ops, diode_currents):
+    """Pair, mirror and load sweeps at every code, in two decks: {code: {name: path}}."""
+    core_devices = netlist.subcircuit(cells, "hg_core")
+    if not netlist.isolated(core_devices, ("sp", "sn"), "vss"):
+        raise equations.ModelError("hg_core holds more than Rd at sp and sn, so the pair and mirror "
+                                   "sweeps can't share one deck")
+    names = ("pair_sweep", "mirror_sweep", "load_sweep")
+    paths = {code: {name: folder / f"{name}_code{code}.txt" for name in names} for code in decks.CODES}
+    for files in paths.values():
+        for path in files.values():
+            path.unlink(missing_ok=True)
+    for name, text in (("pair_mirror_sweep", decks.pair_and_mirror_sweep(header, cells, ops, diode_currents)),
+                       ("load_sweep", decks.load_sweep(header, cells, ops))):
+        deck = folder / f"{name}.sp"
+        deck.write_text(text)
+        run(deck)
+    return paths
 
+
+def composed_transfer(paths):
+    """The static transfer at one code from its pair, mirror and load sweeps, and the input span it covers."""
     # ngspice gives each held source's current into its positive node
-    pair = _sweep(sweeps["pair_sweep"])
-    x, output = _sweep(sweeps["mirror_sweep"])
+    pair = _sweep(paths["pair_sweep"])
+    x, output = _sweep(paths["mirror_sweep"])
     mirror = (x, -output)
-    x, load = _sweep(sweeps["load_sweep"])
+    x, load = _sweep(paths["load_sweep"])
     transfer = equations.static_transfer(pair, mirror, (x, -load))
     return transfer, _input_range(transfer, decks.PAIR_SWEEP_V)
 
@@ -111,8 +123,9 @@ def distortion(folder, header, cells, ops, diode_currents):
     by_code = {"code": [], "thd_dbc": [], "input_peak_mv": [], "hd2_dbc": [], "hd3_dbc": []}
     transfers = {}
     spectra = {}
+    swept = sweeps(folder, header, cells, ops, diode_currents)
     for code in decks.CODES:
-        transfers[code] = composed_transfer(folder, header, cells, ops[code], diode_currents[code], code)
+        transfers[code] = composed_transfer(swept[code])
         transfer, span = transfers[code]
         amplitude = equations.amplitude_for_swing(transfer, THD_SWING, span)
         spectra[code] = equations.spectrum_dbc(transfer, amplitude)

@@ -6,6 +6,15 @@ INNER_NETS = ("dp", "dn", "sp", "sn", "vc", "vrep", "pbias", "nbias")
 TRIM_BITS = tuple(f"t{bit}" for bit in range(6)) + tuple(f"i{bit}" for bit in range(6))
 PIN_NETS = ("inp", "inn", "outp", "outn", "vicm", "vocm", "cal", "ocal", "done", "clk") + TRIM_BITS
 
+# Every operating point skips the direct and gmin attempts, which fail on the extracted core,
+# and goes to source stepping in about a third of the iterations, to the same solution. Each ac
+# analysis solves its own operating point, so keepopinfo hands that one over instead of a second op.
+OPERATING_POINT_OPTIONS = ["option noopiter gminsteps=0 keepopinfo"]
+
+# A sweep's first point lies at the end of its range, where gmin stepping takes fewer iterations
+# than source stepping.
+SWEEP_OPTIONS = ["option noopiter"]
+
 
 def _head(title, header, netlist):
     return [f"hammock-gain model: {title}", f".include {header}", f".include {netlist}", ""]
@@ -34,17 +43,25 @@ def reference(root, header, netlist, output="reference.txt"):
         "",
         ".control",
         "set num_threads=1",
+        *OPERATING_POINT_OPTIONS,
         f"echo \"\" > {output}",
     ]
+
+    # The gain bits move with alter, because a reset would parse the whole deck again.
     for code in CODES:
-        lines += [f"alterparam code={code}", "reset"]
-        lines += ["op", f"echo \"# op {code}\" >> {output}", f"print {' '.join(nets)} >> {output}"]
+        if code > CODES[0]:
+            lines += [f"alter vg{k} = {'$vtop' if code >= k else 0}" for k in range(1, 6)]
         lines += [
             "ac lin 1 1e6 1e6",
             "let g = db(mag(v(outp)-v(outn)))",
             f"echo \"# gain {code}\" >> {output}",
             f"echo \"gain_db = $&g\" >> {output}",
+            "setplot previous",
+            f"echo \"# op {code}\" >> {output}",
+            f"print {' '.join(nets)} >> {output}",
         ]
+        if code == CODES[0]:
+            lines += ["let vtop = v(vdd)", "set vtop = \"$&vtop\""]
     lines += [
         ".endc",
         ".end",
@@ -56,16 +73,21 @@ def _held(name, node, value):
     return f"V{name} {node} 0 dc {value:.9g} ac 0"
 
 
-def _drive_lines(output, tag, drives, measured, frequencies=FREQUENCIES):
-    """ac runs, one per frequency, with the given sources driven (name, magnitude, phase)."""
+def _drive_lines(output, tag, drives, measured, frequencies=FREQUENCIES, after_first=()):
+    """ac runs, one per frequency, with the given sources driven (name, magnitude, phase).
+
+    The lines after_first follow the first run, while its operating point is the plot before.
+    """
     lines = []
     for name, magnitude, phase in drives:
         lines.append(f"alter @v{name}[acmag]={magnitude}")
         lines.append(f"alter @v{name}[acphase]={phase}")
-    for frequency in frequencies:
+    for number, frequency in enumerate(frequencies):
         lines.append(f"ac lin 1 {frequency:g} {frequency:g}")
         lines.append(f"echo \"# {tag} {frequency:g}\" >> {output}")
         lines.append(f"print {' '.join(f'i(v{port})' for port in measured)} >> {output}")
+        if number == 0:
+            lines += after_first
     for name, _, _ in drives:
         lines.append(f"alter @v{name}[acmag]=0")
     return lines
@@ -130,14 +152,15 @@ def core(header, netlist, ops, output="core.txt"):
     for port in CORE_PORTS:
         lines.append(_held(port, port, ops[5][port]))
     measured = ("dp", "dn", "sp", "sn", "outp", "outn", "vc")
-    lines += ["", ".control", "set num_threads=1", f"echo \"\" > {output}"]
+    lines += ["", ".control", "set num_threads=1", *OPERATING_POINT_OPTIONS, f"echo \"\" > {output}"]
     for code in CODES:
         lines += _code_alters(code, ops[code], vdd)
-        lines += ["op", f"echo \"# op {code}\" >> {output}",
-                  f"print {' '.join(f'i(v{port})' for port in measured)} >> {output}"]
+        operating_point = ["setplot previous", f"echo \"# op {code}\" >> {output}",
+                           f"print {' '.join(f'i(v{port})' for port in measured)} >> {output}"]
         last = code == CODES[-1]
         lines += _drive_lines(output, f"code {code} drive d", _differential("dp", "dn"), measured,
-                              frequencies=FREQUENCIES if last else (FREQUENCIES[0], FREQUENCIES[-1]))
+                              frequencies=FREQUENCIES if last else (FREQUENCIES[0], FREQUENCIES[-1]),
+                              after_first=operating_point)
         lines += _drive_lines(output, f"code {code} drive o", _differential("outp", "outn"), measured,
                               frequencies=(FREQUENCIES[0], FREQUENCIES[-1]) if last else (FREQUENCIES[0],))
         if last:
@@ -211,58 +234,102 @@ def _selects():
         "XselU vdd 0 vdd cal ocal liveu baseu basebu hg_select"]
 
 
-def _sweep_lines(output, span, measured):
+def _levels(circuit):
+    """DC values of the circuit's independent sources, and its lines with those values left out."""
+    levels = {}
+    shape = []
+    for line in circuit:
+        words = line.split()
+        if words and words[0][0].lower() in "vi" and "dc" in words[:-1]:
+            place = words.index("dc") + 1
+            try:
+                float(words[place])
+            except ValueError:
+                pass
+            else:
+                levels[words[0].lower()] = words[place]
+                words[place] = "*"
+        shape.append(" ".join(words))
+    return levels, shape
+
+
+def _sweep_deck(title, header, netlist, circuits, span, outputs):
+    """One deck that sweeps at every code and writes each output to {stem}_code{code}.txt.
+
+    The circuits at the codes may differ only in their sources' DC values, which move
+    with alter between sweeps, so each sweep sees exactly the circuit of its own code.
+    outputs holds (stem, measured sources, scale). A scale is an expression of v(sweep)
+    that the file gets in place of the sweep value, and such outputs come last.
+    """
+    first = circuits[CODES[0]]
+    levels, shape = _levels(first)
     step = _step(span)
-    return ["", ".control", "set num_threads=1",
-            f"dc Vsweep {-span:.6g} {span + step / 2:.6g} {step:.6g}",
-            f"wrdata {output} {' '.join(f'i(v{port})' for port in measured)}", ".endc", ".end"]
+    lines = _head(title, header, netlist) + first
+    lines += ["", ".control", "set num_threads=1", *SWEEP_OPTIONS]
+    for code in CODES:
+        moved, moved_shape = _levels(circuits[code])
+        if moved_shape != shape:
+            raise ValueError(f"{title}: the circuit at code {code} differs in more than its sources' levels")
+        lines += [f"alter @{name}[dc]={value}" for name, value in moved.items() if value != levels[name]]
+        levels = moved
+        lines.append(f"dc Vsweep {-span:.6g} {span + step / 2:.6g} {step:.6g}")
+        for stem, measured, scale in outputs:
+            if scale:
+                lines += [f"let drive = {scale}", "setscale drive"]
+            lines.append(f"wrdata {stem}_code{code}.txt {' '.join(f'i(v{port})' for port in measured)}")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
 
 
 def _core_at(code, vdd):
     return _core_instances(selects=False) + _selects() + _select_code(code, vdd)
 
 
-def pair_sweep(header, netlist, op, code=5, output="pair_sweep.txt"):
-    """Pair's differential drain current against differential input, Rd from hg_core.
+def pair_and_mirror_sweep(header, netlist, ops, diode_currents, pair_stem="pair_sweep",
+                          mirror_stem="mirror_sweep"):
+    """Two DC transfers on one sweep at each code, the pair's and the core's current mirror.
 
-    The pair's drains are held at the diode node's operating point through their own
-    sources, so the core below only lends its degeneration resistor.
+    The pair's differential drain current is taken against differential input, with its drains
+    held at the diode node's operating point through their own sources, so the core only lends
+    its degeneration resistor. The core's output currents into held outputs are taken against
+    a differential current into its diodes. The pair meets the core at sp and sn alone, where
+    the core holds nothing but Rd (the bench checks this in the netlist), so at DC the two
+    transfers share no device and one sweep serves both.
     """
-    lines = _head("hg_pair DC transfer with the core's Rd", header, netlist)
-    lines += [f".param vdd={op['vdd']:.9g}", "Vvdd vdd 0 dc {vdd}",
-              "Xpair vdd 0 inp inn vicm cal pbias sp sn pdp pdn hg_pair",
-              _held("mp", "pdp", op["dp"]), _held("mn", "pdn", op["dn"]),
-              _held("vicm", "vicm", op["vicm"]),
-              "Vsweep sweep 0 dc 0",
-              "Einp inp vicm sweep 0 0.5", "Einn inn vicm sweep 0 -0.5"]
-    lines += _core_at(code, op["vdd"])
-    lines += [port for port in _held_core(op) if not port.startswith(("Vsp", "Vsn"))]
-    lines += _sweep_lines(output, PAIR_SWEEP_V, ("mp", "mn"))
-    return "\n".join(lines) + "\n"
+    gain = f"{0.5 * MIRROR_SWEEP_A / PAIR_SWEEP_V:.9g}"
+    circuits = {}
+    for code in CODES:
+        op = ops[code]
+        circuits[code] = [
+            f".param vdd={op['vdd']:.9g}", "Vvdd vdd 0 dc {vdd}", "Vsweep sweep 0 dc 0",
+            "Xpair vdd 0 inp inn vicm cal pbias sp sn pdp pdn hg_pair",
+            _held("mp", "pdp", op["dp"]), _held("mn", "pdn", op["dn"]),
+            _held("vicm", "vicm", op["vicm"]),
+            "Einp inp vicm sweep 0 0.5", "Einn inn vicm sweep 0 -0.5",
+            f"Idp 0 dp dc {diode_currents[code]:.9g}", f"Gdp 0 dp sweep 0 {gain}",
+            f"Idn 0 dn dc {diode_currents[code]:.9g}", f"Gdn 0 dn sweep 0 -{gain}"]
+        circuits[code] += _core_at(code, op["vdd"])
+        circuits[code] += [port for port in _held_core(op, drains=False) if not port.startswith(("Vsp", "Vsn"))]
+    return _sweep_deck("hg_pair and hg_core DC transfers, core outputs held", header, netlist, circuits,
+                       PAIR_SWEEP_V, [(pair_stem, ("mp", "mn"), None),
+                                      (mirror_stem, ("outp", "outn"), f"2*{gain}*v(sweep)")])
 
 
-def mirror_sweep(header, netlist, op, diode_current, code=5, output="mirror_sweep.txt"):
-    """Core's output currents into held outputs against a differential current into the diodes."""
-    lines = _head("hg_core DC current transfer, outputs held", header, netlist)
-    lines += [f".param vdd={op['vdd']:.9g}", "Vvdd vdd 0 dc {vdd}", "Vsweep sweep 0 dc 0",
-              f"Bdp 0 dp i={diode_current:.9g}+v(sweep)/2", f"Bdn 0 dn i={diode_current:.9g}-v(sweep)/2"]
-    lines += _core_at(code, op["vdd"])
-    lines += _held_core(op, drains=False)
-    lines += _sweep_lines(output, MIRROR_SWEEP_A, ("outp", "outn"))
-    return "\n".join(lines) + "\n"
-
-
-def load_sweep(header, netlist, op, code=5, output="load_sweep.txt"):
-    """Current into the core, trim DAC and latch at the outputs against differential output voltage."""
-    lines = _head("output load DC transfer, mirror gates held", header, netlist)
-    lines += [f".param vdd={op['vdd']:.9g}", "Vvdd vdd 0 dc {vdd}", "Vsweep sweep 0 dc 0",
-              f"Voutp outp xp dc {op['outp']:.9g}", f"Voutn outn xn dc {op['outn']:.9g}",
-              "Exp xp 0 sweep 0 0.5", "Exn xn 0 sweep 0 -0.5"]
-    lines += _core_at(code, op["vdd"])
-    lines += [port for port in _held_core(op) if not port.startswith(("Voutp", "Voutn", "Vnbias"))]
-    lines += _load_instances(op, alone=False)
-    lines += _sweep_lines(output, LOAD_SWEEP_V, ("outp", "outn"))
-    return "\n".join(lines) + "\n"
+def load_sweep(header, netlist, ops, stem="load_sweep"):
+    """Current into the core, trim DAC and latch at the outputs against differential output voltage, at each code."""
+    circuits = {}
+    for code in CODES:
+        op = ops[code]
+        circuits[code] = [
+            f".param vdd={op['vdd']:.9g}", "Vvdd vdd 0 dc {vdd}", "Vsweep sweep 0 dc 0",
+            f"Voutp outp xp dc {op['outp']:.9g}", f"Voutn outn xn dc {op['outn']:.9g}",
+            "Exp xp 0 sweep 0 0.5", "Exn xn 0 sweep 0 -0.5"]
+        circuits[code] += _core_at(code, op["vdd"])
+        circuits[code] += [port for port in _held_core(op)
+                           if not port.startswith(("Voutp", "Voutn", "Vnbias"))]
+        circuits[code] += _load_instances(op, alone=False)
+    return _sweep_deck("output load DC transfer, mirror gates held", header, netlist, circuits,
+                       LOAD_SWEEP_V, [(stem, ("outp", "outn"), None)])
 
 
 NOISE_FREQUENCY = 10e6

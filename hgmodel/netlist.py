@@ -94,3 +94,16 @@ def gate_device(devices, model, drain, gate):
     if len(found) != 1:
         raise ModelError(f"{len(found)} {model} instances with drain {drain} and gate {gate}, expected 1")
     return found[0]
+
+
+def isolated(devices, nets, ground):
+    """True when every device on one of the nets, capacitors aside, connects only to those nets and ground."""
+    nets = {net.lower() for net in nets}
+    allowed = nets | {ground.lower()}
+    for _, nodes, model, _ in devices:
+        nodes = {node.lower() for node in nodes}
+        if model.lower() == "c" or not nodes & nets:
+            continue
+        if not nodes <= allowed:
+            return False
+    return True

@@ -374,12 +374,138 @@ def test_decks_follow_the_block_ports():
     assert {"Vdp", "Vdn", "Vocal", "Vi0", "Vi5", "Vt0"} <= held
 
 
-def test_sweeps_at_each_code_select_their_blocks():
+def _code_ops():
     from hgmodel import decks
-    op = {net: 0.5 for net in decks.INNER_NETS + decks.PIN_NETS}
-    op["vdd"] = 1.2
-    for code in (0, 3):
-        deck = decks.mirror_sweep("header", "cells", op, 100e-6, code=code)
-        levels = {line.split()[0]: float(line.split()[-1]) for line in deck.splitlines() if line.startswith("Vg")}
-        assert levels == {f"Vg{k}": 1.2 * (code >= k) for k in range(1, 6)}
-        assert "Vocal ocal 0 dc 0" in deck
+    ops = {}
+    for code in decks.CODES:
+        op = {net: 0.5 for net in decks.INNER_NETS + decks.PIN_NETS}
+        op.update(vdd=1.2, dp=0.41 + 0.01 * code, dn=0.42 + 0.01 * code, vc=0.8 - 0.01 * code,
+                  outp=0.45 - 0.002 * code)
+        ops[code] = op
+    return ops
+
+
+def _replay(deck):
+    """Source levels and written files at each dc analysis, following the deck's alters."""
+    netlist_part, control = deck.split(".control\n")
+    levels = {}
+    for line in netlist_part.splitlines():
+        words = line.split()
+        if words and words[0][0] in "VI" and "dc" in words[:-1]:
+            value = words[words.index("dc") + 1]
+            if not value.startswith("{"):
+                levels[words[0].lower()] = float(value)
+    sweeps = []
+    for line in control.splitlines():
+        if line.startswith("alter @"):
+            name, _, value = line[len("alter @"):].partition("[dc]=")
+            assert name in levels, line
+            levels[name] = float(value)
+        elif line.startswith("dc "):
+            sweeps.append((dict(levels), []))
+        elif line.startswith(("wrdata", "setscale")):
+            sweeps[-1][1].append(line.split()[:2])
+    return sweeps
+
+
+def test_sweeps_at_each_code_see_that_code():
+    from hgmodel import decks
+    ops = _code_ops()
+    currents = [90e-6 + 1e-6 * code for code in decks.CODES]
+    shared = _replay(decks.pair_and_mirror_sweep("header", "cells", ops, currents))
+    load = _replay(decks.load_sweep("header", "cells", ops))
+    assert len(shared) == len(load) == 6
+    for code in decks.CODES:
+        for levels, _ in (shared[code], load[code]):
+            assert {k: levels[f"vg{k}"] for k in range(1, 6)} == {k: 1.2 * (code >= k) for k in range(1, 6)}
+            assert levels["vocal"] == 0 and levels["vcal"] == 0
+            assert levels["vvc"] == pytest.approx(ops[code]["vc"])
+        levels, written = shared[code]
+        assert levels["vmp"] == pytest.approx(ops[code]["dp"])
+        assert levels["vmn"] == pytest.approx(ops[code]["dn"])
+        assert levels["idp"] == levels["idn"] == pytest.approx(currents[code])
+        # the mirror file takes the diode current as its scale, after the pair's file
+        assert written == [["wrdata", f"pair_sweep_code{code}.txt"], ["setscale", "drive"],
+                           ["wrdata", f"mirror_sweep_code{code}.txt"]]
+        levels, written = load[code]
+        assert levels["vdp"] == pytest.approx(ops[code]["dp"])
+        assert levels["voutp"] == pytest.approx(ops[code]["outp"])
+        assert written == [["wrdata", f"load_sweep_code{code}.txt"]]
+
+
+def test_shared_sweep_drives_the_diodes_over_the_mirror_span():
+    # 0.3 V on the pair's input is 200 uA into the diodes, half a side
+    from hgmodel import decks
+    deck = decks.pair_and_mirror_sweep("header", "cells", _code_ops(), [90e-6] * 6)
+    gains = {line.split()[0]: float(line.split()[-1]) for line in deck.splitlines() if line.startswith("G")}
+    assert gains["Gdp"] * 0.3 == pytest.approx(100e-6)
+    assert gains["Gdn"] == -gains["Gdp"]
+    scale = next(line for line in deck.splitlines() if line.startswith("let drive"))
+    assert float(scale.split("=")[1].split("*")[1]) * 0.3 == pytest.approx(100e-6)
+    assert "dc Vsweep -0.3 0.301 0.002" in deck
+    # the pair drives the core's sources, which nothing else holds
+    assert not any(line.startswith(("Vsp ", "Vsn ")) for line in deck.splitlines())
+
+
+def test_sweep_deck_refuses_codes_that_differ_beyond_levels():
+    from hgmodel import decks
+    circuits = {code: ["Vsweep sweep 0 dc 0", f"Va a 0 dc {code}"] for code in decks.CODES}
+    assert "alter @va[dc]=3" in decks._sweep_deck("t", "h", "n", circuits, 0.3, [("s", ("a",), None)])
+    circuits[3] = circuits[3] + ["Rx a 0 1k"]
+    with pytest.raises(ValueError):
+        decks._sweep_deck("t", "h", "n", circuits, 0.3, [("s", ("a",), None)])
+
+
+def test_reference_moves_the_gain_bits_without_reset():
+    from hgmodel import decks
+    deck = decks.reference("root", "header", "cells")
+    control = deck.split(".control\n")[1].splitlines()
+    assert not any(line.split()[0] in ("reset", "alterparam", "op") for line in control)
+    assert sum(line.startswith("ac ") for line in control) == 6
+    # each operating point is the one that its ac run solved
+    for code in decks.CODES:
+        at = control.index(f'echo "# op {code}" >> reference.txt')
+        assert control[at - 1] == "setplot previous"
+        assert f'echo "# gain {code}" >> reference.txt' in control[at - 4:at]
+    code3 = control[control.index('echo "# op 2" >> reference.txt'):control.index('echo "# op 3" >> reference.txt')]
+    assert [line for line in code3 if line.startswith("alter")] == [
+        "alter vg1 = $vtop", "alter vg2 = $vtop", "alter vg3 = $vtop", "alter vg4 = 0", "alter vg5 = 0"]
+
+
+def test_core_deck_takes_each_operating_point_from_an_ac_run():
+    from hgmodel import decks
+    deck = decks.core("header", "cells", _code_ops())
+    control = deck.split(".control\n")[1].splitlines()
+    assert "op" not in control
+    for code in decks.CODES:
+        at = control.index(f'echo "# op {code}" >> core.txt')
+        assert control[at - 1] == "setplot previous"
+        assert control[at - 2].startswith("print ") and control[at - 4].startswith("ac lin 1 1e+06")
+
+
+def test_isolated_nets_by_connection():
+    devices = [("XRD", ["sp", "sn", "vss"], "rppd", {}), ("C1", ["sp", "outp"], "c", {}),
+               ("X1", ["outp", "gp1", "vss", "vss"], "sg13_lv_nmos", {})]
+    assert netlist.isolated(devices, ("sp", "sn"), "vss")
+    assert netlist.isolated([("XRD", ["SP", "SN", "VSS"], "rppd", {})], ("sp", "sn"), "vss")
+    assert not netlist.isolated(devices + [("X2", ["outp", "vc", "sp", "vss"], "sg13_lv_nmos", {})],
+                                ("sp", "sn"), "vss")
+    assert not netlist.isolated(devices + [("R1", ["sn", "vc"], "r", {})], ("sp", "sn"), "vss")
+
+
+def test_core_schematic_holds_only_rd_at_the_sources():
+    core = netlist.subcircuit(pathlib.Path(__file__).parent.parent / "circuit" / "hg_core.spice", "hg_core")
+    assert netlist.isolated(core, ("sp", "sn"), "vss")
+
+
+def test_sweeps_stop_when_the_core_holds_more_than_rd_at_its_sources(tmp_path):
+    from hgmodel import bench
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt hg_core vdd vss sp sn outp\nXRD sp sn vss rppd w=2u l=7.45u\n"
+                     "X1 outp sp vss vss sg13_lv_nmos w=1u l=1u\n.ends hg_core\n")
+    with pytest.raises(ModelError, match="Rd"):
+        bench.sweeps(tmp_path, "header", cells, {}, [])
+    cells.write_text(".subckt hg_pair vdd vss\n.ends hg_pair\n")
+    with pytest.raises(ModelError, match="no subcircuit"):
+        bench.sweeps(tmp_path, "header", cells, {}, [])
+    assert not list(tmp_path.glob("*.sp"))
