@@ -10,7 +10,7 @@ The bench (`signoff sim signoff/hammock_gain.toml model --corner typ`) runs thes
 | pair | hg_pair with every port held at the operating point | gm, g_ds, the tail's conductance and gm, input capacitance |
 | core | hg_core with its six hg_select drivers (the unit's with its gain bit tied high, as in hg_pga), ports held, at each code | diode node conductance, mirror transconductance, output conductance, Rd, RL, capacitances, the gate-net delays of the unit and the gain blocks |
 | loads | hg_trimdac (both DACs), hg_latch and the 0.5 pF loads, outputs and diode nodes held | their conductance and capacitance at the outputs, and the input DAC's at the diode nodes |
-| pair_sweep, mirror_sweep, load_sweep | DC transfers at each code | the static transfer for linearity and THD |
+| pair_mirror_sweep, load_sweep | DC transfers at each code, the pair's and the mirror's on one sweep | the static transfer for linearity and THD |
 | pair_noise, core_noise, loads_noise | .noise of each block with its ports held | device noise currents at 10 MHz |
 
 A port is held by a voltage source at the reference run's operating point, and small-signal figures are currents through those sources with a differential ac drive (+0.5 V on one side, -0.5 V on the other). hg_core is the extraction in the sign-off, so we never name a device inside it. Only the noise split looks at its instances, and it sorts them by what they connect to in `$SIGNOFF_NETLIST`.
@@ -104,10 +104,8 @@ The model's THD is the worst code's since the two-part trim, and code 0 misses t
 
 `tests/faults/select_bit_copied.patch` wires gain block 4's driver to g3, as if its line in hg_pga had been copied from block 3's. The whole amplifier then gains 2 dB more at code 3, while the model composes the blocks with their own drivers, so `gain_error_db` reads 2.013 to 2.015 dB at the four corners against the 0.15 dB limit. In the whole `signoff run signoff/hammock_gain.toml` of the merged tree (2026-12-23) the fault check passed on all three planted faults. On this fault's patched copy model_gain failed at all four corners, 2.013 to 2.015 dB, worst at ss_cold.
 
-The two-part trim gave every hg_select an ocal port, so the patch was brought to the new select lines. On a copy of the tree with the patch applied, `signoff sim signoff/hammock_gain.toml model --corner typ --schematic` read 2.013 dB, so the fault is still caught. That run had hg_core from its schematic, and the fault check of a whole sign-off has not been run on this circuit.
+The two-part trim gave every hg_select an ocal port, so the patch was brought to the new select lines. On a copy of the tree with the patch applied, `signoff sim signoff/hammock_gain.toml model --corner typ --schematic` read 2.013 dB, so the fault is still caught. That run had hg_core from its schematic. With the bench's reworked decks and hg_core extracted, the patched copy read 2.013 dB at typ (`signoff sim signoff/hammock_gain.toml model --corner typ`). The fault check of a whole sign-off has not been run on this circuit.
 
 ## Run time
 
-The model bench took 80 and 90 s of one core in two runs at ss_cold and 91 s at typ, hg_core's extraction included. The reference run of the whole amplifier takes about half of it.
-
-With the DC sweeps at all six codes the bench took 60 and 82 s of one core in two runs at typ with hg_core from its schematic, against 32 s with the sweeps at 10 dB only. The 18 sweeps take about 5 s a code. It has not been timed on the extracted core.
+With hg_core extracted the bench takes 84 s of one core at typ and 87 s at ss_hot, against 213 s and 197 s before its decks were reworked, each pair run side by side with `signoff sim signoff/hammock_gain.toml model --corner CORNER` under `/usr/bin/time`. The reference deck moves the gain bits with alter instead of a reset, every operating point goes straight to source stepping and comes from the ac run that solves it, and the eighteen sweeps run in two decks. The pair shares the mirror's sweep because it meets the core only at Rd, which the bench checks in the netlist. The sweeps still take two thirds of the time, nearly all of it in the transistor models. Gain, noise, bandwidth and the sigmas did not move beyond 0.00001 dB, 0.00001 nV/rtHz, 0.0001 MHz and 0.001 %, but THD moved by up to 0.009 dB at the high codes. That is the pair sweep's Newton tolerance (reltol 1e-4), because with the pair swept at reltol 1e-6, alone or beside the mirror, code 5 reads -55.865 dBc at typ.
