@@ -23,9 +23,9 @@ Vg5 g5s 0 pwl(0 0 740n 0 740.1n {vdd})
 
 .control
 set num_threads=1
-* The step is left to the error control up to 0.5 ns: a 50 ps ceiling gave the same codes and
-* offset at typ and ss_hot in 1.6 times the time.
-tran 50p 820n 0 0.5n
+* The step is left to the error control up to 2 ns: a 50 ps ceiling gave the same codes and
+* offset at typ and ss_hot in 1.8 times the time.
+tran 50p 820n 0 2n
 let half = v(vdd)/2
 meas tran tdone when v(done)=half rise=1
 let done_ns = (tdone-50.05e-9)*1e9

@@ -211,7 +211,8 @@ def loads(header, netlist, op, load_capacitance, output="loads.txt"):
 PAIR_SWEEP_V = 0.3
 MIRROR_SWEEP_A = 200e-6
 LOAD_SWEEP_V = 0.8
-SWEEP_POINTS = 301
+# 151 points gave the same THD at every code as 301 (within 0.01 dB at typ) in three quarters of the time
+SWEEP_POINTS = 151
 
 
 def _step(span):

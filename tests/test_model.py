@@ -442,7 +442,7 @@ def test_shared_sweep_drives_the_diodes_over_the_mirror_span():
     assert gains["Gdn"] == -gains["Gdp"]
     scale = next(line for line in deck.splitlines() if line.startswith("let drive"))
     assert float(scale.split("=")[1].split("*")[1]) * 0.3 == pytest.approx(100e-6)
-    assert "dc Vsweep -0.3 0.301 0.002" in deck
+    assert "dc Vsweep -0.3 0.302 0.004" in deck
     # the pair drives the core's sources, which nothing else holds
     assert not any(line.startswith(("Vsp ", "Vsn ")) for line in deck.splitlines())
 

@@ -108,4 +108,4 @@ The two-part trim gave every hg_select an ocal port, so the patch was brought to
 
 ## Run time
 
-With hg_core extracted the bench takes 84 s of one core at typ and 87 s at ss_hot, against 213 s and 197 s before its decks were reworked, each pair run side by side with `signoff sim signoff/hammock_gain.toml model --corner CORNER` under `/usr/bin/time`. The reference deck moves the gain bits with alter instead of a reset, every operating point goes straight to source stepping and comes from the ac run that solves it, and the eighteen sweeps run in two decks. The pair shares the mirror's sweep because it meets the core only at Rd, which the bench checks in the netlist. The sweeps still take two thirds of the time, nearly all of it in the transistor models. Gain, noise, bandwidth and the sigmas did not move beyond 0.00001 dB, 0.00001 nV/rtHz, 0.0001 MHz and 0.001 %, but THD moved by up to 0.009 dB at the high codes. That is the pair sweep's Newton tolerance (reltol 1e-4), because with the pair swept at reltol 1e-6, alone or beside the mirror, code 5 reads -55.865 dBc at typ.
+With hg_core extracted the bench takes 84 s of one core at typ and 87 s at ss_hot, against 213 s and 197 s before its decks were reworked, each pair run side by side with `signoff sim signoff/hammock_gain.toml model --corner CORNER` under `/usr/bin/time`. The reference deck moves the gain bits with alter instead of a reset, every operating point goes straight to source stepping and comes from the ac run that solves it, and the eighteen sweeps run in two decks. The pair shares the mirror's sweep because it meets the core only at Rd, which the bench checks in the netlist. The sweeps still take two thirds of the time, nearly all of it in the transistor models. Gain, noise, bandwidth and the sigmas did not move beyond 0.00001 dB, 0.00001 nV/rtHz, 0.0001 MHz and 0.001 %, but THD moved by up to 0.009 dB at the high codes. That is the pair sweep's Newton tolerance (reltol 1e-4), because with the pair swept at reltol 1e-6, alone or beside the mirror, code 5 reads -55.865 dBc at typ. The sweeps then went from 301 to 151 points: at typ the THD of every code stayed within 0.01 dB and the bench took 64 s of one core (`signoff sim signoff/hammock_gain.toml model --corner typ`).

@@ -12,7 +12,7 @@ A transient's largest step defaults to its print step, so `tran 50p 820n` never 
 
 | Bench | Ceiling before | Now | Check at the change |
 |---|---|---|---|
-| cal | 50 ps | 0.5 ns | same codes and offset at typ and ss_hot, 307 s against 509 s at typ |
+| cal | 50 ps | 2 ns | same codes and offset at typ and ss_hot, 307 s against 509 s at typ with a 0.5 ns ceiling, and 10% less again at 2 ns |
 | step | 20 ps | 0.2 ns | same figures at ss_hot to 0.03 mV of cm_step, 38 s against 152 s |
 | startup | 0.2 ns | 2 ns | same settling time and error at ss_hot, 13 s against 79 s |
 | search, each decision | 20 ps | 0.2 ns | same codes and offsets at typ |
