@@ -273,7 +273,7 @@ def search_offsets(run, count):
     lines = ["| Sample | " + " | ".join(f"code {code}" for code in range(GAIN_CODES)) + " | largest |",
              "|---|" + "---|" * (GAIN_CODES + 1)]
     largest = {}
-    for sample, figures in samples.items():
+    for sample, figures in sorted(samples.items()):
         offsets = [figures[f"offset_code{code}_mv"] for code in range(GAIN_CODES)]
         largest[sample] = max(abs(value) for value in offsets)
         if abs(largest[sample] - figures["offset_codes_mv"]) > PRINT_TOLERANCE * max(1.0, largest[sample]):

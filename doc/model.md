@@ -8,43 +8,57 @@ Every model figure comes from the model bench, whose parameters are block simula
 
 | Code | typ model | typ transistors | ss_cold model | ss_cold transistors | ss_hot model | ss_hot transistors | ff_cold model | ff_cold transistors |
 |---|---|---|---|---|---|---|---|---|
-| 0 | -0.210 | -0.210 | 0.401 | 0.400 | -0.600 | -0.600 | 0.070 | 0.070 |
-| 1 | 1.803 | 1.803 | 2.417 | 2.416 | 1.414 | 1.413 | 2.084 | 2.083 |
-| 2 | 3.801 | 3.801 | 4.417 | 4.417 | 3.412 | 3.411 | 4.081 | 4.081 |
-| 3 | 5.810 | 5.810 | 6.430 | 6.430 | 5.421 | 5.421 | 6.090 | 6.090 |
-| 4 | 7.823 | 7.823 | 8.448 | 8.448 | 7.435 | 7.434 | 8.103 | 8.103 |
-| 5 | 9.821 | 9.820 | 10.451 | 10.451 | 9.433 | 9.433 | 10.100 | 10.100 |
-| largest difference (dB) | 0.0003 |  | 0.0009 |  | 0.0004 |  | 0.0002 |  |
+| 0 | -0.137 | -0.138 | 0.473 | 0.473 | -0.507 | -0.506 | 0.140 | 0.139 |
+| 1 | 1.876 | 1.876 | 2.486 | 2.486 | 1.505 | 1.506 | 2.155 | 2.155 |
+| 2 | 3.874 | 3.874 | 4.484 | 4.484 | 3.501 | 3.501 | 4.155 | 4.155 |
+| 3 | 5.883 | 5.883 | 6.494 | 6.494 | 5.508 | 5.508 | 6.167 | 6.167 |
+| 4 | 7.897 | 7.897 | 8.508 | 8.507 | 7.519 | 7.518 | 8.184 | 8.184 |
+| 5 | 9.895 | 9.895 | 10.506 | 10.506 | 9.513 | 9.512 | 10.187 | 10.187 |
+| largest difference (dB) | 0.0003 |  | 0.0003 |  | 0.0004 |  | 0.0002 |  |
 
 ## Other figures
 
 | Figure | typ | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| bandwidth at 10 dB, model (MHz) | 131.8 | 128.4 | 112.8 | 149.8 |
-| bandwidth at 10 dB, ac bench (MHz) | 123.1 | 110.8 | 104.1 | 139.6 |
-| noise at 10 MHz, model (nV/rtHz) | 9.73 | 9.83 | 11.44 | 8.41 |
-| noise at 10 MHz, noise bench (nV/rtHz) | 9.72 | 9.79 | 11.42 | 8.40 |
-| THD at 300 mVppd, model (dBc) | -55.6 | -57.1 | -55.8 | -54.8 |
-| largest step sigma, model (dB) | 0.0162 | 0.0180 | 0.0140 | 0.0182 |
-| untrimmed offset sigma, model (mV) | 7.87 | 8.96 | 7.44 | 8.18 |
+| bandwidth at 10 dB, model (MHz) | 117.3 | 119.3 | 101.3 | 132.5 |
+| bandwidth at 10 dB, ac bench (MHz) | 110.5 | 103.4 | 94.2 | 124.7 |
+| noise at 10 MHz, model (nV/rtHz) | 9.72 | 9.83 | 11.43 | 8.39 |
+| noise at 10 MHz, noise bench (nV/rtHz) | 9.70 | 9.79 | 11.41 | 8.38 |
+| THD at 300 mVppd, worst code, model (dBc) | -32.8 | -34.6 | -33.9 | -31.2 |
+| code of that THD | 0 | 0 | 0 | 0 |
+| largest step sigma, model (dB) | 0.0167 | 0.0186 | 0.0144 | 0.0189 |
+| untrimmed offset sigma at 10 dB, model (mV) | 7.59 | 8.66 | 7.19 | 7.84 |
+| its input part at 10 dB, model (mV) | 6.94 | 7.96 | 6.51 | 7.22 |
+| its output part, model (mV) | 3.07 | 3.42 | 3.05 | 3.07 |
 
-The THD is memoryless: the model composes the DC transfers of the pair, the mirror and the output load, so it holds at 10 MHz only as far as the poles leave the waveform alone.
+The THD is memoryless: the model composes the DC transfers of the pair, the mirror and the output load at each code, so it holds at 10 MHz only as far as the poles leave the waveform alone. The output swing is the same at every code, so the input grows as the code falls and code 0 distorts most.
+
+## THD at 300 mVppd by code, model (dBc)
+
+| Code | typ | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| 0 | -32.8 | -34.6 | -33.9 | -31.2 |
+| 1 | -38.4 | -40.1 | -39.2 | -37.2 |
+| 2 | -43.2 | -44.8 | -43.8 | -42.2 |
+| 3 | -47.6 | -49.2 | -48.1 | -46.8 |
+| 4 | -51.8 | -53.4 | -52.2 | -51.1 |
+| 5 | -55.9 | -57.3 | -56.1 | -55.2 |
 
 ## Noise by group at 10 MHz, model (nV/rtHz, input-referred, each group alone)
 
 | Group | typ | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| diodes | 5.57 | 5.37 | 6.35 | 4.85 |
+| diodes | 5.40 | 5.23 | 6.18 | 4.69 |
 | latch | 0.00 | 0.00 | 0.00 | 0.00 |
-| mirrors | 2.18 | 2.11 | 2.53 | 1.89 |
+| mirrors | 2.12 | 2.05 | 2.46 | 1.82 |
 | other | 0.00 | 0.00 | 0.00 | 0.00 |
-| pair | 4.81 | 4.21 | 5.70 | 4.11 |
-| rd | 4.13 | 3.94 | 4.77 | 3.60 |
-| rl | 1.17 | 1.04 | 1.41 | 0.99 |
+| pair | 4.80 | 4.21 | 5.69 | 4.10 |
+| rd | 4.13 | 3.94 | 4.76 | 3.60 |
+| rl | 1.17 | 1.04 | 1.41 | 0.98 |
 | source | 0.91 | 0.84 | 0.99 | 0.84 |
-| switches | 1.64 | 3.67 | 2.83 | 1.18 |
-| tails | 3.69 | 3.80 | 4.19 | 3.24 |
-| trimdac | 0.52 | 0.50 | 0.60 | 0.45 |
+| switches | 1.69 | 3.71 | 2.91 | 1.22 |
+| tails | 3.69 | 3.80 | 4.18 | 3.24 |
+| trimdac | 1.43 | 1.31 | 1.57 | 1.30 |
 
 ## Mismatch at typ
 
@@ -52,21 +66,35 @@ The gain bench ran 30 mismatch samples and the trim bench 30.
 
 | Step | model sigma (dB) | gain bench sigma (dB) |
 |---|---|---|
-| 0 to 1 | 0.0162 | 0.0171 |
-| 1 to 2 | 0.0144 | 0.0114 |
-| 2 to 3 | 0.0128 | 0.0152 |
-| 3 to 4 | 0.0114 | 0.0110 |
-| 4 to 5 | 0.0101 | 0.0130 |
+| 0 to 1 | 0.0167 | 0.0186 |
+| 1 to 2 | 0.0149 | 0.0184 |
+| 2 to 3 | 0.0133 | 0.0159 |
+| 3 to 4 | 0.0118 | 0.0113 |
+| 4 to 5 | 0.0105 | 0.0141 |
 
-| Untrimmed offset | sigma (mV) |
-|---|---|
-| model | 7.87 |
-| trim bench | 7.08 |
+The model's offsets come from `signoff sim signoff/hammock_gain.toml model ac noise --corner typ,ss_cold,ss_hot,ff_cold --samples 0` and the trim bench's from `signoff sim signoff/hammock_gain.toml gain trim --corner typ` (30 samples). The trim bench takes the output part in the null state, with every output gate on V_base, and the input part as the total at 10 dB less the output part.
 
-| Offset group | model sigma (mV) |
-|---|---|
-| mirrors | 2.48 |
-| diodes | 6.89 |
-| pair | 1.92 |
-| tails | 0.70 |
-| rl | 2.06 |
+| Untrimmed offset | model sigma (mV) | trim bench sigma (mV) | trim bench figure |
+|---|---|---|---|
+| total at 10 dB | 7.59 | 5.94 | untrimmed_mv |
+| input part at 10 dB | 6.94 | 5.55 | untrimmed_input_mv |
+| output part | 3.07 | 2.75 | untrimmed_output_mv |
+
+The model's sigma of each part at every code (mV). The input part follows the gain and the output part stays put:
+
+| Code | input part | output part | total |
+|---|---|---|---|
+| 0 | 2.19 | 3.07 | 3.77 |
+| 1 | 2.76 | 3.07 | 4.13 |
+| 2 | 3.47 | 3.07 | 4.63 |
+| 3 | 4.37 | 3.07 | 5.34 |
+| 4 | 5.51 | 3.07 | 6.31 |
+| 5 | 6.94 | 3.07 | 7.59 |
+
+| Offset group | part | model sigma at 10 dB (mV) |
+|---|---|---|
+| diodes | input | 6.63 |
+| pair | input | 1.93 |
+| tails | input | 0.71 |
+| mirrors | output | 2.39 |
+| rl | output | 1.93 |

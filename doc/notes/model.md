@@ -59,16 +59,16 @@ The specification's THD row names no code, so it holds at every code. The output
 
 ### With the two-part trim
 
-The circuit with the two-part trim was run with hg_core from its schematic (`--schematic`), because the core's layout is being redrawn for the unit's switch. The schematic core has no estimate on its gate nets, so the model's bandwidth is far above what the extracted core will give. Each row below comes from `signoff sim signoff/hammock_gain.toml model --corner CORNER --schematic`, one corner at a time:
+The figures below come from `make model` on the merged tree (23 December, 177 s with `CORES=8`), with hg_core extracted (capacitance only) and the other blocks as schematics. `doc/model.md` holds the full tables from the same run.
 
-| Corner | Largest gain difference | Model bandwidth | Model noise | THD at code 0 | THD at 10 dB | Offset, input part at 10 dB | Offset, output part | Offset at 10 dB |
-|---|---|---|---|---|---|---|---|---|
-| typ | 0.0002 dB | 155.5 MHz | 9.72 nV/rtHz | -32.7 dBc | -55.9 dBc | 7.04 mV | 3.12 mV | 7.70 mV |
-| ss_cold | 0.0002 dB | 159.8 MHz | 9.83 nV/rtHz | -34.6 dBc | -57.3 dBc | 8.05 mV | 3.47 mV | 8.77 mV |
-| ss_hot | 0.0004 dB | 136.0 MHz | 11.43 nV/rtHz | -33.9 dBc | -56.1 dBc | 6.64 mV | 3.11 mV | 7.33 mV |
-| ff_cold | 0.0002 dB | 173.8 MHz | 8.39 nV/rtHz | -31.2 dBc | -55.2 dBc | 7.30 mV | 3.11 mV | 7.94 mV |
+| Corner | Largest gain difference | Model bandwidth | ac bench | Model noise | noise bench | THD at code 0 | THD at 10 dB | Offset, input part at 10 dB | Offset, output part |
+|---|---|---|---|---|---|---|---|---|---|
+| typ | 0.0003 dB | 117.3 MHz | 110.5 MHz | 9.72 nV/rtHz | 9.70 nV/rtHz | -32.8 dBc | -55.9 dBc | 6.94 mV | 3.07 mV |
+| ss_cold | 0.0003 dB | 119.3 MHz | 103.4 MHz | 9.83 nV/rtHz | 9.79 nV/rtHz | -34.6 dBc | -57.3 dBc | 7.96 mV | 3.42 mV |
+| ss_hot | 0.0004 dB | 101.3 MHz | 94.2 MHz | 11.43 nV/rtHz | 11.41 nV/rtHz | -33.9 dBc | -56.1 dBc | 6.51 mV | 3.05 mV |
+| ff_cold | 0.0002 dB | 132.5 MHz | 124.7 MHz | 8.39 nV/rtHz | 8.38 nV/rtHz | -31.2 dBc | -55.2 dBc | 7.22 mV | 3.07 mV |
 
-The offsets are sigmas. The gain still meets the transistors well within the specification's 0.15 dB. The diodes take most of the input part (6.73 mV of 7.04 mV at typ), and the mirrors (2.46 mV) and RL (1.93 mV) make up the output part. At typ the input part reads 2.22, 2.80, 3.52, 4.44, 5.59 and 7.04 mV at codes 0 to 5, which is the gain's ratio of 3.16 from code 0 to code 5. The output part is 3.12 mV at every code. The trim bench's two parts have not yet been sampled through `make model` on this circuit, so the model's sigmas stand alone here. The THD by code at typ is -32.7, -38.4, -43.2, -47.6, -51.8 and -55.9 dBc, and codes 0 to 2 miss the stretch row's -46 dBc at every corner (see "THD at the low codes" below).
+The offsets are sigmas. The same run sampled the trim bench 30 times at typ: 5.94 mV for the total at 10 dB against the model's 7.59 mV, 5.55 mV for the input part against 6.94 mV and 2.75 mV for the output part against 3.07 mV. The model reads 12 to 28 % high on each part, as it read 11 % high on the total before the change (7.87 against 7.08 mV). The input part follows the gain from code 0 to code 5 and the output part stays put, which is what the two DACs assume. The model's bandwidth is 6 to 15 % above the ac bench's, as before. The THD by code at typ is in `doc/model.md`, and codes 0 to 2 miss the stretch row's -46 dBc at every corner (see "THD at the low codes" below).
 
 ### Before the two-part trim
 
@@ -104,7 +104,7 @@ The model's THD is the worst code's since the two-part trim, and code 0 misses t
 
 `tests/faults/select_bit_copied.patch` wires gain block 4's driver to g3, as if its line in hg_pga had been copied from block 3's. The whole amplifier then gains 2 dB more at code 3, while the model composes the blocks with their own drivers, so `gain_error_db` reads 2.013 to 2.015 dB at the four corners against the 0.15 dB limit. In the whole `signoff run signoff/hammock_gain.toml` of the merged tree (2026-12-23) the fault check passed on all three planted faults. On this fault's patched copy model_gain failed at all four corners, 2.013 to 2.015 dB, worst at ss_cold.
 
-The two-part trim gave every hg_select an ocal port, so the patch was brought to the new select lines. On a copy of the tree with the patch applied, `signoff sim signoff/hammock_gain.toml model --corner typ --schematic` read 2.013 dB, so the fault is still caught. That run had hg_core from its schematic. With the bench's reworked decks and hg_core extracted, the patched copy read 2.013 dB at typ (`signoff sim signoff/hammock_gain.toml model --corner typ`). The fault check of a whole sign-off has not been run on this circuit.
+The two-part trim gave every hg_select an ocal port, so the patch was brought to the new select lines. On a copy of the tree with the patch applied, `signoff sim signoff/hammock_gain.toml model --corner typ --schematic` read 2.013 dB, so the fault is still caught. That run had hg_core from its schematic. With the bench's reworked decks and hg_core extracted, the patched copy read 2.013 dB at typ (`signoff sim signoff/hammock_gain.toml model --corner typ`). In the whole `signoff run signoff/hammock_gain.toml` of the merged tree (23 December, 17:14 UTC) the fault check passed on all four planted faults.
 
 ## Run time
 

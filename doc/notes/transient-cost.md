@@ -26,4 +26,19 @@ The operating-point benches (gain, trim, cm, search) ran a `reset` before each p
 
 ## The sign-off run
 
-COST_PLACEHOLDER
+`signoff run signoff/hammock_gain.toml` alone on this 8-core machine (23 December, 17:03 to 17:14 UTC, SIGNOFF PASS) took 11 min 49 s: 575 s for the rows and 133 s for the four planted faults. The first run of the two-part trim, before these changes, took 24 min 58 s (1,074 s and 422 s). The table gives each bench's runs in that last run, taken from the file times in its run folders, with eight runs sharing the eight cores.
+
+| Bench | Runs | One-core minutes in all | Longest run, minutes |
+|---|---|---|---|
+| search | 20 | 19.5 | 1.1 |
+| cal | 4 | 17.5 | 4.6 |
+| latch | 20 | 10.2 | 0.5 |
+| run | 1 | 6.6 | 6.6 |
+| gain | 34 | 5.8 | 0.5 |
+| model | 4 | 4.6 | 1.4 |
+| trim | 30 | 2.7 | 0.1 |
+| step | 4 | 2.3 | 0.6 |
+| flow | 1 | 1.9 | 1.9 |
+| loop, cm, startup, ac, noise, power, sar | 38 | 3.9 | 0.3 |
+
+The whole run is the longest single run at 6.6 minutes, most of it the calibration inside it, where the latch regenerates every cycle. The latch bench was left at its 50 ps ceiling, because a 0.5 ns ceiling moved its thresholds by up to 23 uV, three steps of its bisection, for a third of its time.

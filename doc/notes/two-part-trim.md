@@ -35,7 +35,7 @@ ngspice's devices are silent in a transient, so the latch's decision noise is ad
 
 ## Results
 
-The figures are from `signoff run signoff/hammock_gain.toml` on the merged tree (23 December, ended 14:03 UTC, SIGNOFF PASS), with hg_core extracted and the other blocks as schematics.
+The figures are from `signoff run signoff/hammock_gain.toml` on the merged tree (23 December, SIGNOFF PASS, ended 14:03 UTC and again at 17:14 UTC after the benches were made cheaper, with the same figures), with hg_core extracted and the other blocks as schematics.
 
 | Figure | Bench | Value |
 |---|---|---|
