@@ -125,13 +125,20 @@ datasheet: build
 	$(PYTHON) tools/datasheet.py --curves-command "$(DATASHEET_CURVES)" --cal-command "$(DATASHEET_CAL)" \
 	  --latchnoise-command "$(DATASHEET_LATCHNOISE)"
 
-# what CI runs
+# what CI runs; the configurations are signed off side by side
 test: build
 	$(PYTHON) -m pytest -q tests
-	@for config in signoff/*.toml; do \
+	@mkdir -p build/test
+	@pids=""; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
-	  signoff run $$config || exit 1; \
-	done
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config > build/test/$$name.log 2>&1 & pids="$$pids $$!:$$name"; \
+	done; \
+	status=0; for entry in $$pids; do \
+	  wait $${entry%%:*} || status=1; \
+	  cat build/test/$${entry#*:}.log; \
+	done; \
+	exit $$status
 	@echo "pending (signoff/pending):"
 	@cat signoff/pending
 

@@ -17,7 +17,8 @@ Ib ibias 0 pwl(0 0 100n 10u)
 * rst_n in Icarus and would otherwise hold unknowns, which the bridge passes to the DAC as trim 0
 Vrst rst_n 0 pwl(0 0 100n {vdd} 120n {vdd} 120.1n 0 150n 0 150.1n {vdd})
 Ven en 0 pwl(0 0 2.1u 0 2.1001u {vdd})
-Vclk clks 0 pulse(0 {vdd} 2.005u 100p 100p 9.9n 20n)
+* The clock stops after 40 cycles, once done has risen, as the calibration clock may.
+Vclk clks 0 pulse(0 {vdd} 2.005u 100p 100p 9.9n 20n 40)
 
 * 20 MHz tone, 20 mV peak differential, from just after done
 * A tone through the 2 us wait and the calibration would only set the step there, with the inputs open.
@@ -33,9 +34,9 @@ Vg5 g5s 0 pwl(0 0 3.52u 0 3.5201u {vdd})
 
 .control
 set num_threads=1
-* The step is left to the error control up to 1 ns: the 20 MHz tone needs no finer, and the
+* The step is left to the error control up to 2 ns: the 20 MHz tone needs no finer, and the
 * clock, pins and controller give the edges their own breakpoints.
-tran 200p 3.65u 0 1n uic
+tran 200p 3.65u 0 2n uic
 let vd = v(outp)-v(outn)
 wrdata run.txt vd v(done)
 meas tran tdone when v(done)=0.6 rise=1

@@ -69,7 +69,7 @@ The project needs ngspice 45 with its Icarus bridge (ivlng), Icarus Verilog 13, 
 
     python3 -m pip install -r requirements.txt
     make typ      # every bench at typical, the whole run included
-    make test     # measurement tests, then signoff run on each configuration in signoff/
+    make test     # measurement tests, then signoff run on every configuration in signoff/, side by side
     make layout extract   # the core's GDS, then its ac bench on the extracted core at each corner
     make layout-png       # doc/hg_core_layout.png from the GDS
     make corners          # every bench at the four corners and the mismatch rows, into doc/corners.md
