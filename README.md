@@ -81,7 +81,7 @@ The project needs ngspice 45 with its Icarus bridge (ivlng), Icarus Verilog 13, 
 
 The drawn core needs KLayout with IHP's PCells (`KLAYOUT_PATH`, which the Makefile sets from `PDK_ROOT`), and its sign-off needs Magic and netgen. The design note on the drawn core, under doc/notes/, gives its floorplan and extracted figures. `make corners` and `make crossings` run `CORES` jobs at once (2 unless set).
 
-On this 8-core machine, with the core extracted, `signoff run signoff/hammock_gain.toml` took 11 min 49 s alone, and `signoff run signoff/hg_core.toml` about 40 s. The longest single bench run is the whole run at about 6.6 minutes of one core, then the calibration transient at about 4.6 minutes (note on what the benches cost). `make corners` took 17 min with `CORES=6`, `make crossings` 7 min with `CORES=4` (both before the last two speed-ups of the model and calibration benches), `make model` 3 min with `CORES=8` and `make datasheet` 6 min with `CORES=8`. `bash .ci/run` on a clean clone with an empty HOME took 17 min 36 s and passed, with SIGNOFF PASS on both configurations, against the 15 minutes it should keep on this machine to stay within 30 minutes on one twice as slow. In that run every bench ran about a third slower than in the sign-off run alone above, the whole run took 8.9 minutes of one core and the hammock_gain sign-off 16 min 57 s.
+On this 8-core machine, with the core extracted, `signoff run signoff/hammock_gain.toml` took 11 min 49 s alone, and `signoff run signoff/hg_core.toml` about 40 s. The longest single bench runs are the whole run and the calibration transient, each about 5 to 6 minutes of one core (note on what the benches cost). `make corners` took 17 min with `CORES=6`, `make crossings` 7 min with `CORES=4` (both before the last two speed-ups of the model and calibration benches), `make model` 3 min with `CORES=8` and `make datasheet` 6 min with `CORES=8`. `bash .ci/run` on a clean clone with an empty HOME (commit 6ba9301, both configurations signed off side by side) took 14 min 36 s and passed, with SIGNOFF PASS on both configurations. Its longest bench runs were the calibration transient at 5.6 minutes of one core and the whole run at 5.5 minutes. An earlier clean-clone run, before the whole run's clock stopped after done and with the configurations one after the other, took 17 min 36 s, with every bench about a third slower than in the sign-off run alone above, so the time on this machine varies by that much.
 
 `signoff` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. A run in which only items of `signoff/pending` fail ends SIGNOFF OPEN. A stretch row gates nothing, so the missed stretch rows stand in that list without opening the run, and `make test` prints the list. The list also names the blocks not yet drawn (hg_pair, hg_latch and hg_trimdac, whose locked configurations wait for their layouts) and the specification's later three-stage cascade.
 

@@ -16,7 +16,7 @@ A transient's largest step defaults to its print step, so `tran 50p 820n` never 
 | step | 20 ps | 0.2 ns | same figures at ss_hot to 0.03 mV of cm_step, 38 s against 152 s |
 | startup | 0.2 ns | 2 ns | same settling time and error at ss_hot, 13 s against 79 s |
 | search, each decision | 20 ps | 0.2 ns | same codes and offsets at typ |
-| run | 200 ps | 1 ns | the tone now starts after done; 20,622 time points, most of them in the calibration |
+| run | 200 ps | 2 ns | the tone starts after done and the clock stops after 40 cycles; 326 s alone at typ, with 11,510 time points, three quarters of them in the calibration, and a step error of 0.037 dB against 0.036 dB at a 1 ns ceiling with the clock running |
 
 These were single runs with `signoff sim ... --out` on scratch copies of the decks while other runs shared the machine, so the times are rough.
 
@@ -42,3 +42,6 @@ The operating-point benches (gain, trim, cm, search) ran a `reset` before each p
 | loop, cm, startup, ac, noise, power, sar | 38 | 3.9 | 0.3 |
 
 The whole run is the longest single run at 6.6 minutes, most of it the calibration inside it, where the latch regenerates every cycle. The latch bench was left at its 50 ps ceiling, because a 0.5 ns ceiling moved its thresholds by up to 23 uV, three steps of its bisection, for a third of its time.
+
+`bash .ci/run` on a clean clone (commit 6ba9301, empty HOME) took 14 min 36 s and passed: pytest, then both configurations side by side, hammock_gain with 674 s for the rows and 185 s for the faults. Its longest bench runs were the calibration transient at 5.6 minutes of one core and the whole run at 5.5 minutes. A clean-clone run an hour earlier, with the configurations one after the other and the whole run's clock still running, took 17 min 36 s, and every bench in it ran about a third slower than in the sign-off run alone, so this machine's speed varies by that much. The 15 minutes that CI should keep here is therefore held with little margin. What is left is mostly the calibration transients (four corners at about 5 minutes each), the search's 20 samples and the latch's 20 bisections.
+
