@@ -349,6 +349,23 @@ module hg_cal_tb;
         check_words(changes, overlap, early, late, unbounded, label);
     endtask
 
+    // en falls a number of cycles after it rose, and the calibration must still finish
+    task automatic en_falls_in_search(input real part_a, input real part_b, input int cycles,
+                                      input string label);
+        bit finished;
+        set_parts(part_a, part_b);
+        cal_rises = 0;
+        ocal_rises = 0;
+        raise_en();
+        wait_cycles(cycles);
+        en = 1'b0;
+        wait_done(finished);
+        check(finished, {label, ": the search still ends with done"});
+        check_sequence(finished, label);
+        check_codes(label);
+        wait_cycles(4);
+    endtask
+
     // rst_n asserted some cycles into a search, held three cycles and released
     task automatic reset_during_search(input real part_a, input real part_b, input int cycles,
                                        input bit keep_en, input string label);
@@ -435,29 +452,8 @@ module hg_cal_tb;
         wait_cycles(4);
 
         // en falling in mid-search, in either search, leaves the search to finish
-        set_parts(-14.3, 21.7);
-        cal_rises = 0;
-        ocal_rises = 0;
-        raise_en();
-        wait_cycles(8);
-        en = 1'b0;
-        wait_done(finished);
-        check(finished, "en falls in the output search: the search still ends with done");
-        check_sequence(finished, "en falls in the output search");
-        check_codes("en falls in the output search");
-        wait_cycles(4);
-
-        set_parts(18.8, -7.5);
-        cal_rises = 0;
-        ocal_rises = 0;
-        raise_en();
-        wait_cycles(24);
-        en = 1'b0;
-        wait_done(finished);
-        check(finished, "en falls in the input search: the search still ends with done");
-        check_sequence(finished, "en falls in the input search");
-        check_codes("en falls in the input search");
-        wait_cycles(4);
+        en_falls_in_search(-14.3, 21.7, 8, "en falls in the output search");
+        en_falls_in_search(18.8, -7.5, 24, "en falls in the input search");
 
         // rst_n in mid-search with en held high
         // The synchroniser resets low, so en held high through reset reads as a new edge.
