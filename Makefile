@@ -12,17 +12,22 @@ space := $(subst ,, )
 
 all: build
 
-build: build/hg_cal.vvp build/gds/hg_core.gds
+# drawn blocks, each from its own layout script
+DRAWN := hg_core
+GDS := $(DRAWN:%=build/gds/%.gds)
+PICTURES := $(DRAWN:%=doc/%_layout.png)
+
+build: build/hg_cal.vvp $(GDS)
 
 build/hg_cal.vvp: rtl/hg_cal.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $<
 
-layout: build/gds/hg_core.gds
+layout: $(GDS)
 
-build/gds/hg_core.gds: layout/hg_core.py
+build/gds/%.gds: layout/%.py
 	mkdir -p build/gds
-	klayout -zz -r layout/hg_core.py
+	klayout -zz -r $<
 
 # the drawn core's own ac bench on its extraction, at each corner
 extract: build/gds/hg_core.gds
@@ -31,10 +36,10 @@ extract: build/gds/hg_core.gds
 	  signoff sim signoff/hg_core.toml ac --corner $$corner || exit 1; \
 	done
 
-layout-png: doc/hg_core_layout.png
+layout-png: $(PICTURES)
 
-doc/hg_core_layout.png: build/gds/hg_core.gds layout/picture.py
-	klayout -zz -r layout/picture.py
+doc/%_layout.png: build/gds/%.gds layout/picture.py
+	klayout -zz -rd cell=$* -r layout/picture.py
 
 # every bench at typical, whole run included
 typ: build

@@ -1,12 +1,12 @@
-# picture of the drawn core for the docs, run as klayout -zz -r layout/picture.py
+# picture of a drawn block for the docs, run as klayout -zz -rd cell=hg_core -r layout/picture.py
 import os
 import struct
 import zlib
 
 import pya
 
-GDS = "build/gds/hg_core.gds"
-PNG = "doc/hg_core_layout.png"
+GDS = "build/gds/%s.gds" % cell
+PNG = "doc/%s_layout.png" % cell
 TARGET = "make layout-png"
 WIDTH, HEIGHT = 480, 420
 CAPTION_HEIGHT = 5.0
@@ -23,7 +23,7 @@ view.set_config("text-visible", "false")
 # caption drawn as polygons under the core, in the view only (Qt has no fonts in batch mode)
 cellview = view.active_cellview()
 box = cellview.cell.dbbox()
-caption = "hg_core %.0f x %.0f um, drawn by %s" % (box.width(), box.height(), TARGET)
+caption = "%s %.0f x %.0f um, drawn by %s" % (cell, box.width(), box.height(), TARGET)
 generator = pya.TextGenerator.default_generator()
 text = generator.text(caption, cellview.layout().dbu, CAPTION_HEIGHT / generator.dheight())
 text_box = text.bbox().to_dtype(cellview.layout().dbu)
@@ -49,4 +49,4 @@ chunk = struct.pack(">I", len(text)) + b"tEXt" + text + struct.pack(">I", zlib.c
 header_end = 8 + 8 + 13 + 4
 with open(PNG, "wb") as handle:
     handle.write(data[:header_end] + chunk + data[header_end:])
-print("hg_core picture: %s" % PNG)
+print("%s picture: %s" % (cell, PNG))
