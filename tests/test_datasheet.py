@@ -81,6 +81,37 @@ def test_sources(tmp_path, monkeypatch):
         datasheet.row_source({"name": "trim_span", "figure": "trim.offset_ratio"}, benches, drawn)
 
 
+def test_sources_of_several_drawn_blocks(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "bench").mkdir()
+    (tmp_path / "bench" / "ac.spice").write_text("ac\nXp a b hg_pair\nXc a b\n+ c hg_core\nXt a hg_trimdac\n.end\n")
+    (tmp_path / "bench" / "latch.spice").write_text("latch\nXl a b c hg_latch\n.end\n")
+    benches = {"ac": {"deck": "bench/ac.spice"}, "latch": {"deck": "bench/latch.spice"}}
+    drawn = ["hg_trimdac", "hg_latch", "hg_core", "hg_pair"]
+    assert datasheet.row_source({"name": "bandwidth", "figure": "ac.bw_mhz"}, benches, drawn) \
+        == "extracted core, pair and trim DACs"
+    assert datasheet.row_source({"name": "latch", "figure": "latch.offset_mv"}, benches, drawn) \
+        == "extracted latch"
+    assert datasheet.row_source({"name": "bandwidth", "figure": "ac.bw_mhz"}, benches, ["hg_pair"]) \
+        == "extracted pair"
+
+
+@pytest.mark.parametrize("cells, expected", [
+    ([], "schematic"),
+    (["hg_core"], "extracted core"),
+    (["hg_latch", "hg_core"], "extracted core and latch"),
+    (["hg_core", "hg_latch"], "extracted core and latch"),
+    (["hg_trimdac", "hg_pair", "hg_core"], "extracted core, pair and trim DACs"),
+])
+def test_extracted_label(cells, expected):
+    assert datasheet.extracted_label(cells) == expected
+
+
+def test_extracted_label_unknown_cell():
+    with pytest.raises(datasheet.DatasheetError, match="hg_mystery"):
+        datasheet.extracted_label(["hg_core", "hg_mystery"])
+
+
 def write_step(folder, tau, levels, changes, stop):
     step = 20e-12
     t = np.arange(0, stop + step / 2, step)
@@ -196,6 +227,11 @@ def test_latch_noise_by_corner(tmp_path, first, second):
     assert source == "schematic"
     corner, value = datasheet.worst({corner: figures[corner]["decision_noise_uv"] for corner in figures})
     assert (corner, value) == (("ss_hot", 506.0) if second > first else ("typ", 506.0))
+
+
+def test_latch_noise_source_names_each_extracted_block(tmp_path):
+    write_latchnoise(tmp_path, "typ", 486.0, netlists=("hg_core.spice", "hg_latch.spice", "hg_pair.schematic.spice"))
+    assert datasheet.latch_noise(tmp_path, ["typ"])[1] == "extracted core and latch"
 
 
 def test_latch_noise_source_follows_the_netlists(tmp_path):

@@ -32,6 +32,8 @@ FINAL_FRACTION = 0.2
 PLOT_DPI = 80
 SOURCE_OF_BENCH = {"model": "model", "sar": "RTL", "flow": "routed netlist"}
 INCLUDE_LINE = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE)
+BLOCK_NAMES = {"hg_core": "core", "hg_pair": "pair", "hg_latch": "latch", "hg_trimdac": "trim DACs",
+               "hg_cmfb": "CMFB", "hg_select": "select drivers"}
 
 
 class DatasheetError(Exception):
@@ -128,6 +130,19 @@ def deck_cells(deck, seen=None):
     return "\n".join(parts)
 
 
+def extracted_label(cells):
+    """'extracted core', or 'extracted core, pair and latch', in the order of BLOCK_NAMES."""
+    unknown = [cell for cell in cells if cell not in BLOCK_NAMES]
+    if unknown:
+        raise DatasheetError(f"no short name for the drawn cell {unknown[0]}")
+    names = [BLOCK_NAMES[cell] for cell in BLOCK_NAMES if cell in cells]
+    if not names:
+        return "schematic"
+    if len(names) == 1:
+        return f"extracted {names[0]}"
+    return "extracted " + ", ".join(names[:-1]) + " and " + names[-1]
+
+
 def row_source(row, benches, drawn):
     bench = row["figure"].split(".")[0]
     if bench in SOURCE_OF_BENCH:
@@ -137,10 +152,9 @@ def row_source(row, benches, drawn):
     if "deck" not in benches[bench]:
         raise DatasheetError(f"row {row['name']}: bench {bench} has no deck to read")
     text = re.sub(r"\n\s*\+", " ", deck_cells(benches[bench]["deck"]))
-    for cell in drawn:
-        if re.search(rf"^\s*X\S*\s.*\s{cell}\s*$", text, re.IGNORECASE | re.MULTILINE):
-            return "extracted core"
-    return "schematic"
+    used = [cell for cell in drawn
+            if re.search(rf"^\s*X\S*\s.*\s{cell}\s*$", text, re.IGNORECASE | re.MULTILINE)]
+    return extracted_label(used)
 
 
 def read_benches(config):
@@ -465,8 +479,7 @@ def netlist_source(folder):
         raise DatasheetError(f"{folder}/netlists holds no netlist")
     if not any(name.startswith("hg_core.") for name in names):
         raise DatasheetError(f"{folder}/netlists has no hg_core")
-    extracted = [name for name in names if ".schematic." not in name]
-    return "extracted core" if extracted else "schematic"
+    return extracted_label([name.split(".")[0] for name in names if ".schematic." not in name])
 
 
 def latch_noise(folder, corners):
@@ -804,9 +817,15 @@ def write(arguments):
     name = Path(arguments.config).stem
     pending = read_pending(arguments.pending)
     main_run = describe_run(arguments.run, arguments.config)
-    core_run = None
-    if Path(arguments.core_run, "report.json").is_file():
-        core_run = describe_run(arguments.core_run, arguments.core_config)
+    drawn = drawn_cells(arguments.config)
+    main_source = extracted_label(drawn)
+    block_runs = []
+    for config in arguments.block_config:
+        block = Path(config).stem
+        folder = Path(arguments.runs) / block
+        if not (folder / "report.json").is_file():
+            raise DatasheetError(f"no report in {folder}, run signoff run {config} first")
+        block_runs.append((block, config, folder, describe_run(folder, config)))
     plots = Path(arguments.plots)
     plots.mkdir(parents=True, exist_ok=True)
     out = Path(arguments.out)
@@ -814,33 +833,34 @@ def write(arguments):
     def image(filename):
         return Path(os.path.relpath(plots / filename, out.parent)).as_posix()
 
-    if not Path(arguments.layout_png).is_file():
-        raise DatasheetError(f"{arguments.layout_png} is missing: run make layout-png")
-    layout = Path(os.path.relpath(arguments.layout_png, out.parent)).as_posix()
+    pictures = []
+    for cell in drawn:
+        png = Path(arguments.layout_png.format(cell=cell))
+        if not png.is_file():
+            raise DatasheetError(f"{png} is missing: run make layout-png")
+        pictures.append((cell, Path(os.path.relpath(png, out.parent)).as_posix()))
 
     # runs
     runs = ["| Run | Command | Verdict | Written |", "|---|---|---|---|",
             f"| sign-off | `{main_run['command']}` | {main_run['verdict']} | {main_run['written']} |"]
-    if core_run:
-        runs.append(f"| core sign-off | `{core_run['command']}` | {core_run['verdict']} | "
-                    f"{core_run['written']} |")
+    for block, _, _, run in block_runs:
+        runs.append(f"| {block} sign-off | `{run['command']}` | {run['verdict']} | {run['written']} |")
     runs.append(f"| curves | `{arguments.curves_command}` | | {folder_time(arguments.curves)} |")
     runs.append(f"| calibration record | `{arguments.cal_command}` | | {folder_time(arguments.cal)} |")
     runs.append(f"| latch decision noise | `{arguments.latchnoise_command}` | | "
                 f"{folder_time(arguments.latchnoise)} |")
     runs.append(f"| model | `make model` | | {model_time:%Y-%m-%d %H:%M} UTC |")
     stale = []
-    for label, run in [("sign-off", main_run), ("core sign-off", core_run)]:
-        if run and run["changed"]:
+    for label, run in [("sign-off", main_run)] + [(f"{block} sign-off", run) for block, _, _, run in block_runs]:
+        if run["changed"]:
             stale.append(f"The {label} run was made before these source files changed in the tree: "
                          + ", ".join(f"`{item}`" for item in run["changed"]) + ".")
 
     # rows
     rows = ["| Row | Limit | Worst | Where | Source | Run | Status |", "|---|---|---|---|---|---|---|"]
     rows += row_lines(arguments.config, arguments.run, "sign-off", pending, name)
-    if core_run:
-        rows += row_lines(arguments.core_config, arguments.core_run, "core sign-off", pending,
-                          Path(arguments.core_config).stem)
+    for block, config, folder, _ in block_runs:
+        rows += row_lines(config, folder, f"{block} sign-off", pending, block)
 
     # offsets and common mode
     config_rows, _, _ = read_config(arguments.config)
@@ -896,9 +916,9 @@ def write(arguments):
 
     text = ["This file is generated by `make datasheet` (tools/datasheet.py) and is not edited by hand.",
             "", "# hammock-gain datasheet", "", INTRO, "",
-            "Every figure below names the run that made it and its source: the extracted core "
-            "(hg_core from its drawn layout, capacitance only, with every other block as its "
-            "schematic), the schematic, or the Python model.", "",
+            "Every figure below names the run that made it and its source: the extracted blocks "
+            f"({', '.join(drawn)} from their drawn layouts, capacitance only, with every other block as "
+            "its schematic), the schematic, or the Python model.", "",
             "\n".join(runs)]
     if stale:
         text += [""] + stale
@@ -911,9 +931,9 @@ def write(arguments):
     text += [""] + untrimmed_lines
     text += ["", "## Gain", "",
              "The gain at 1 MHz at each code, in dB, from the gain bench at each corner (sign-off "
-             "run, extracted core). The spread is the largest less the smallest over the corners. "
+             f"run, {main_source}). The spread is the largest less the smallest over the corners. "
              f"The largest step error is {step_worst:.3f} dB at {step_corner}.", ""] + gain_lines
-    text += ["", "The -3 dB bandwidth at each code, in MHz, from the curves run (extracted core):",
+    text += ["", f"The -3 dB bandwidth at each code, in MHz, from the curves run ({main_source}):",
              ""] + bandwidth_lines
     text += ["", "## Gain change", "",
              "The step bench walks the code from 0 to 5 and back with 50 mV DC at the input, one "
@@ -922,7 +942,7 @@ def write(arguments):
              f"mean over the last {FINAL_FRACTION * (ends[0] - changes[0]) * 1e9:g} ns before the next change. "
              "The worst is "
              f"{settle_worst * 1e9:.2f} ns, at {settle_corner} on the change from code "
-             f"{WALK[slowest_index]} to {WALK[slowest_index + 1]} (sign-off run, extracted core). "
+             f"{WALK[slowest_index]} to {WALK[slowest_index + 1]} (sign-off run, {main_source}). "
              "Times in ns:", ""] + settle_lines
     text += [""] + calibration_lines
     text += ["", "Each decision of the latch during the search carries noise, which adds to its "
@@ -942,12 +962,12 @@ def write(arguments):
              "benches, the full linearity sweep, THD against swing and the spectrum, come from the "
              "model alone.", ""] + model_sections(models, corners)
     text += ["", "## Plots", "",
-             f"The response at every code at {' and '.join(shown)} (curves run, extracted core):", "",
+             f"The response at every code at {' and '.join(shown)} (curves run, {main_source}):", "",
              f"![gain against frequency]({image('gain_response.png')})", "",
              f"The slowest gain change, code {WALK[slowest_index]} to {WALK[slowest_index + 1]} "
-             f"at {settle_corner}, with the output common mode (sign-off run, extracted core):", "",
+             f"at {settle_corner}, with the output common mode (sign-off run, {main_source}):", "",
              f"![gain change]({image('gain_step.png')})", "",
-             "The input-referred noise at the 10 dB code (curves run, extracted core). At 10 MHz "
+             f"The input-referred noise at the 10 dB code (curves run, {main_source}). At 10 MHz "
              "it reads " + ", ".join(f"{noise_10mhz[corner]:.2f}" for corner in corners)
              + " nV/rtHz at " + ", ".join(corners) + ".", "",
              f"![input noise]({image('input_noise.png')})", "",
@@ -959,8 +979,9 @@ def write(arguments):
              "THD at 10 MHz and 300 mVppd against the gain code, from the model at each corner. The "
              f"dashed line is the stretch row's {THD_LIMIT_DBC:g} dBc:", "",
              f"![THD against code]({image('thd_by_code.png')})", "",
-             "The drawn core (144 x 123 um), from `make layout-png`:", "",
-             f"![hg_core layout]({layout})"]
+             "The drawn blocks, from `make layout-png`, each captioned with its size:"]
+    for cell, picture in pictures:
+        text += ["", f"![{cell} layout]({picture})"]
     out.write_text("\n".join(text) + "\n")
 
 
@@ -968,8 +989,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--config", default="signoff/hammock_gain.toml")
     parser.add_argument("--run", default="build/signoff/hammock_gain")
-    parser.add_argument("--core-config", default="signoff/hg_core.toml")
-    parser.add_argument("--core-run", default="build/signoff/hg_core")
+    parser.add_argument("--block-config", nargs="*",
+                        default=sorted(str(path) for path in Path("signoff").glob("hg_*.toml")
+                                       if not path.name.endswith(".limits.toml")))
+    parser.add_argument("--runs", default="build/signoff")
     parser.add_argument("--model", default="build/model")
     parser.add_argument("--corners", default=",".join(CORNERS))
     parser.add_argument("--curves", default="build/datasheet/curves")
@@ -979,7 +1002,7 @@ def main(argv=None):
     parser.add_argument("--latchnoise", default="build/datasheet/latchnoise")
     parser.add_argument("--latchnoise-command", required=True)
     parser.add_argument("--pending", default="signoff/pending")
-    parser.add_argument("--layout-png", default="doc/hg_core_layout.png")
+    parser.add_argument("--layout-png", default="doc/{cell}_layout.png")
     parser.add_argument("--plots", default="doc/plots")
     parser.add_argument("--out", default="doc/datasheet.md")
     arguments = parser.parse_args(argv)
