@@ -6,12 +6,14 @@ from fnmatch import fnmatchcase
 from hgmeas.wrdata import MeasurementError, read_lines
 
 # Patterns on the instance path, tried in order. The first match wins, and other takes
-# everything left. An extracted core keeps none of the schematic's device names, so its
-# devices all fall in core and the split inside the core needs a run on the schematic.
+# everything left. An extracted block keeps none of the schematic's device names, so the
+# devices of an extracted core fall in core and those of an extracted pair in input, and
+# the split inside either needs a run on the schematic.
 GROUPS = [
-    ("pair", ["xdut.xpair.xmp", "xdut.xpair.xmn"]),
-    ("tails", ["xdut.xpair.xtp", "xdut.xpair.xtn"]),
+    ("pair", ["xdut.xpair.xmp*", "xdut.xpair.xmn*"]),
+    ("tails", ["xdut.xpair.xtp*", "xdut.xpair.xtn*"]),
     ("inswitch", ["xdut.xpair.xs*", "xdut.xpair.xc*", "xdut.xpair.xi*"]),
+    ("input", ["xdut.xpair.*"]),
     ("diodes", ["xdut.xcore.xdp", "xdut.xcore.xdn"]),
     ("mirrors", ["xdut.xcore.xup", "xdut.xcore.xun", "xdut.xcore.xb*"]),
     ("select", ["xdut.xcore.xs*"]),

@@ -364,7 +364,7 @@ def test_startup_needs_three_vectors(capsys, tmp_path, write_wrdata):
 
 # noise
 
-NOISE_GROUPS = ["pair", "tails", "inswitch", "diodes", "mirrors", "select", "rd", "rl", "replica",
+NOISE_GROUPS = ["pair", "tails", "inswitch", "input", "diodes", "mirrors", "select", "rd", "rl", "replica",
                 "core", "cmfb", "source", "other"]
 NOISE_NAMES = ["vn_nv"] + [f"noise_{group}_{unit}" for group in NOISE_GROUPS for unit in ("nv", "pct")]
 
