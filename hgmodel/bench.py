@@ -190,11 +190,11 @@ def mismatch(p, core, pair, cells):
     # untrimmed offset in its two parts
     current_sigma = [equations.group_sigma(groups[name], nmos, gm_over_i) for name in names]
     pair_current = need(pair, "op", "i(vdp)").real
-    pair_width, pair_length = netlist.gate_device(pair_devices, "sg13_lv_pmos", "dp", "gp")
-    tail_width, tail_length = netlist.gate_device(pair_devices, "sg13_lv_pmos", "sp", "pbias")
-    pair_vt = pmos["vt_v_um"] / math.sqrt(pair_width * pair_length * 1e12)
-    pair_beta = equations.instance_sigma(pair_width, pair_length, pmos, 0.0)
-    tail_sigma = equations.instance_sigma(tail_width, tail_length, pmos, p["gm_tail"] / pair_current)
+    pair_instances = netlist.gate_instances(pair_devices, "sg13_lv_pmos", "dp", "gp")
+    tail_instances = netlist.gate_instances(pair_devices, "sg13_lv_pmos", "sp", "pbias")
+    pair_vt = equations.group_vt_sigma(pair_instances, pmos)
+    pair_beta = equations.group_sigma(pair_instances, pmos, 0.0)
+    tail_sigma = equations.group_sigma(tail_instances, pmos, p["gm_tail"] / pair_current)
     r_s = 1 / (2 / p["rd"] + p["g_tail"])
     sigmas = {
         "gm_over_i": gm_over_i,

@@ -287,6 +287,13 @@ def instance_sigma(width, length, coefficients, slope):
                      + (coefficients["dw_m"] / width) ** 2 + (coefficients["dl_m"] / length) ** 2)
 
 
+def group_vt_sigma(instances, coefficients):
+    """Sigma of a group's V_T in V, each instance drawn once and weighted by width."""
+    total = sum(width for width, _, _ in instances)
+    return math.sqrt(sum((width / total * coefficients["vt_v_um"] / math.sqrt(width * length * 1e12)) ** 2
+                         for width, length, _ in instances))
+
+
 def group_sigma(instances, coefficients, slope):
     """Relative sigma of a group's total, its instances weighted by width."""
     total = sum(width for width, _, _ in instances)

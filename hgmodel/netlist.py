@@ -86,14 +86,17 @@ def instances(devices, model, first, second):
     return found
 
 
-def gate_device(devices, model, drain, gate):
-    """The one instance of a model with the given drain and gate: (width, length)."""
-    found = [(spice_number(values["w"]), spice_number(values["l"]))
+def gate_instances(devices, model, drain, gate):
+    """Every instance of a model with the given drain and gate: [(width, length, fingers)].
+
+    A schematic group may be split in instances, and an extraction has one a finger.
+    """
+    found = [(spice_number(values["w"]), spice_number(values["l"]), int(spice_number(values.get("ng", "1"))))
              for _, nodes, device_model, values in devices
              if device_model == model and nodes[0] == drain and nodes[1] == gate]
-    if len(found) != 1:
-        raise ModelError(f"{len(found)} {model} instances with drain {drain} and gate {gate}, expected 1")
-    return found[0]
+    if not found:
+        raise ModelError(f"no {model} instance with drain {drain} and gate {gate}")
+    return found
 
 
 def isolated(devices, nets, ground):

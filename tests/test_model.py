@@ -118,6 +118,30 @@ def test_group_of_four_fingers_halves_the_sigma():
     assert four == pytest.approx(one / 2)
 
 
+def test_group_vt_sigma_of_split_instances():
+    whole = equations.group_vt_sigma([(4e-6, 1e-6, 4)], COEFFICIENTS)
+    assert whole == pytest.approx(4e-3 / 2)
+    assert equations.group_vt_sigma([(1e-6, 1e-6, 1)] * 4, COEFFICIENTS) == pytest.approx(whole)
+    # the wide half dominates: (3/4 * 4/sqrt(3))^2 + (1/4 * 4)^2 = 3 + 1 mV^2
+    assert equations.group_vt_sigma([(3e-6, 1e-6, 3), (1e-6, 1e-6, 1)], COEFFICIENTS) \
+        == pytest.approx(2e-3)
+    assert equations.group_vt_sigma([(1e-6, 1e-6, 1), (3e-6, 1e-6, 3)], COEFFICIENTS) \
+        == pytest.approx(2e-3)
+
+
+def test_gate_instances_of_a_split_pair():
+    devices = [("XMPA", ["dp", "gp", "sp", "sp"], "sg13_lv_pmos", {"w": "100u", "l": "0.3u", "ng": "20"}),
+               ("XMPB", ["dp", "gp", "sp", "sp"], "sg13_lv_pmos", {"w": "100u", "l": "0.3u", "ng": "20"}),
+               ("XMNA", ["dn", "gn", "sn", "sn"], "sg13_lv_pmos", {"w": "100u", "l": "0.3u", "ng": "20"}),
+               ("XTP", ["sp", "pbias", "vdd", "vdd"], "sg13_lv_pmos", {"w": "90u", "l": "1u", "ng": "20"})]
+    pair = netlist.gate_instances(devices, "sg13_lv_pmos", "dp", "gp")
+    assert [fingers for _, _, fingers in pair] == [20, 20]
+    assert [width for width, _, _ in pair] == pytest.approx([100e-6, 100e-6])
+    assert netlist.gate_instances(devices, "sg13_lv_pmos", "sp", "pbias")[0][:2] == pytest.approx((90e-6, 1e-6))
+    with pytest.raises(ModelError, match="drain dn and gate gp"):
+        netlist.gate_instances(devices, "sg13_lv_pmos", "dn", "gp")
+
+
 def test_step_sigma_of_two_equal_blocks():
     steps = equations.step_sigma_db([1.0, 1.0], [0.01, 0.01])
     assert steps == pytest.approx([20 / math.log(10) * 0.01 / 2])
