@@ -246,8 +246,9 @@ def input_noise(folder, header, cells, ops, pair, core, source_resistance, tempe
         path = _simulate_file(folder, name, text)
         _, _, devices = read_noise_summary(path)
         summaries.append((devices, noise.device_parts(path, devices)))
-    core_groups = noise.classify_core(netlist.subcircuit(cells, "hg_core"))
-    groups = noise.referred_groups(summaries, transconductance, core_groups)
+    block_groups = {"xcore": noise.classify_core(netlist.subcircuit(cells, "hg_core")),
+                    "xpair": noise.classify_pair(netlist.subcircuit(cells, "hg_pair"))}
+    groups = noise.referred_groups(summaries, transconductance, block_groups)
     densities = {group: density for group, (density, _) in groups.items()}
     densities["source"] = noise.source_noise(source_resistance, temperature)
     return {

@@ -53,21 +53,37 @@ def classify_core(devices):
     return groups
 
 
-PAIR_GROUPS = {"xmp": "pair", "xmn": "pair", "xtp": "tails", "xtn": "tails"}
+def classify_pair(devices):
+    """Group of each hg_pair instance by what it connects, for the schematic and the extraction alike."""
+    groups = {}
+    for instance, nodes, model, _ in devices:
+        if not model.startswith("sg13_lv"):
+            groups[instance.lower()] = "other"
+            continue
+        drain, gate = nodes[:2]
+        if drain in ("dp", "dn") and gate in ("gp", "gn"):
+            groups[instance.lower()] = "pair"
+        elif gate == "pbias":
+            groups[instance.lower()] = "tails"
+        else:
+            groups[instance.lower()] = "switches"
+    return groups
 
 
-def device_group(name, core_groups):
-    """Group of a noise device named onoise_<letter>.<instance path>."""
+def device_group(name, block_groups):
+    """Group of a noise device named onoise_<letter>.<instance path>.
+
+    block_groups holds the groups of hg_core's and hg_pair's instances under xcore and xpair.
+    """
     path = name.removeprefix("onoise_").split(".")[1:]
     if len(path) < 2:
         raise ModelError(f"{name} is not a device inside a block")
     block, instance = path[0], path[1]
-    if block == "xpair":
-        return PAIR_GROUPS.get(instance, "switches")
-    if block == "xcore":
-        if instance not in core_groups:
-            raise ModelError(f"{name} is not an instance of hg_core's netlist")
-        return core_groups[instance]
+    if block in ("xpair", "xcore"):
+        groups = block_groups.get(block, {})
+        if instance not in groups:
+            raise ModelError(f"{name} is not an instance of the {block} netlist")
+        return groups[instance]
     if block.startswith("xsel"):
         return "switches"
     if block == "xtrim":
@@ -77,7 +93,7 @@ def device_group(name, core_groups):
     raise ModelError(f"{name} is in no group")
 
 
-def referred_groups(summaries, transconductance, core_groups):
+def referred_groups(summaries, transconductance, block_groups):
     """Input-referred density in V/rtHz of each group, with its flicker part.
 
     Each summary is (devices, flicker) in A/rtHz of the combined diode-node current,
@@ -89,7 +105,7 @@ def referred_groups(summaries, transconductance, core_groups):
     flicker = {}
     for devices, parts in summaries:
         for name, density in devices.items():
-            group = device_group(name, core_groups)
+            group = device_group(name, block_groups)
             total[group] = total.get(group, 0.0) + density ** 2
             flicker[group] = flicker.get(group, 0.0) + parts.get(name, 0.0) ** 2
     return {group: (math.sqrt(power) / transconductance, math.sqrt(flicker[group]) / transconductance)

@@ -8,11 +8,11 @@ from hgmodel.equations import ModelError
 
 
 def _core_groups(cases):
-    return noise.classify_core(netlist.subcircuit(cases / "model_core.spice", "hg_core"))
+    return {"xcore": noise.classify_core(netlist.subcircuit(cases / "model_core.spice", "hg_core"))}
 
 
 def test_core_instances_grouped_by_connection(cases):
-    groups = _core_groups(cases)
+    groups = _core_groups(cases)["xcore"]
     assert groups["x1"] == "diodes"
     assert groups["x3"] == "mirrors" and groups["x4"] == "mirrors"
     assert groups["x6"] == "rl"
@@ -41,8 +41,28 @@ def test_device_outside_the_netlist_fails(cases):
         noise.device_group("onoise_n.xcore.x99.nsg13_lv_nmos", _core_groups(cases))
     with pytest.raises(ModelError):
         noise.device_group("onoise_rsp", _core_groups(cases))
-    assert noise.device_group("onoise_n.xpair.xmp.nsg13_lv_pmos", {}) == "pair"
-    assert noise.device_group("onoise_n.xpair.xtn.nsg13_lv_pmos", {}) == "tails"
+    with pytest.raises(ModelError, match="xpair"):
+        noise.device_group("onoise_n.xpair.xmp.nsg13_lv_pmos", _core_groups(cases))
+
+
+PAIR_DEVICES = [
+    ("XMPA", ["dp", "gp", "sp", "sp"], "sg13_lv_pmos", {}),
+    ("X7", ["dn", "gn", "sn", "sn"], "sg13_lv_pmos", {}),
+    ("XTN", ["sn", "pbias", "vdd", "vdd"], "sg13_lv_pmos", {}),
+    ("X12", ["inp", "calb", "gp", "vss"], "sg13_lv_nmos", {}),
+    ("XIP", ["calb", "cal", "vdd", "vdd"], "sg13_lv_pmos", {}),
+]
+
+
+def test_pair_instances_grouped_by_connection():
+    groups = {"xpair": noise.classify_pair(PAIR_DEVICES)}
+    assert noise.device_group("onoise_n.xpair.xmpa.nsg13_lv_pmos", groups) == "pair"
+    assert noise.device_group("onoise_n.xpair.x7.nsg13_lv_pmos", groups) == "pair"
+    assert noise.device_group("onoise_n.xpair.xtn.nsg13_lv_pmos", groups) == "tails"
+    assert noise.device_group("onoise_n.xpair.x12.nsg13_lv_nmos", groups) == "switches"
+    assert noise.device_group("onoise_n.xpair.xip.nsg13_lv_pmos", groups) == "switches"
+    with pytest.raises(ModelError):
+        noise.device_group("onoise_n.xpair.x99.nsg13_lv_pmos", groups)
 
 
 def test_source_noise_of_fifty_ohm():
