@@ -8,8 +8,7 @@ import pya
 GDS = "build/gds/%s.gds" % cell
 PNG = "doc/%s_layout.png" % cell
 TARGET = "make layout-png"
-WIDTH, HEIGHT = 480, 420
-CAPTION_HEIGHT = 5.0
+WIDTH = 480
 LAYERS = os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp")
 
 view = pya.LayoutView()
@@ -24,10 +23,11 @@ view.set_config("text-visible", "false")
 cellview = view.active_cellview()
 box = cellview.cell.dbbox()
 caption = "%s %.0f x %.0f um, drawn by %s" % (cell, box.width(), box.height(), TARGET)
+caption_height = 0.03 * box.width()
 generator = pya.TextGenerator.default_generator()
-text = generator.text(caption, cellview.layout().dbu, CAPTION_HEIGHT / generator.dheight())
+text = generator.text(caption, cellview.layout().dbu, caption_height / generator.dheight())
 text_box = text.bbox().to_dtype(cellview.layout().dbu)
-shift = pya.DVector(box.center().x - text_box.center().x, box.bottom - 3.0 - text_box.top)
+shift = pya.DVector(box.center().x - text_box.center().x, box.bottom - caption_height / 2 - text_box.top)
 caption_layer = cellview.layout().layer(250, 0)
 cellview.cell.shapes(caption_layer).insert(text.transformed(pya.DTrans(shift).to_itype(cellview.layout().dbu)))
 properties = pya.LayerPropertiesNode()
@@ -37,9 +37,12 @@ properties.frame_color = 0x000000
 properties.dither_pattern = 0
 view.insert_layer(view.end_layers(), properties)
 
-view.zoom_fit()
+# the picture takes the block's shape, caption included, with a small margin
 os.makedirs(os.path.dirname(PNG), exist_ok=True)
-view.save_image(PNG, WIDTH, HEIGHT)
+shown = box + text_box.moved(shift)
+shown = shown.enlarged(0.03 * shown.width(), 0.03 * shown.width())
+height = int(round(WIDTH * shown.height() / shown.width()))
+view.save_image_with_options(PNG, WIDTH, height, 0, 1, 0, shown, False)
 
 # the same note as a PNG text chunk, right after the header
 with open(PNG, "rb") as handle:
