@@ -29,12 +29,13 @@ build/gds/%.gds: layout/%.py
 	mkdir -p build/gds
 	klayout -zz -r $<
 
-# the drawn core's own ac bench on its extraction, at each corner
-extract: build/gds/hg_core.gds
-	signoff extract signoff/hg_core.toml hg_core
-	@for corner in $(subst $(comma),$(space),$(CORNERS)); do \
-	  signoff sim signoff/hg_core.toml ac --corner $$corner || exit 1; \
-	done
+# each drawn block's own bench on its extraction, at each corner
+OWN_BENCH_hg_core := ac
+
+extract: $(GDS)
+	$(foreach block,$(DRAWN),signoff extract signoff/$(block).toml $(block) &&) true
+	$(foreach block,$(DRAWN),$(foreach corner,$(subst $(comma),$(space),$(CORNERS)),\
+	  signoff sim signoff/$(block).toml $(OWN_BENCH_$(block)) --corner $(corner) &&)) true
 
 layout-png: $(PICTURES)
 
