@@ -2,15 +2,19 @@
 
 .subckt hg_pair vdd vss inp inn vicm cal pbias sp sn dp dn
 
-* split tails, 100 uA each
+* split tails, 100 uA each, as two cross-coupled halves
 * 20 fingers of the 4.5/1 bias unit: 10 x the 10 uA reference, L = 1 um for output resistance and flicker
-XTP sp pbias vdd vdd sg13_lv_pmos w=90u l=1u ng=20
-XTN sn pbias vdd vdd sg13_lv_pmos w=90u l=1u ng=20
+XTP1 sp pbias vdd vdd sg13_lv_pmos w=45u l=1u ng=10
+XTP2 sp pbias vdd vdd sg13_lv_pmos w=45u l=1u ng=10
+XTN1 sn pbias vdd vdd sg13_lv_pmos w=45u l=1u ng=10
+XTN2 sn pbias vdd vdd sg13_lv_pmos w=45u l=1u ng=10
 
-* input pair, bodies at their sources
-* 200/0.3 (60 um^2): gm/I near 19.5 /V at 100 uA, so gm*Rd/2 is about 1
-XMP dp gp sp sp sg13_lv_pmos w=200u l=0.3u ng=40
-XMN dn gn sn sn sg13_lv_pmos w=200u l=0.3u ng=40
+* input pair, bodies at their sources, each side as two halves in their own n-wells
+* 200/0.3 a side (60 um^2): gm/I near 19.5 /V at 100 uA, so gm*Rd/2 is about 1
+XMP1 dp gp sp sp sg13_lv_pmos w=100u l=0.3u ng=20
+XMP2 dp gp sp sp sg13_lv_pmos w=100u l=0.3u ng=20
+XMN1 dn gn sn sn sg13_lv_pmos w=100u l=0.3u ng=20
+XMN2 dn gn sn sn sg13_lv_pmos w=100u l=0.3u ng=20
 
 * series input switches, open during calibration
 * 20/0.13: about 60 ohm at vicm, so each adds under 1 nV/rtHz
@@ -25,11 +29,5 @@ XCN gn cal vicm vss sg13_lv_nmos w=2u l=0.13u ng=1
 * cal inverter
 XIP calb cal vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XIN calb cal vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-
-* wire estimates, removed once drawn
-Cw_gp gp vss 10f
-Cw_gn gn vss 10f
-Cw_sp sp vss 15f
-Cw_sn sn vss 15f
 
 .ends hg_pair
