@@ -26,7 +26,7 @@ The schematic follows the drawing: the pair and tails are split into the halves 
 
 ## Results
 
-DRC, LVS, the noise row and the fault come from `signoff run signoff/hg_pair.toml -j 2` on this tree (23 December), which ends SIGNOFF PASS in 25 s of wall time on this 8-core machine. Its longest single noise run, at ff_cold, took about 9 s.
+DRC, LVS, the noise row and the fault come from `signoff run signoff/hg_pair.toml -j 2` on this tree (23 December), which ends SIGNOFF PASS in 22 to 25 s of wall time on this 8-core machine (two runs). Its longest single noise run took 8 to 9 s (ss_cold in one run, ff_cold in the other).
 
 | Check | Result |
 |---|---|
