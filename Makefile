@@ -13,7 +13,7 @@ space := $(subst ,, )
 all: build
 
 # drawn blocks, each from its own layout script
-DRAWN := hg_core
+DRAWN := hg_core hg_pair
 GDS := $(DRAWN:%=build/gds/%.gds)
 PICTURES := $(DRAWN:%=doc/%_layout.png)
 
@@ -31,6 +31,7 @@ build/gds/%.gds: layout/%.py
 
 # each drawn block's own bench on its extraction, at each corner
 OWN_BENCH_hg_core := ac
+OWN_BENCH_hg_pair := noise
 
 extract: $(GDS)
 	$(foreach block,$(DRAWN),signoff extract signoff/$(block).toml $(block) &&) true
