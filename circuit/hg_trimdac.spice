@@ -18,20 +18,76 @@ XSN outn bitb d vss sg13_lv_nmos w=wsw l=0.13u ng=1
 * unit 1.25/4 um, 1.25 fingers of the 4-finger bias diode, 1.56 uA
 * A 1/4 unit spanned four sigma with 0.74 um mirror fingers. The 0.6 um fingers raised the untrimmed
 * offset to 8.1 mV sigma, so the unit grew by a quarter.
-XC0A d0 nbias vss vss sg13_lv_nmos w=1.25u l=4u ng=1
+* Every unit is its own instance, as in the layout's array, so the kit draws its mismatch once a unit.
 
-XC1A d1 nbias vss vss sg13_lv_nmos w=1.25u l=4u ng=1
-XC1B d1 nbias vss vss sg13_lv_nmos w=1.25u l=4u ng=1
+XC0_1 d0 nbias vss vss sg13_lv_nmos w=1.25u l=4u ng=1
 
-XC2A d2 nbias vss vss sg13_lv_nmos w=1.25u l=4u ng=1
-XC2B d2 nbias vss vss sg13_lv_nmos w=1.25u l=4u ng=1
-XC2C d2 nbias vss vss sg13_lv_nmos w=1.25u l=4u ng=1
-XC2D d2 nbias vss vss sg13_lv_nmos w=1.25u l=4u ng=1
+XC1_1 d1 nbias vss vss sg13_lv_nmos w=1.25u l=4u ng=1
+XC1_2 d1 nbias vss vss sg13_lv_nmos w=1.25u l=4u ng=1
 
-* The upper bits are single devices of unit fingers. The carry into the MSB needs about 1% matching, which 32 um2 and more give easily.
-XC3 d3 nbias vss vss sg13_lv_nmos w=10u l=4u ng=8
-XC4 d4 nbias vss vss sg13_lv_nmos w=20u l=4u ng=16
-XC5 d5 nbias vss vss sg13_lv_nmos w=40u l=4u ng=32
+XC2_1 d2 nbias vss vss sg13_lv_nmos w=1.25u l=4u ng=1
+XC2_2 d2 nbias vss vss sg13_lv_nmos w=1.25u l=4u ng=1
+XC2_3 d2 nbias vss vss sg13_lv_nmos w=1.25u l=4u ng=1
+XC2_4 d2 nbias vss vss sg13_lv_nmos w=1.25u l=4u ng=1
+
+XC3_1 d3 nbias vss vss sg13_lv_nmos w=1.25u l=4u ng=1
+XC3_2 d3 nbias vss vss sg13_lv_nmos w=1.25u l=4u ng=1
+XC3_3 d3 nbias vss vss sg13_lv_nmos w=1.25u l=4u ng=1
+XC3_4 d3 nbias vss vss sg13_lv_nmos w=1.25u l=4u ng=1
+XC3_5 d3 nbias vss vss sg13_lv_nmos w=1.25u l=4u ng=1
+XC3_6 d3 nbias vss vss sg13_lv_nmos w=1.25u l=4u ng=1
+XC3_7 d3 nbias vss vss sg13_lv_nmos w=1.25u l=4u ng=1
+XC3_8 d3 nbias vss vss sg13_lv_nmos w=1.25u l=4u ng=1
+
+XC4_1 d4 nbias vss vss sg13_lv_nmos w=1.25u l=4u ng=1
+XC4_2 d4 nbias vss vss sg13_lv_nmos w=1.25u l=4u ng=1
+XC4_3 d4 nbias vss vss sg13_lv_nmos w=1.25u l=4u ng=1
+XC4_4 d4 nbias vss vss sg13_lv_nmos w=1.25u l=4u ng=1
+XC4_5 d4 nbias vss vss sg13_lv_nmos w=1.25u l=4u ng=1
+XC4_6 d4 nbias vss vss sg13_lv_nmos w=1.25u l=4u ng=1
+XC4_7 d4 nbias vss vss sg13_lv_nmos w=1.25u l=4u ng=1
+XC4_8 d4 nbias vss vss sg13_lv_nmos w=1.25u l=4u ng=1
+XC4_9 d4 nbias vss vss sg13_lv_nmos w=1.25u l=4u ng=1
+XC4_10 d4 nbias vss vss sg13_lv_nmos w=1.25u l=4u ng=1
+XC4_11 d4 nbias vss vss sg13_lv_nmos w=1.25u l=4u ng=1
+XC4_12 d4 nbias vss vss sg13_lv_nmos w=1.25u l=4u ng=1
+XC4_13 d4 nbias vss vss sg13_lv_nmos w=1.25u l=4u ng=1
+XC4_14 d4 nbias vss vss sg13_lv_nmos w=1.25u l=4u ng=1
+XC4_15 d4 nbias vss vss sg13_lv_nmos w=1.25u l=4u ng=1
+XC4_16 d4 nbias vss vss sg13_lv_nmos w=1.25u l=4u ng=1
+
+XC5_1 d5 nbias vss vss sg13_lv_nmos w=1.25u l=4u ng=1
+XC5_2 d5 nbias vss vss sg13_lv_nmos w=1.25u l=4u ng=1
+XC5_3 d5 nbias vss vss sg13_lv_nmos w=1.25u l=4u ng=1
+XC5_4 d5 nbias vss vss sg13_lv_nmos w=1.25u l=4u ng=1
+XC5_5 d5 nbias vss vss sg13_lv_nmos w=1.25u l=4u ng=1
+XC5_6 d5 nbias vss vss sg13_lv_nmos w=1.25u l=4u ng=1
+XC5_7 d5 nbias vss vss sg13_lv_nmos w=1.25u l=4u ng=1
+XC5_8 d5 nbias vss vss sg13_lv_nmos w=1.25u l=4u ng=1
+XC5_9 d5 nbias vss vss sg13_lv_nmos w=1.25u l=4u ng=1
+XC5_10 d5 nbias vss vss sg13_lv_nmos w=1.25u l=4u ng=1
+XC5_11 d5 nbias vss vss sg13_lv_nmos w=1.25u l=4u ng=1
+XC5_12 d5 nbias vss vss sg13_lv_nmos w=1.25u l=4u ng=1
+XC5_13 d5 nbias vss vss sg13_lv_nmos w=1.25u l=4u ng=1
+XC5_14 d5 nbias vss vss sg13_lv_nmos w=1.25u l=4u ng=1
+XC5_15 d5 nbias vss vss sg13_lv_nmos w=1.25u l=4u ng=1
+XC5_16 d5 nbias vss vss sg13_lv_nmos w=1.25u l=4u ng=1
+XC5_17 d5 nbias vss vss sg13_lv_nmos w=1.25u l=4u ng=1
+XC5_18 d5 nbias vss vss sg13_lv_nmos w=1.25u l=4u ng=1
+XC5_19 d5 nbias vss vss sg13_lv_nmos w=1.25u l=4u ng=1
+XC5_20 d5 nbias vss vss sg13_lv_nmos w=1.25u l=4u ng=1
+XC5_21 d5 nbias vss vss sg13_lv_nmos w=1.25u l=4u ng=1
+XC5_22 d5 nbias vss vss sg13_lv_nmos w=1.25u l=4u ng=1
+XC5_23 d5 nbias vss vss sg13_lv_nmos w=1.25u l=4u ng=1
+XC5_24 d5 nbias vss vss sg13_lv_nmos w=1.25u l=4u ng=1
+XC5_25 d5 nbias vss vss sg13_lv_nmos w=1.25u l=4u ng=1
+XC5_26 d5 nbias vss vss sg13_lv_nmos w=1.25u l=4u ng=1
+XC5_27 d5 nbias vss vss sg13_lv_nmos w=1.25u l=4u ng=1
+XC5_28 d5 nbias vss vss sg13_lv_nmos w=1.25u l=4u ng=1
+XC5_29 d5 nbias vss vss sg13_lv_nmos w=1.25u l=4u ng=1
+XC5_30 d5 nbias vss vss sg13_lv_nmos w=1.25u l=4u ng=1
+XC5_31 d5 nbias vss vss sg13_lv_nmos w=1.25u l=4u ng=1
+XC5_32 d5 nbias vss vss sg13_lv_nmos w=1.25u l=4u ng=1
 
 * half-unit cell, half the unit width
 XCH dh nbias vss vss sg13_lv_nmos w=0.625u l=4u ng=1
@@ -50,19 +106,75 @@ XSH vdd vss outn outp dh ocal hg_trimdac_steer wsw=0.5u
 * input DAC into the diode nodes, dn (bit 1) or dp, for the offset that scales with the gain code
 * A unit into a diode node moves the output by K*F times its current, so the unit is 0.3/8 um,
 * 0.19 uA: about 1.4 mV a code at 10 dB, the output DAC's step.
-XE0A e0 nbias vss vss sg13_lv_nmos w=0.3u l=8u ng=1
 
-XE1A e1 nbias vss vss sg13_lv_nmos w=0.3u l=8u ng=1
-XE1B e1 nbias vss vss sg13_lv_nmos w=0.3u l=8u ng=1
+XE0_1 e0 nbias vss vss sg13_lv_nmos w=0.3u l=8u ng=1
 
-XE2A e2 nbias vss vss sg13_lv_nmos w=0.3u l=8u ng=1
-XE2B e2 nbias vss vss sg13_lv_nmos w=0.3u l=8u ng=1
-XE2C e2 nbias vss vss sg13_lv_nmos w=0.3u l=8u ng=1
-XE2D e2 nbias vss vss sg13_lv_nmos w=0.3u l=8u ng=1
+XE1_1 e1 nbias vss vss sg13_lv_nmos w=0.3u l=8u ng=1
+XE1_2 e1 nbias vss vss sg13_lv_nmos w=0.3u l=8u ng=1
 
-XE3 e3 nbias vss vss sg13_lv_nmos w=2.4u l=8u ng=8
-XE4 e4 nbias vss vss sg13_lv_nmos w=4.8u l=8u ng=16
-XE5 e5 nbias vss vss sg13_lv_nmos w=9.6u l=8u ng=32
+XE2_1 e2 nbias vss vss sg13_lv_nmos w=0.3u l=8u ng=1
+XE2_2 e2 nbias vss vss sg13_lv_nmos w=0.3u l=8u ng=1
+XE2_3 e2 nbias vss vss sg13_lv_nmos w=0.3u l=8u ng=1
+XE2_4 e2 nbias vss vss sg13_lv_nmos w=0.3u l=8u ng=1
+
+XE3_1 e3 nbias vss vss sg13_lv_nmos w=0.3u l=8u ng=1
+XE3_2 e3 nbias vss vss sg13_lv_nmos w=0.3u l=8u ng=1
+XE3_3 e3 nbias vss vss sg13_lv_nmos w=0.3u l=8u ng=1
+XE3_4 e3 nbias vss vss sg13_lv_nmos w=0.3u l=8u ng=1
+XE3_5 e3 nbias vss vss sg13_lv_nmos w=0.3u l=8u ng=1
+XE3_6 e3 nbias vss vss sg13_lv_nmos w=0.3u l=8u ng=1
+XE3_7 e3 nbias vss vss sg13_lv_nmos w=0.3u l=8u ng=1
+XE3_8 e3 nbias vss vss sg13_lv_nmos w=0.3u l=8u ng=1
+
+XE4_1 e4 nbias vss vss sg13_lv_nmos w=0.3u l=8u ng=1
+XE4_2 e4 nbias vss vss sg13_lv_nmos w=0.3u l=8u ng=1
+XE4_3 e4 nbias vss vss sg13_lv_nmos w=0.3u l=8u ng=1
+XE4_4 e4 nbias vss vss sg13_lv_nmos w=0.3u l=8u ng=1
+XE4_5 e4 nbias vss vss sg13_lv_nmos w=0.3u l=8u ng=1
+XE4_6 e4 nbias vss vss sg13_lv_nmos w=0.3u l=8u ng=1
+XE4_7 e4 nbias vss vss sg13_lv_nmos w=0.3u l=8u ng=1
+XE4_8 e4 nbias vss vss sg13_lv_nmos w=0.3u l=8u ng=1
+XE4_9 e4 nbias vss vss sg13_lv_nmos w=0.3u l=8u ng=1
+XE4_10 e4 nbias vss vss sg13_lv_nmos w=0.3u l=8u ng=1
+XE4_11 e4 nbias vss vss sg13_lv_nmos w=0.3u l=8u ng=1
+XE4_12 e4 nbias vss vss sg13_lv_nmos w=0.3u l=8u ng=1
+XE4_13 e4 nbias vss vss sg13_lv_nmos w=0.3u l=8u ng=1
+XE4_14 e4 nbias vss vss sg13_lv_nmos w=0.3u l=8u ng=1
+XE4_15 e4 nbias vss vss sg13_lv_nmos w=0.3u l=8u ng=1
+XE4_16 e4 nbias vss vss sg13_lv_nmos w=0.3u l=8u ng=1
+
+XE5_1 e5 nbias vss vss sg13_lv_nmos w=0.3u l=8u ng=1
+XE5_2 e5 nbias vss vss sg13_lv_nmos w=0.3u l=8u ng=1
+XE5_3 e5 nbias vss vss sg13_lv_nmos w=0.3u l=8u ng=1
+XE5_4 e5 nbias vss vss sg13_lv_nmos w=0.3u l=8u ng=1
+XE5_5 e5 nbias vss vss sg13_lv_nmos w=0.3u l=8u ng=1
+XE5_6 e5 nbias vss vss sg13_lv_nmos w=0.3u l=8u ng=1
+XE5_7 e5 nbias vss vss sg13_lv_nmos w=0.3u l=8u ng=1
+XE5_8 e5 nbias vss vss sg13_lv_nmos w=0.3u l=8u ng=1
+XE5_9 e5 nbias vss vss sg13_lv_nmos w=0.3u l=8u ng=1
+XE5_10 e5 nbias vss vss sg13_lv_nmos w=0.3u l=8u ng=1
+XE5_11 e5 nbias vss vss sg13_lv_nmos w=0.3u l=8u ng=1
+XE5_12 e5 nbias vss vss sg13_lv_nmos w=0.3u l=8u ng=1
+XE5_13 e5 nbias vss vss sg13_lv_nmos w=0.3u l=8u ng=1
+XE5_14 e5 nbias vss vss sg13_lv_nmos w=0.3u l=8u ng=1
+XE5_15 e5 nbias vss vss sg13_lv_nmos w=0.3u l=8u ng=1
+XE5_16 e5 nbias vss vss sg13_lv_nmos w=0.3u l=8u ng=1
+XE5_17 e5 nbias vss vss sg13_lv_nmos w=0.3u l=8u ng=1
+XE5_18 e5 nbias vss vss sg13_lv_nmos w=0.3u l=8u ng=1
+XE5_19 e5 nbias vss vss sg13_lv_nmos w=0.3u l=8u ng=1
+XE5_20 e5 nbias vss vss sg13_lv_nmos w=0.3u l=8u ng=1
+XE5_21 e5 nbias vss vss sg13_lv_nmos w=0.3u l=8u ng=1
+XE5_22 e5 nbias vss vss sg13_lv_nmos w=0.3u l=8u ng=1
+XE5_23 e5 nbias vss vss sg13_lv_nmos w=0.3u l=8u ng=1
+XE5_24 e5 nbias vss vss sg13_lv_nmos w=0.3u l=8u ng=1
+XE5_25 e5 nbias vss vss sg13_lv_nmos w=0.3u l=8u ng=1
+XE5_26 e5 nbias vss vss sg13_lv_nmos w=0.3u l=8u ng=1
+XE5_27 e5 nbias vss vss sg13_lv_nmos w=0.3u l=8u ng=1
+XE5_28 e5 nbias vss vss sg13_lv_nmos w=0.3u l=8u ng=1
+XE5_29 e5 nbias vss vss sg13_lv_nmos w=0.3u l=8u ng=1
+XE5_30 e5 nbias vss vss sg13_lv_nmos w=0.3u l=8u ng=1
+XE5_31 e5 nbias vss vss sg13_lv_nmos w=0.3u l=8u ng=1
+XE5_32 e5 nbias vss vss sg13_lv_nmos w=0.3u l=8u ng=1
 
 * half-unit cell, at the kit's least width
 XEH eh nbias vss vss sg13_lv_nmos w=0.15u l=8u ng=1
@@ -76,12 +188,5 @@ XU4 vdd vss dn dp e4 i4 hg_trimdac_steer wsw=0.3u
 XU5 vdd vss dn dp e5 i5 hg_trimdac_steer wsw=0.3u
 * moves to dn when done rises
 XUH vdd vss dn dp eh done hg_trimdac_steer wsw=0.3u
-
-* wire estimates, removed once drawn
-Cw_outp outp vss 20f
-Cw_outn outn vss 20f
-Cw_dp dp vss 10f
-Cw_dn dn vss 10f
-Cw_nbias nbias vss 10f
 
 .ends hg_trimdac
