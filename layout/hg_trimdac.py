@@ -160,8 +160,8 @@ def draw_dac(half, spec):
                 width, shift = unit_w, 0.0
             half.pcell("nmos", {"w": um(width), "l": um(unit_l), "ng": 1}, x + shift, u)
             if kind in spec["mixed"]:
-                # own drain to its net's lane over the gate
-                lane = x + poly[0] + 0.6 + 0.6 * lane_of[net]
+                # own drain to its net's lane, the lanes kept near the drains
+                lane = x + poly[1] - 0.6 - 0.6 * lane_of[net]
                 middle = u + round(max(width, 0.3) / 2 / 0.005) * 0.005
                 half.hline("m1", lane - 0.2, x + drain_x + shift + 0.08, middle, 0.16)
                 half.via(lane, middle, "m1", "m2")
@@ -280,7 +280,7 @@ INPUT_DAC = {
               "right": ["e1", "e3", "e2", "e3", "eh", "e3", "e2", "e3"]},
     "lanes": {"e3": 0, "e2": 1, "e1": 2, "e0": 3, "eh": 3},
     "tracks": ["e5", "e4", "e3", "e2", "e1", "e0", "eh"],
-    "steer": [("e5", 0.3, "i5", False), ("e3", 0.3, "i3", False), ("e1", 0.3, "i1", False), ("eh", 0.3, "done", False),
+    "steer": [("e5", 0.3, "i5", False), ("e1", 0.3, "i1", False), ("e3", 0.3, "i3", False), ("eh", 0.3, "done", False),
               ("e0", 0.3, "i0", False), ("e2", 0.3, "i2", False), ("e4", 0.3, "i4", False)],
     "buses": {"a": "dn", "b": "dp"},
 }
