@@ -100,7 +100,24 @@ NBIAS_X = -45.6
 END_BAR_X = 46.9
 
 
+def check_centroids(spec):
+    # every bit has its count, and every bit of two units or more sits on the array's centre
+    slots = {}
+    columns = spec["columns"]
+    for index, kind in enumerate(columns):
+        nets = spec["mixed"].get(kind, [kind] * spec["rows"])
+        for row, net in enumerate(nets):
+            slots.setdefault(net, []).append((index - (len(columns) - 1) / 2.0, row - (spec["rows"] - 1) / 2.0))
+    for net, places in slots.items():
+        wanted = 1 if net == spec["half_net"] else 2 ** int(net[1:])
+        x = sum(place[0] for place in places) / len(places)
+        y = sum(place[1] for place in places) / len(places)
+        if len(places) != wanted or (wanted > 1 and (abs(x) > 1e-9 or abs(y) > 1e-9)):
+            raise ValueError("%s: %d units, centroid %.2f, %.2f slots off centre" % (net, len(places), x, y))
+
+
 def draw_dac(half, spec):
+    check_centroids(spec)
     unit_w, unit_l = spec["unit"]
     rows, pitch_y, pitch_x = spec["rows"], spec["pitch_y"], spec["pitch_x"]
     pattern = spec["columns"]
@@ -129,7 +146,8 @@ def draw_dac(half, spec):
         low, high = track_span.get(net, (x, x))
         track_span[net] = (min(low, x), max(high, x))
 
-    # dummy columns at both ends, each one device of the column's height, all terminals on vss
+    # Dummy columns at both ends, each one device of the column's height with all terminals on vss.
+    # One device a column rather than one a slot, because every extracted device is simulated.
     dummy_w = (rows - 1) * pitch_y + unit_w
     for c in (0, columns - 1):
         x = column_x(c)

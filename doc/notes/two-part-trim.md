@@ -53,3 +53,5 @@ The figures are from `signoff run signoff/hammock_gain.toml` on the merged tree 
 | codes after the calibration transient | cal | 31 and 32 at every corner |
 
 The review's runs on the previous circuit (an ideal sign search at 10 dB, then an operating point at each code) gave up to 8.2 mV at code 0 in 20 samples. Now the offset hardly changes with the code, because what is left reaches every code alike: the latch's own threshold, the decision noise and the half-code quantisation. In sample 10, four of the twelve decisions went against the sign of the DC output at the latch (noise current included), and 3.9 mV were left at 10 dB before the input half cell moved.
+
+With both DACs drawn and extracted (every other block a schematic), `signoff run signoff/hg_trimdac.toml -j 2` (23 December, SIGNOFF PASS) gives the untrimmed offset over the output DAC's half range at 0.149 sigma in 30 samples at typ, against its limit of 0.25, and the schematic gives 0.141 on the same bench (`--schematic`). The output DAC spans 89.1 mV in steps of 1.41 mV at typ there. The design note on the drawn trim DACs gives the layout and its figures.
