@@ -40,7 +40,7 @@ The schematic was split to match: every unit of both DACs is its own instance (w
 
 ## Results
 
-DRC, LVS and the row come from `signoff run signoff/hg_trimdac.toml -j 2` on this tree (23 December, 23:37 to 23:38 UTC), which ended SIGNOFF PASS in 56 s of wall time on this 8-core machine. Its longest single bench run was one mismatch sample of the trim bench, about 8 s of one core by the run folder's file times.
+DRC, LVS and the row come from `signoff run signoff/hg_trimdac.toml -j 2` on this tree (23 December, 23:45 to 23:46 UTC), which ended SIGNOFF PASS in 72 s of wall time on this 8-core machine, shared with other work (56 s in an earlier run on the same GDS). Its longest single bench run was one mismatch sample of the trim bench, about 10 s of one core by the run folder's file times.
 
 | Check | Result |
 |---|---|
@@ -59,7 +59,7 @@ In lvs, signoff reads hg_trimdac_steer from the cell's own schematic file, flatt
 | output DAC's half range, nominal | 44.54 mV | 44.54 mV |
 | offset at trim code 0, 32 and 63, nominal | 44.03, -1.23, -45.04 mV | 44.03, -1.23, -45.04 mV |
 
-The extracted row is from the sign-off run above and again from `signoff sim signoff/hg_trimdac.toml trim --corner typ -j 2` (23:40 UTC, 0.1486). The schematic's is from `signoff sim signoff/hg_trimdac.toml trim --corner typ --schematic -j 2` (23:25 UTC). The nominal figures are from the same commands with `--samples 0`, and they agree to every printed digit because the extraction adds only capacitance. So the DAC spans 89.08 mV in steps of 1.414 mV at typical. In this configuration hg_core and the other blocks are schematics, so these figures differ from the whole amplifier's configuration, where the core is extracted. The trim bench does not move the input DAC, so it prints no input step.
+The extracted row is from the sign-off run above (0.1486) and again from `signoff sim signoff/hg_trimdac.toml trim --corner typ -j 2` (23:40 UTC, 0.1486). The schematic's is from `signoff sim signoff/hg_trimdac.toml trim --corner typ --schematic -j 2` (23:25 UTC). The nominal figures are from the same commands with `--samples 0`, and they agree to every printed digit because the extraction adds only capacitance. So the DAC spans 89.08 mV in steps of 1.414 mV at typical. In this configuration hg_core and the other blocks are schematics, so these figures differ from the whole amplifier's configuration, where the core is extracted. The trim bench does not move the input DAC, so it prints no input step.
 
 The capacitances below were summed over the capacitors on each net of `build/extracted/hg_trimdac.spice`, as written by `signoff extract signoff/hg_trimdac.toml hg_trimdac` from the same GDS, with a few lines of Python that the project does not keep. The total includes coupling to other nets, and the device junctions are not in it (they are in the devices' ad and as).
 
