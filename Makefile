@@ -13,7 +13,7 @@ space := $(subst ,, )
 all: build
 
 # drawn blocks, each from its own layout script
-DRAWN := hg_core hg_pair
+DRAWN := hg_core hg_pair hg_trimdac
 GDS := $(DRAWN:%=build/gds/%.gds)
 PICTURES := $(DRAWN:%=doc/%_layout.png)
 
@@ -25,13 +25,17 @@ build/hg_cal.vvp: rtl/hg_cal.sv
 
 layout: $(GDS)
 
+# A script that stops on one of its own checks must not leave the last GDS behind.
 build/gds/%.gds: layout/%.py
 	mkdir -p build/gds
+	rm -f $@
 	klayout -zz -r $<
+	test -f $@
 
 # each drawn block's own bench on its extraction, at each corner
 OWN_BENCH_hg_core := ac
 OWN_BENCH_hg_pair := noise
+OWN_BENCH_hg_trimdac := trim
 
 extract: $(GDS)
 	$(foreach block,$(DRAWN),signoff extract signoff/$(block).toml $(block) &&) true
