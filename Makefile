@@ -15,9 +15,10 @@ all: build
 # drawn blocks, each from its own layout script
 DRAWN := hg_core hg_pair hg_trimdac
 GDS := $(DRAWN:%=build/gds/%.gds)
+SIM_NETLISTS := $(DRAWN:%=build/extracted/%.sim.spice)
 PICTURES := $(DRAWN:%=doc/%_layout.png)
 
-build: build/hg_cal.vvp $(GDS)
+build: build/hg_cal.vvp $(GDS) $(SIM_NETLISTS)
 
 build/hg_cal.vvp: rtl/hg_cal.sv
 	mkdir -p build
@@ -32,13 +33,22 @@ build/gds/%.gds: layout/%.py
 	klayout -zz -r $<
 	test -f $@
 
+# Magic's extraction through the block's own configuration, then the netlist that the whole
+# circuit simulates, without the devices tied to one net
+build/extracted/%.spice: build/gds/%.gds circuit/%.spice signoff/%.toml
+	signoff extract signoff/$*.toml $*
+
+build/extracted/%.sim.spice: build/extracted/%.spice tools/sim_netlist.py
+	$(PYTHON) tools/sim_netlist.py $< $@
+
+.SECONDARY: $(DRAWN:%=build/extracted/%.spice)
+
 # each drawn block's own bench on its extraction, at each corner
 OWN_BENCH_hg_core := ac
 OWN_BENCH_hg_pair := noise
 OWN_BENCH_hg_trimdac := trim
 
-extract: $(GDS)
-	$(foreach block,$(DRAWN),signoff extract signoff/$(block).toml $(block) &&) true
+extract: $(SIM_NETLISTS)
 	$(foreach block,$(DRAWN),$(foreach corner,$(subst $(comma),$(space),$(CORNERS)),\
 	  signoff sim signoff/$(block).toml $(OWN_BENCH_$(block)) --corner $(corner) &&)) true
 
