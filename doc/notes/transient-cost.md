@@ -45,3 +45,9 @@ The whole run is the longest single run at 6.6 minutes, most of it the calibrati
 
 `bash .ci/run` on a clean clone (commit 6ba9301, empty HOME) took 14 min 36 s and passed: pytest, then both configurations side by side, hammock_gain with 674 s for the rows and 185 s for the faults. Its longest bench runs were the calibration transient at 5.6 minutes of one core and the whole run at 5.5 minutes. A clean-clone run an hour earlier, with the configurations one after the other and the whole run's clock still running, took 17 min 36 s, and every bench in it ran about a third slower than in the sign-off run alone, so this machine's speed varies by that much. The 15 minutes that CI should keep here is therefore held with little margin. What is left is mostly the calibration transients (four corners at about 5 minutes each), the search's 20 samples and the latch's 20 bisections.
 
+
+## Devices tied to one net
+
+Magic extracts every dummy finger as a transistor, and ngspice evaluates each one at every Newton iteration although all four of its terminals sit on one net, so it carries no current and no charge in any analysis. The drawn core has 234 of them (the dummy rows at the top and bottom of the array, the row ends and the spare slots), the pair 16 and the trim DACs 4. On a copy of the calibration transient at ss_hot with only the core extracted, leaving the core's 234 out of the netlist took the run from 269 s to 200 s, with the same done time (655.262 ns), the same codes and the same offset (0.322241 mV). The two copies ran side by side on this machine.
+
+The whole circuit therefore simulates each drawn block from its own extraction less these devices. `make build` runs `signoff extract` through the block's own configuration, which writes `build/extracted/CELL.spice` from Magic, and `tools/sim_netlist.py` writes `build/extracted/CELL.sim.spice` from it without the instances whose nets are all one net. `signoff/hammock_gain.toml` names that file as each drawn cell's `extracted` netlist, so signoff matches it against the schematic before it simulates it, and heads it "extracted by the project". Each block's own configuration still simulates Magic's netlist as it stands. With the core, the pair and the trim DACs extracted this way, the calibration transient at ss_hot took 4 min 15 s and the whole run at typ 4 min 52 s (`signoff sim signoff/hammock_gain.toml cal --corner ss_hot` and `... run --corner typ`, side by side, 24 December). With the pair extracted and every dummy still in, the same two took up to 5.3 and 6.4 minutes in a sign-off run with four jobs.
