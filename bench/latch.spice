@@ -80,6 +80,8 @@ let hysteresis = after_high - after_low
 echo "threshold_after_high_mv = $&after_high"
 echo "threshold_after_low_mv = $&after_low"
 echo "offset_mv = $&offset"
+let offset_abs = abs(offset)
 echo "hysteresis_mv = $&hysteresis"
+echo "offset_abs_mv = $&offset_abs"
 .endc
 .end

@@ -77,14 +77,4 @@ XR2N qb q vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XOP cmp qb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XON cmp qb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
-* wire estimates, removed once drawn
-Cw_inp outp vss 15f
-Cw_inn outn vss 15f
-Cw_dp dp vss 3f
-Cw_dn dn vss 3f
-Cw_lp lp vss 2f
-Cw_ln ln vss 2f
-Cw_clkb clkb vss 5f
-Cw_cmp cmp vss 10f
-
 .ends hg_latch
