@@ -142,7 +142,7 @@ def tap_column(kind, x, y1, y2):
     top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(0, False, x - across / 2, y1)))
 
 
-def twist(y_left, y_right, own_reach, other_reach, reach=0.75):
+def twist(y_left, y_right, own_reach, other_reach, reach=0.75, spur=0.0):
     """Two tracks that swap rows at the axis, so each half is the other's mirror image.
 
     The left net on y_left crosses in Metal2 through a jog on the axis and ends other_reach
@@ -161,6 +161,12 @@ def twist(y_left, y_right, own_reach, other_reach, reach=0.75):
     vline("m3", -reach, min(y_right, middle) - 0.15, max(y_right, middle) + 0.15, 0.2)
     hline("m3", -reach - 0.1, reach + 0.1, middle, 0.2)
     vline("m3", reach, min(y_left, middle) - 0.15, max(y_left, middle) + 0.15, 0.2)
+    # The hopping net's Metal3 and vias carry more than the jog, so the jogging net gets a
+    # short Metal2 spur on each side, its length balanced against the extraction.
+    if spur > 0:
+        for side, y in ((-1, y_left), (1, y_right)):
+            away = -1 if middle > y else 1
+            vline("m2", side * (reach + 0.5), min(y, y + away * spur), max(y, y + away * spur), TRACK_W)
 
 
 def own(side, stem):
@@ -178,9 +184,9 @@ SWITCH_W, LOGIC_L = 1.0, 0.13
 
 # Vertical plan, y = 0 at the bottom of the input pair's activ
 PAIR_Y = 0.0
-GATE_OWN_Y, GATE_OTHER_Y, TAIL_Y = 9.0, 9.6, 10.2
-CLOCK_Y = 12.2
-VDD_Y = 13.2
+GATE_OWN_Y, GATE_OTHER_Y, SHIELD_Y, TAIL_Y = 9.0, 9.6, 10.2, 10.8
+CLOCK_Y = 12.8
+VDD_Y = 13.8
 DRAIN_OWN_Y, DRAIN_OTHER_Y = -1.6, -1.0
 REGEN_P_Y = -3.6
 REGEN_OWN_Y, REGEN_OTHER_Y = -4.6, -5.2
@@ -188,15 +194,15 @@ REGEN_N_TOP = -6.2
 VSS_Y = -8.2
 BUFFER_VDD_Y = -2.2
 RESET_VIA_Y = -7.2
-TAIL_DEVICE_Y = 10.8
-LOGIC_P_TOP = 16.8
-LOGIC_N_BOTTOM = 18.7
-LOGIC_GAP_Y = 17.75
-P_TRACK_Y = 14.3
-P_BAR_Y = 15.45
-N_BAR_Y = 20.05
-N_TRACK_Y = 21.2
-VSS_TOP_Y = 22.0
+TAIL_DEVICE_Y = 11.4
+LOGIC_P_TOP = 17.4
+LOGIC_N_BOTTOM = 19.3
+LOGIC_GAP_Y = 18.35
+P_TRACK_Y = 14.9
+P_BAR_Y = 16.05
+N_BAR_Y = 20.65
+N_TRACK_Y = 21.8
+VSS_TOP_Y = 22.6
 NOR_N_BOTTOM = -10.2
 NOR_P_TOP = -12.5
 NOR_GATE_OWN_Y, NOR_GATE_OTHER_Y = -11.1, -11.6
@@ -208,6 +214,9 @@ NOR_INPUT_SLOT, NOR_CROSS_SLOT, NOR_OUTPUT_SLOT = 11.0, 9.0, 13.0
 NOR_OUTPUT_RUN = 10.4
 
 # Columns, as distance of the inner activ edge from the axis
+# twist balance spurs, from the extraction
+DRAIN_SPUR, REGEN_SPUR = 0.35, 0.2
+
 PAIR_PITCH = 2.0
 ROW_PITCH = 2.2
 CENTRE = 1.0
@@ -263,8 +272,12 @@ twist(GATE_OWN_Y, GATE_OTHER_Y, track_end, track_end)
 label("m2", "outp", -track_end + 0.2, GATE_OWN_Y)
 label("m2", "outn", track_end - 0.2, GATE_OWN_Y)
 hline("m2", -track_end - 0.2, track_end + 0.2, TAIL_Y)
+# vdd shield between the inputs and the tail, which swings by most of the supply at every decision
+hline("m2", -(pair_slot(5) + 0.65), pair_slot(5) + 0.65, SHIELD_Y)
+for side in SIDES:
+    via(side * (pair_slot(5) + 0.5), SHIELD_Y, "m1", "m2", pads=())
 drain_reach = SWITCH_X + 0.3
-twist(DRAIN_OWN_Y, DRAIN_OTHER_Y, drain_reach, pair_slot(2) + 0.4)
+twist(DRAIN_OWN_Y, DRAIN_OTHER_Y, drain_reach, pair_slot(2) + 0.4, spur=DRAIN_SPUR)
 
 # dummies and the pair's well tie, all on vdd
 for side in SIDES:
@@ -342,7 +355,7 @@ for side in SIDES:
     via(low_x, CLOCK_Y, "m2", "m3", pads=())
     tap_column("ptap1", side * VSS_BAR, REGEN_P_Y - 0.4, REGEN_P_Y + 1.4)
 
-twist(REGEN_OWN_Y, REGEN_OTHER_Y, SWITCH_X + 0.3, row_slot(3) + 0.97)
+twist(REGEN_OWN_Y, REGEN_OTHER_Y, SWITCH_X + 0.3, row_slot(3) + 0.97, spur=REGEN_SPUR)
 
 
 # Tail: one finger turned on its side at the axis, so its drain and source strips and its two
