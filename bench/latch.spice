@@ -32,38 +32,78 @@ Xflop decision decisionb clkn cmp vddd vddd 0 sg13g2_dfrbp_1
 .control
 set num_threads=1
 
-* 11 halvings of 16 mV leave 8 uV, once after a high and once after a low decision
+* A search halves its window down to one cell of 16 mV / 2048 (7.8 uV). The threshold after a
+* high decision is searched over all of +-8 mV in 11 halvings. The one after a low decision lies
+* within a few cells of it, so its search starts on the 16 cells around it, on the same grid, and
+* falls back to the whole range when that window does not hold it. That saves 7 of 22 transients.
+set cell = 7.8125u
 foreach previous 20m -20m
-  set low = -8m
-  set high = 8m
-  set lowmoved = 0
-  set highmoved = 0
-  repeat 11
-    let middle = ($low + $high)/2
-    alterparam vin = $&middle
-    alterparam vpre = $previous
-    reset
-    tran 50p 32n
-    meas tran vtop find v(vdd) at=32n
-    meas tran vfirst find v(decision) at=12n
-    meas tran vlast find v(decision) at=32n
-    let first = vfirst gt vtop/2
-    let wanted = $previous gt 0
-    if first ne wanted
-      echo "latch: the decision before the trial came out wrong"
-      quit 1
+  if $previous gt 0
+    set low = -8m
+    set high = 8m
+    set halvings = 11
+    set narrow = 0
+  else
+    let index = floor(($afterhigh + 8m)/$cell) - 8
+    if index lt 0
+      let index = 0
     end
-    if vlast gt vtop/2
-      set high = "$&middle"
-      set highmoved = 1
-    else
-      set low = "$&middle"
-      set lowmoved = 1
+    if index gt 2032
+      let index = 2032
     end
+    let start = -8m + index*$cell
+    let stop = start + 16*$cell
+    set low = "$&start"
+    set high = "$&stop"
+    set halvings = 4
+    set narrow = 1
   end
-  if $lowmoved eq 0 or $highmoved eq 0
-    echo "latch: threshold outside the bisection range of +-8 mV"
-    quit 1
+  set found = 0
+  repeat 2
+    if $found eq 0
+      set lowmoved = 0
+      set highmoved = 0
+      set step = 0
+      repeat 11
+        if $step lt $halvings
+          let middle = ($low + $high)/2
+          alterparam vin = $&middle
+          alterparam vpre = $previous
+          reset
+          tran 50p 32n
+          meas tran vtop find v(vdd) at=32n
+          meas tran vfirst find v(decision) at=12n
+          meas tran vlast find v(decision) at=32n
+          let first = vfirst gt vtop/2
+          let wanted = $previous gt 0
+          if first ne wanted
+            echo "latch: the decision before the trial came out wrong"
+            quit 1
+          end
+          if vlast gt vtop/2
+            set high = "$&middle"
+            set highmoved = 1
+          else
+            set low = "$&middle"
+            set lowmoved = 1
+          end
+          let next = $step + 1
+          set step = "$&next"
+        end
+      end
+      if $lowmoved eq 1 and $highmoved eq 1
+        set found = 1
+      else
+        if $narrow eq 0
+          echo "latch: threshold outside the bisection range of +-8 mV"
+          quit 1
+        end
+        set low = -8m
+        set high = 8m
+        set halvings = 11
+        set narrow = 0
+      end
+    end
   end
   let threshold = ($low + $high)/2
   if $previous gt 0

@@ -12,7 +12,7 @@ layout.technology_name = "sg13g2"
 top = layout.create_cell("hg_latch")
 
 LAYERS = {
-    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0),
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
     "m1": (8, 0), "v1": (19, 0), "m2": (10, 0), "v2": (29, 0), "m3": (30, 0),
 }
 layer = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
@@ -189,11 +189,11 @@ CLOCK_Y = 12.8
 VDD_Y = 13.8
 DRAIN_OWN_Y, DRAIN_OTHER_Y = -1.6, -1.0
 REGEN_P_Y = -3.6
-REGEN_OWN_Y, REGEN_OTHER_Y = -4.6, -5.2
-REGEN_N_TOP = -6.2
-VSS_Y = -8.2
+REGEN_OWN_Y, REGEN_OTHER_Y = -4.6, -5.6
+REGEN_N_TOP = -6.6
+VSS_Y = -8.6
 BUFFER_VDD_Y = -2.2
-RESET_VIA_Y = -7.2
+RESET_VIA_Y = -7.6
 TAIL_DEVICE_Y = 11.4
 LOGIC_P_TOP = 17.4
 LOGIC_N_BOTTOM = 19.3
@@ -203,13 +203,13 @@ P_BAR_Y = 16.05
 N_BAR_Y = 20.65
 N_TRACK_Y = 21.8
 VSS_TOP_Y = 22.6
-NOR_N_BOTTOM = -10.2
-NOR_P_TOP = -12.5
-NOR_GATE_OWN_Y, NOR_GATE_OTHER_Y = -11.1, -11.6
-NOR_N_BAR_Y = -9.35
-NOR_P_BAR_Y = -13.85
-NOR_P_TRACK_Y = -14.5
-VDD_BOTTOM_Y = -15.4
+NOR_N_BOTTOM = -10.6
+NOR_P_TOP = -12.9
+NOR_GATE_OWN_Y, NOR_GATE_OTHER_Y = -11.5, -12.0
+NOR_N_BAR_Y = -9.75
+NOR_P_BAR_Y = -14.25
+NOR_P_TRACK_Y = -14.9
+VDD_BOTTOM_Y = -15.8
 NOR_INPUT_SLOT, NOR_CROSS_SLOT, NOR_OUTPUT_SLOT = 11.0, 9.0, 13.0
 NOR_OUTPUT_RUN = 10.4
 
@@ -294,25 +294,34 @@ for side in SIDES:
 
 
 # Regenerating pairs: each slot is one cross-coupled inverter finger, PMOS over NMOS, its gate on
-# the other side's node and its drain on its own. The first buffer takes slot 4 and the second slot 5.
+# the other side's node and its drain on its own. Odd slots are flipped, so drains face drains and
+# gates face gates across the slot boundaries, and each gate pad sits over its source end, away
+# from the drain. This keeps the lp to ln coupling down, which the regeneration sees twice.
 OUTWARD_PAD = 0.225
 for side in SIDES:
     for k in range(4):
-        upper = half_mos("pmos", REGEN_P_W, REGEN_P_L, side, row_slot(k), REGEN_P_Y)
+        flip = k % 2 == 1
+        # a flipped PMOS moves out by the width difference, so both drains stay on one line
+        shift = REGEN_N_L - REGEN_P_L if flip else 0.0
+        upper = half_mos("pmos", REGEN_P_W, REGEN_P_L, side, row_slot(k) + shift, REGEN_P_Y)
         lower = half_mos("nmos", REGEN_N_W, REGEN_N_L, side, row_slot(k), REGEN_N_TOP - REGEN_N_W)
-        drain = inner(upper, side)
+        pick = outer if flip else inner
+        away = inner if flip else outer
+        drain = pick(upper, side)
         vline("m1", drain, REGEN_N_TOP, REGEN_P_Y)
         strip_via(drain, REGEN_OWN_Y)
-        source = outer(upper, side)
-        vline("m1", source, REGEN_P_Y + REGEN_P_W, DRAIN_OWN_Y + 0.1)
-        strip_via(source, DRAIN_OWN_Y)
-        vline("m1", outer(lower, side), VSS_Y, REGEN_N_TOP - REGEN_N_W)
-        upper_x, upper_y = upper.gate_pad(upper.gates[0], "bottom")
-        lower_x, lower_y = lower.gate_pad(lower.gates[0], "top")
+        vline("m1", away(upper, side), REGEN_P_Y + REGEN_P_W, DRAIN_OWN_Y + 0.1)
+        strip_via(away(upper, side), DRAIN_OWN_Y)
+        vline("m1", away(lower, side), VSS_Y, REGEN_N_TOP - REGEN_N_W)
+        towards = -side if flip else side
+        upper_x, upper_y = upper.gate_pad(upper.gates[0], "bottom", towards * 0.37)
+        lower_x, lower_y = lower.gate_pad(lower.gates[0], "top", towards * 0.49)
         vline("m1", upper_x, REGEN_OTHER_Y, upper_y, 0.26)
         vline("m1", lower_x, lower_y, REGEN_OTHER_Y, 0.26)
         hline("m1", min(upper_x, lower_x) - 0.13, max(upper_x, lower_x) + 0.13, REGEN_OTHER_Y, 0.3)
         via(snap((upper_x + lower_x) / 2), REGEN_OTHER_Y, "m1", "m2", pads=())
+    # one pSD over the row, since a flipped PMOS comes too close to its neighbour's implant edge
+    rect("psd", side * (row_slot(0) - 0.18), REGEN_P_Y - 0.3, side * (row_slot(5) + 0.99), REGEN_P_Y + REGEN_P_W + 0.3)
 
     # buffers: gate pads moved outwards, so the drains can meet straight across the channel
     buffers = []
