@@ -19,14 +19,14 @@ XT tail clkb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 * Every matched device is four instances, one per layout finger, because the kit draws its
 * length and width mismatch once per instance and would otherwise miss the averaging.
 * input pair, 20 um2 a side for 0.7 mV of V_T mismatch at about 0.24 pF of input capacitance
-XIPA dp outp tail vdd sg13_lv_pmos w=8u l=0.625u ng=1
-XIPB dp outp tail vdd sg13_lv_pmos w=8u l=0.625u ng=1
-XIPC dp outp tail vdd sg13_lv_pmos w=8u l=0.625u ng=1
-XIPD dp outp tail vdd sg13_lv_pmos w=8u l=0.625u ng=1
-XINA dn outn tail vdd sg13_lv_pmos w=8u l=0.625u ng=1
-XINB dn outn tail vdd sg13_lv_pmos w=8u l=0.625u ng=1
-XINC dn outn tail vdd sg13_lv_pmos w=8u l=0.625u ng=1
-XIND dn outn tail vdd sg13_lv_pmos w=8u l=0.625u ng=1
+XIPA dp outp tail vdd sg13_lv_pmos w=12u l=0.625u ng=1
+XIPB dp outp tail vdd sg13_lv_pmos w=12u l=0.625u ng=1
+XIPC dp outp tail vdd sg13_lv_pmos w=12u l=0.625u ng=1
+XIPD dp outp tail vdd sg13_lv_pmos w=12u l=0.625u ng=1
+XINA dn outn tail vdd sg13_lv_pmos w=12u l=0.625u ng=1
+XINB dn outn tail vdd sg13_lv_pmos w=12u l=0.625u ng=1
+XINC dn outn tail vdd sg13_lv_pmos w=12u l=0.625u ng=1
+XIND dn outn tail vdd sg13_lv_pmos w=12u l=0.625u ng=1
 
 * regenerating pairs, long enough that the kit's length mismatch stays small, narrow to keep lp and ln fast
 XRPA lp ln dp vdd sg13_lv_pmos w=1u l=0.5u ng=1

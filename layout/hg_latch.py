@@ -177,7 +177,7 @@ def own(side, stem):
 SIDES = (-1, 1)
 
 # Sizes from circuit/hg_latch.spice
-PAIR_W, PAIR_L = 8.0, 0.625
+PAIR_W, PAIR_L = 12.0, 0.625
 REGEN_P_W, REGEN_P_L = 1.0, 0.5
 REGEN_N_W, REGEN_N_L = 1.0, 1.0
 SWITCH_W, LOGIC_L = 1.0, 0.13
