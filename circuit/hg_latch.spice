@@ -18,7 +18,8 @@ XT tail clkb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * Every matched device is four instances, one per layout finger, because the kit draws its
 * length and width mismatch once per instance and would otherwise miss the averaging.
-* input pair, 20 um2 a side for 0.7 mV of V_T mismatch at about 0.24 pF of input capacitance
+* input pair, 30 um2 a side for 0.57 mV of V_T mismatch at about 0.36 pF of input capacitance;
+* with 8 um fingers the drawn latch read 1.11 to 1.21 mV sigma over 20 samples against 1.0 mV
 XIPA dp outp tail vdd sg13_lv_pmos w=12u l=0.625u ng=1
 XIPB dp outp tail vdd sg13_lv_pmos w=12u l=0.625u ng=1
 XIPC dp outp tail vdd sg13_lv_pmos w=12u l=0.625u ng=1

@@ -74,7 +74,7 @@ class Mos:
     """
 
     def __init__(self, kind, w, l, x, y, mirror=False, ng=1):
-        self.w, self.l, self.y, self.ng = w, l, y, ng
+        self.l, self.y = l, y
         self.width = 0.6 + ng * l + (ng - 1) * 0.38 + 0.08
         params = {"w": um(w), "l": um(l), "ng": ng}
         cell = layout.create_cell(kind, "SG13_dev", params)
@@ -83,13 +83,12 @@ class Mos:
         else:
             trans = db.DTrans(0, False, x, y)
         top.insert(db.DCellInstArray(cell.cell_index(), trans))
-        self.x = x
         step = l + 0.38
         strips = [0.15 + k * step for k in range(ng + 1)]
         gates = [0.34 + l / 2 + k * step for k in range(ng)]
         self.strips = sorted(x + u for u in strips)
         self.gates = sorted(x + u for u in gates)
-        self.top = y + w * 1.0 / ng if ng > 1 else y + w
+        self.top = y + w / ng
 
     def gate_pad(self, gate_x, end, offset=0.0):
         """Poly pad and contact beyond one end of the activ ('top' or 'bottom'), moved sideways by offset.
@@ -110,13 +109,13 @@ class Mos:
         return centre_x, centre_y
 
 
-def half_mos(kind, w, l, side, outer_from_axis, y, ng=1):
-    # A device of one half, its activ starting outer_from_axis from the axis. The right half's
+def half_mos(kind, w, l, side, from_axis, y, ng=1):
+    # A device of one half, its activ starting from_axis out from the axis. The right half's
     # device is the mirror image of the left's.
     width = 0.6 + ng * l + (ng - 1) * 0.38 + 0.08
     if side < 0:
-        return Mos(kind, w, l, -(outer_from_axis + width), y, mirror=False, ng=ng)
-    return Mos(kind, w, l, outer_from_axis, y, mirror=True, ng=ng)
+        return Mos(kind, w, l, -(from_axis + width), y, mirror=False, ng=ng)
+    return Mos(kind, w, l, from_axis, y, mirror=True, ng=ng)
 
 
 def inner(device, side):
@@ -169,12 +168,8 @@ def twist(y_left, y_right, own_reach, other_reach, reach=0.75, spur=0.0):
             vline("m2", side * (reach + 0.5), min(y, y + away * spur), max(y, y + away * spur), TRACK_W)
 
 
-def own(side, stem):
-    return {"d": ("dp", "dn"), "l": ("lp", "ln"), "in": ("outp", "outn"), "b": ("lpb", "lnb"),
-            "r": ("reset", "set")}[stem][0 if side < 0 else 1]
-
-
 SIDES = (-1, 1)
+INPUT = {-1: "outp", 1: "outn"}
 
 # Sizes from circuit/hg_latch.spice
 PAIR_W, PAIR_L = 12.0, 0.625
@@ -214,13 +209,13 @@ NOR_P_TOP = -12.9
 NOR_P_BAR_Y = -14.25
 NOR_P_TRACK_Y = -14.9
 VDD_BOTTOM_Y = -15.8
-NOR_INPUT_SLOT, NOR_CROSS_SLOT, NOR_OUTPUT_SLOT = 11.0, 9.0, 13.0
-NOR_OUTPUT_RUN = 10.4
 
-# Columns, as distance of the inner activ edge from the axis
 # twist balance spurs, from the extraction
 DRAIN_SPUR, REGEN_SPUR = 0.35, 0.2
 
+# Columns, as distance of the inner activ edge from the axis
+NOR_INPUT_SLOT, NOR_CROSS_SLOT, NOR_OUTPUT_SLOT = 11.0, 9.0, 13.0
+NOR_OUTPUT_RUN = 10.4
 PAIR_PITCH = 2.0
 ROW_PITCH = 2.2
 CENTRE = 1.0
@@ -254,7 +249,7 @@ for side in SIDES:
         if role == "dummy":
             continue
         net_side = side if role == "own" else -side
-        centroid[own(net_side, "in")].append(device.gates[0])
+        centroid[INPUT[net_side]].append(device.gates[0])
         gate_x, gate_y = device.gate_pad(device.gates[0], "top")
         track = GATE_OWN_Y if role == "own" else GATE_OTHER_Y
         vline("m1", gate_x, gate_y, track + 0.145, 0.26)
@@ -339,7 +334,7 @@ for side in SIDES:
         vline("m1", outer(upper, side), REGEN_P_Y + upper_w, BUFFER_VDD_Y + 0.15)
         vline("m1", outer(lower, side), VSS_Y, REGEN_N_TOP - lower_w)
         buffers.append((upper, lower, upper_x))
-    (first, first_lower, first_gate), (second, second_lower, second_gate) = buffers
+    (first, _, first_gate), (second, second_lower, second_gate) = buffers
     via(first_gate, REGEN_OWN_Y, "m1", "m2", pads=())
     strip_via(inner(first, side), REGEN_OTHER_Y)
     hline("m2", min(inner(first, side), second_gate) - 0.15, max(inner(first, side), second_gate) + 0.15, REGEN_OTHER_Y)
@@ -490,16 +485,16 @@ for side in SIDES:
     vline("m1", outer(input_p, side), VDD_BOTTOM_Y, input_p.y)
     vline("m1", outer(input_n, side), input_n.top, VSS_Y)
     vline("m1", inner(cross_n, side), cross_n.top, VSS_Y)
-    for device in (input_p, cross_p):
-        strip = inner(device, side) if device is input_p else outer(device, side)
-        vline("m1", strip, NOR_P_BAR_Y, device.y)
-    hline("m1", min(inner(input_p, side), outer(cross_p, side)) - 0.08,
-          max(inner(input_p, side), outer(cross_p, side)) + 0.08, NOR_P_BAR_Y, 0.3)
-    for device in (input_n, cross_n):
-        strip = inner(device, side) if device is input_n else outer(device, side)
-        vline("m1", strip, device.top, NOR_N_BAR_Y)
-    hline("m1", min(inner(input_n, side), outer(cross_n, side)) - 0.08,
-          max(inner(input_n, side), outer(cross_n, side)) + 0.08, NOR_N_BAR_Y, 0.3)
+    # the PMOS stack's middle node
+    first, second = inner(input_p, side), outer(cross_p, side)
+    vline("m1", first, NOR_P_BAR_Y, input_p.y)
+    vline("m1", second, NOR_P_BAR_Y, cross_p.y)
+    hline("m1", min(first, second) - 0.08, max(first, second) + 0.08, NOR_P_BAR_Y, 0.3)
+    # the NMOS drains
+    first, second = inner(input_n, side), outer(cross_n, side)
+    vline("m1", first, input_n.top, NOR_N_BAR_Y)
+    vline("m1", second, cross_n.top, NOR_N_BAR_Y)
+    hline("m1", min(first, second) - 0.08, max(first, second) + 0.08, NOR_N_BAR_Y, 0.3)
     # the gate's output: a Metal3 drop from the NMOS bar to the PMOS drain
     output_x = side * NOR_OUTPUT_RUN
     via(output_x, NOR_N_BAR_Y, "m1", "m3", pads={"m2", "m3"})
