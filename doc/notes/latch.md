@@ -20,7 +20,7 @@ With both changes the cell gives 0.87 mV sigma over 20 samples and 0.97 mV over 
 
 ## Offset bench
 
-The latch bench drives hg_latch alone from what it sees in the amplifier: each input is fed through the two load segments (1 kohm rppd units in parallel, as RL) from a common mode of 0.45 V, with 0.5 pF of column ADC on each side. The clock and cal come through kit buffers at 50 MHz, and cmp drives a kit flop clocked on the falling edge, as the controller samples it. Each trial is one decision on a preset input of 20 mV of one sign, which sets the SR latch's state, and then a decision on the trial input. The bisection halves a 16 mV range 11 times (8 uV), once after a high and once after a low decision. It prints both thresholds, their mean as `offset_mv` and their difference as `hysteresis_mv`. One sample costs 22 transients of 32 ns, about 31 s of one core.
+The latch bench drives hg_latch alone from what it sees in the amplifier: each input is fed through the two load segments (1 kohm rppd units in parallel, as RL) from a common mode of 0.45 V, with 0.5 pF of column ADC on each side. The clock and cal come through kit buffers at 50 MHz, and cmp drives a kit flop clocked on the falling edge, as the controller samples it. Each trial is one decision on a preset input of 20 mV of one sign, which sets the SR latch's state, and then a decision on the trial input. The threshold after a high decision is found by halving ±8 mV 11 times (7.8 uV). The threshold after a low decision lies within a few cells of it, so its search starts on the 16 cells of the same grid around the first one and falls back to the whole range when that window does not hold it. The bench prints both thresholds, their mean as `offset_mv`, its magnitude as `offset_abs_mv` and their difference as `hysteresis_mv`. One sample costs 15 transients of 32 ns, about 23 s of one core on the schematic and 25 s on the drawn latch. With the full second search it cost 22 transients and about 31 s on the schematic.
 
 The own row latch_offset holds the sigma of `offset_mv` over 20 samples at typical to the plan's 1.0 mV for the whole latch. With the cell as first kept it was missed (`signoff sim signoff/hammock_gain.toml latch --corner typ --samples 20`, schematic):
 
@@ -46,8 +46,13 @@ Each attempt below is one run of `signoff sim signoff/hammock_gain.toml latch --
 | tail 1 um | 1.04 mV |
 | tail 1 um, input pair 4 x 7/0.625 um | 0.97 mV |
 | tail 1 um, input pair 4 x 8/0.625 um | 0.91 mV |
+| tail 1 um, input pair 4 x 12/0.625 um (drawn latch) | 0.77 mV |
 
-Larger regenerating devices made it worse. Their own matching improves, but their capacitance on the pair's drains cuts the gain that the input pair builds up before regeneration, so more of every other mismatch reaches the input. The narrower tail does the opposite. We kept the last row. The input pair's extra 0.06 pF a side costs 0.3 MHz of bandwidth at ss_hot (ac bench, 105.3 MHz), and the cal bench at ss_cold still ends at code 31 with 0.49 mV and done after 355 ns. The worst sample sits at -2.46 mV.
+Larger regenerating devices made it worse. Their own matching improves, but their capacitance on the pair's drains cuts the gain that the input pair builds up before regeneration, so more of every other mismatch reaches the input. The narrower tail does the opposite. We kept the 8 um row at first. The input pair's extra 0.06 pF a side costs 0.3 MHz of bandwidth at ss_hot (ac bench, 105.3 MHz), and the cal bench at ss_cold still ends at code 31 with 0.49 mV and done after 355 ns. The worst sample sits at -2.46 mV.
+
+## Drawn latch
+
+Once drawn, the 8 um cell read 1.11 mV over the same 20 seeds on its extraction, and 1.21 mV after a later cut. About half of the rise is the kit's draw order, because Magic lists the devices in another order than the schematic and a seed then gives other parts. The rest was 5.8 fF of coupling between lp and ln, which the layout now holds to 3.1 fF. A cell this close to 1.0 mV can read either side of it from one cut to the next, so the input pair was widened to 4 x 12/0.625 um a side, the last row above (`signoff sim signoff/hg_latch.toml latch --corner typ --samples 20 -j 2 --schematic`, which runs the same deck on the same seeds and also reads 0.908 mV with 8 um fingers). On the drawn latch the same command without `--schematic` gives 0.719 mV, with 1.48 mV as the largest magnitude. The wider pair costs 0.45 MHz of amplifier bandwidth at ss_hot and 0.5 ns more to decide 1 mV at the slow corners, and lowers the decision noise. The nominal offset of the drawn latch is within the bench's 3.9 uV floor at all four corners. The layout, the extracted figures at each corner and each attempt are in the note on the drawn latch.
 
 
 ## Decision noise
@@ -58,7 +63,7 @@ We take the usual integrate-then-regenerate view of a StrongARM. After the clock
 
     sigma^2 = S_v / (2 T_int)
 
-This rests on four assumptions. The density is white over the band up to 1/(2 T_int), the pair's gm holds through the window, the decision weighs every instant of the window equally, and noise that enters after regeneration starts is small once divided by the gain built up before it. The bench checks the first one and fails when the latch's power density moves by more than 25 % between 10 MHz and 1/(2 T_int). It moves by 4 to 17 % over the four corners (9.5 % at typ, 17 % at ff_cold). The other three are not checked. In the transient the pair's current ramps up while the tail node charges and falls off as dp and dn near the tail, so the real weighting is not flat.
+This rests on four assumptions. The density is white over the band up to 1/(2 T_int), the pair's gm holds through the window, the decision weighs every instant of the window equally, and noise that enters after regeneration starts is small once divided by the gain built up before it. The bench checks the first one and fails when the latch's power density moves by more than 25 % between 10 MHz and 1/(2 T_int). It moves by 3 to 19 % over the four corners (9.7 % at typ, 18.5 % at ff_cold). The other three are not checked. In the transient the pair's current ramps up while the tail node charges and falls off as dp and dn near the tail, so the real weighting is not flat.
 
 The bench works in three steps, with hg_latch fed as in the offset bench:
 
@@ -68,15 +73,15 @@ The bench works in three steps, with hg_latch fed as in the offset bench:
 
 The two parts add in power. We chose this method over a transient of many decisions with a seeded noise source, because that source would be sized from the same .noise density and then needs hundreds of decisions at each input step to pin a probit slope, while this run takes 16 s of one core and shows where the noise comes from.
 
-The window ends where regeneration starts, not where lp or ln crosses the next inverter's threshold. The full decision time is printed as `t_decide_ns` (2.72 ns at typ against 0.89 ns). With it the latch's part would fall by the square root of the ratio, to about 125 uV at typ, so the figure below is on the high side.
+The window ends where regeneration starts, not where lp or ln crosses the next inverter's threshold. The full decision time is printed as `t_decide_ns` (2.93 ns at typ against 1.07 ns). With it the latch's part would fall by the square root of the ratio, to about 108 uV at typ, so the figure below is on the high side.
 
 | Corner | T_int (ns) | gm at the pins (mS) | S_v (nV/rtHz) | Latch (uV rms) | Amplifier (uV rms) | Decision noise (uV rms) |
 |---|---|---|---|---|---|---|
-| typ | 0.89 | 0.546 | 9.24 | 218 | 434 | 486 |
-| ss_cold | 1.76 | 0.357 | 10.3 | 173 | 429 | 463 |
-| ss_hot | 1.55 | 0.309 | 13.1 | 236 | 448 | 506 |
-| ff_cold | 0.53 | 0.878 | 6.82 | 209 | 416 | 466 |
+| typ | 1.07 | 0.669 | 8.25 | 178 | 411 | 448 |
+| ss_cold | 2.10 | 0.439 | 9.13 | 141 | 409 | 433 |
+| ss_hot | 1.83 | 0.376 | 11.8 | 194 | 426 | 468 |
+| ff_cold | 0.64 | 1.084 | 6.08 | 170 | 396 | 431 |
 
-Each row is one run of `signoff sim signoff/datasheet/datasheet.toml latchnoise --corner CORNER --schematic` (schematic throughout, the amplifier included). Without `--schematic` the amplifier's core is its extracted layout (capacitance only), as in `make datasheet`. Its extra capacitance narrows the amplifier's noise band, and the amplifier's part falls to 391 uV at typ and 408 uV at ss_hot, for 448 and 472 uV in all. The schematic figures are therefore the ones we carry. The amplifier's output noise dominates. At 10 dB its output density is about 30 nV/rtHz up to its bandwidth, well inside the latch's window, so the latch sees nearly all of it. In the latch's own run at typ the input pair gives 84 % of the output noise power and the feed's rppd segments nearly all the rest, so S_v is the pair's.
+Each row is one run of `signoff sim signoff/datasheet/datasheet.toml latchnoise --corner CORNER --schematic` (schematic throughout, the amplifier included), rerun on 24 December with the 12 um input pair. With 8 um fingers the four rows read 486, 463, 506 and 466 uV. Without `--schematic` the amplifier's core is its extracted layout (capacitance only), as in `make datasheet`. Its extra capacitance narrows the amplifier's noise band, and the amplifier's part falls to 375 uV at typ and 392 uV at ss_hot, for 416 and 438 uV in all (406 uV at ss_cold and 397 uV at ff_cold). The schematic figures are therefore the ones we carry. The amplifier's output noise dominates. At 10 dB its output density is about 30 nV/rtHz up to its bandwidth, well inside the latch's window, so the latch sees nearly all of it. In the latch's own run at typ with 8 um fingers the input pair gave 84 % of the output noise power and the feed's rppd segments nearly all the rest, so S_v is the pair's. That share was not worked out again for 12 um fingers.
 
-The calibration logic's testbench had assumed 0.25 mV rms. It now takes 506 uV (`NOISE_UV`), the ss_hot figure, and still reports 0 failures in 451 checks (`signoff sim signoff/hammock_gain.toml sar --corner typ`). Note that the cal and search benches are transients, so their residuals include none of this noise. A decision within about a millivolt of the threshold can go either way, which can cost the last code of a search.
+The calibration logic's testbench had assumed 0.25 mV rms. It now takes 506 uV (`NOISE_UV`), the ss_hot figure of the 8 um pair, above every figure of the 12 um pair, and still reports 0 failures in 451 checks (`signoff sim signoff/hammock_gain.toml sar --corner typ`). Note that the cal and search benches are transients, so their residuals include none of this noise. A decision within about a millivolt of the threshold can go either way, which can cost the last code of a search.
