@@ -34,8 +34,8 @@ DRC, LVS, extraction and the locked row come from `signoff run signoff/hg_latch.
 | Check | Result |
 |---|---|
 | drc (KLayout's deck, one thread) | no errors; density and antenna rules are not run |
-| lvs (Magic and netgen) | every device and the 7 ports match; the two dummies drop as shorted |
-| pex | 58 devices and 120 capacitors in `build/extracted/hg_latch.spice`, 93.1 fF of wiring |
+| lvs (Magic and netgen) | all 55 devices and the 7 ports match (the dummies drop as shorted, and the clock driver's two PMOS fingers merge) |
+| pex | 58 device lines and 120 capacitors in `build/extracted/hg_latch.spice`, 93.1 fF of wiring |
 | latch_offset_max (at most 6 mV, 20 samples at typ) | 1.48 mV, sample 16 |
 
 The nominal figures below come from `signoff sim signoff/hg_latch.toml latch --corner typ,ss_cold,ss_hot,ff_cold --samples 0 -j 2` on the extracted latch and the same command with `--schematic` (24 December). A threshold is the middle of its final 7.8 uV cell, so ±3.9 uV is the bench's floor.
@@ -82,9 +82,9 @@ The larger couplings are the tail to dp and to dn (3.36 fF each), lp to ln (3.11
 
 **First DRC run.** Contacts and vias on the input pair's gates were off the 5 nm grid, because a 0.625 um gate has its centre on a 2.5 nm step. The Metal3 of the first crossings had pads that left notches under 0.21 um, and Metal2 line ends stopped at their via (M2.c1). Pad centres are now snapped to the grid alike on both sides of the axis, the hop is plain 0.2 um Metal3 and every line runs 0.15 um past its last via. Flipping the odd regenerating slots later put two pSD edges 0.16 um apart (pSD.b), and one pSD now covers the row.
 
-**Nominal offset from the crossings.** The first extraction read 82 uV at typ (51 to 90 uV over the corners). dn had 0.032 fF more than dp to the supplies, from its Metal3 hop. In a copy of the typ deck run by hand in ngspice, with that difference added to dp as two capacitors, the offset fell to 4 uV, and equalizing the inputs' capacitance instead left it at 82 uV. Swapping which net hops moved the 0.018 fF to vss to the other net, so the crossing was the cause, and no change of the hop's reach removed it. Spurs on the jogging net were tried against the extraction. Two extra via stacks with minimum-area Metal3 overshot by about 0.016 fF, so the spurs are plain Metal2. The tail's coupling to the inputs differed by 0.10 fF at the input crossing as well. Equalizing it by hand moved the offset by only 8 uV, but the vdd shield removed it. With both changes the offset is at the bench's floor at every corner.
+**Nominal offset from the crossings.** The first extraction read 82 uV at typ and 51 to 90 uV over the corners (`signoff sim signoff/hg_latch.toml latch --corner typ,ss_cold,ss_hot,ff_cold --samples 0 -j 2`, 23 December). dn had 0.032 fF more than dp to the supplies, from its Metal3 hop. In a copy of the typ deck run by hand in ngspice, with that difference added to dp as two capacitors, the offset fell to 4 uV, and equalizing the inputs' capacitance instead left it at 82 uV. Swapping which net hops moved the 0.018 fF to vss to the other net, so the crossing was the cause, and no change of the hop's reach removed it. Spurs on the jogging net were tried against the extraction. Two extra via stacks with minimum-area Metal3 overshot by about 0.016 fF, so the spurs are plain Metal2. The tail's coupling to the inputs differed by 0.10 fF at the input crossing as well. Equalizing it by hand moved the offset by only 8 uV, but the vdd shield removed it. With both changes the offset is at the bench's floor at every corner.
 
-**Mismatch over budget.** With 8 um fingers the first extraction gave 1.11 mV sigma over 20 samples against 0.91 mV on the schematic. The causes were separated with the extracted netlist's own device order:
+**Mismatch over budget.** With 8 um fingers the first extraction gave 1.11 mV sigma over 20 samples against 0.91 mV on the schematic. The causes were separated with the extracted netlist's own device order. Each row is one run of `signoff sim signoff/hg_latch.toml latch --corner typ --samples 20 -j 2`, with `--schematic` where the row says so (23 and 24 December).
 
 | Run (20 samples at typ, same seeds) | Sigma |
 |---|---|
@@ -105,4 +105,4 @@ The latch bench searches the threshold after a high decision over ±8 mV in 11 h
 ## Things to know
 
 - The offset figures are only as good as the extraction's symmetry. A change near any of the three crossings or to the clkb runs needs the dp and dn capacitance compared again, and the spur lengths set again if they part by more than about 0.01 fF. 0.03 fF read as 80 uV.
-- The n-well ties and the two dummies carry a lump of vdd diffusion in Magic's netlist (85 um² on one dummy). Every terminal of a dummy is on vdd, so the lump changes no figure.
+- Magic gives one dummy the whole lump of vdd diffusion (95 um² of source area, the n-well ties' included). Every terminal of a dummy is on vdd, so the lump changes no figure.
