@@ -18,15 +18,16 @@ XT tail clkb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * Every matched device is four instances, one per layout finger, because the kit draws its
 * length and width mismatch once per instance and would otherwise miss the averaging.
-* input pair, 20 um2 a side for 0.7 mV of V_T mismatch at about 0.24 pF of input capacitance
-XIPA dp outp tail vdd sg13_lv_pmos w=8u l=0.625u ng=1
-XIPB dp outp tail vdd sg13_lv_pmos w=8u l=0.625u ng=1
-XIPC dp outp tail vdd sg13_lv_pmos w=8u l=0.625u ng=1
-XIPD dp outp tail vdd sg13_lv_pmos w=8u l=0.625u ng=1
-XINA dn outn tail vdd sg13_lv_pmos w=8u l=0.625u ng=1
-XINB dn outn tail vdd sg13_lv_pmos w=8u l=0.625u ng=1
-XINC dn outn tail vdd sg13_lv_pmos w=8u l=0.625u ng=1
-XIND dn outn tail vdd sg13_lv_pmos w=8u l=0.625u ng=1
+* input pair, 30 um2 a side for 0.57 mV of V_T mismatch at about 0.36 pF of input capacitance;
+* with 8 um fingers the drawn latch read 1.11 to 1.21 mV sigma over 20 samples against 1.0 mV
+XIPA dp outp tail vdd sg13_lv_pmos w=12u l=0.625u ng=1
+XIPB dp outp tail vdd sg13_lv_pmos w=12u l=0.625u ng=1
+XIPC dp outp tail vdd sg13_lv_pmos w=12u l=0.625u ng=1
+XIPD dp outp tail vdd sg13_lv_pmos w=12u l=0.625u ng=1
+XINA dn outn tail vdd sg13_lv_pmos w=12u l=0.625u ng=1
+XINB dn outn tail vdd sg13_lv_pmos w=12u l=0.625u ng=1
+XINC dn outn tail vdd sg13_lv_pmos w=12u l=0.625u ng=1
+XIND dn outn tail vdd sg13_lv_pmos w=12u l=0.625u ng=1
 
 * regenerating pairs, long enough that the kit's length mismatch stays small, narrow to keep lp and ln fast
 XRPA lp ln dp vdd sg13_lv_pmos w=1u l=0.5u ng=1
@@ -76,15 +77,5 @@ XR2N qb q vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 * output
 XOP cmp qb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XON cmp qb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-
-* wire estimates, removed once drawn
-Cw_inp outp vss 15f
-Cw_inn outn vss 15f
-Cw_dp dp vss 3f
-Cw_dn dn vss 3f
-Cw_lp lp vss 2f
-Cw_ln ln vss 2f
-Cw_clkb clkb vss 5f
-Cw_cmp cmp vss 10f
 
 .ends hg_latch
