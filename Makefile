@@ -13,7 +13,7 @@ space := $(subst ,, )
 all: build
 
 # drawn blocks, each from its own layout script
-DRAWN := hg_core hg_pair hg_trimdac
+DRAWN := hg_core hg_pair hg_trimdac hg_latch
 GDS := $(DRAWN:%=build/gds/%.gds)
 SIM_NETLISTS := $(DRAWN:%=build/extracted/%.sim.spice)
 PICTURES := $(DRAWN:%=doc/%_layout.png)
@@ -47,6 +47,7 @@ build/extracted/%.sim.spice: build/extracted/%.spice tools/sim_netlist.py
 OWN_BENCH_hg_core := ac
 OWN_BENCH_hg_pair := noise
 OWN_BENCH_hg_trimdac := trim
+OWN_BENCH_hg_latch := latch
 
 extract: $(SIM_NETLISTS)
 	$(foreach block,$(DRAWN),$(foreach corner,$(subst $(comma),$(space),$(CORNERS)),\
