@@ -531,3 +531,28 @@ def test_calibration_record_of_the_old_layout_fails(tmp_path, write_wrdata):
     path = write_wrdata(tmp_path / "cal.txt", t, *([np.zeros_like(t)] * 9), single_scale=True)
     with pytest.raises(datasheet.DatasheetError):
         datasheet.calibration_record(path)
+
+
+def write_latch_run(tmp_path, worst):
+    tmp_path.mkdir(parents=True, exist_ok=True)
+    config = tmp_path / "hg_latch.toml"
+    config.write_text('[[spec]]\nname = "latch_offset"\nfigure = "latch.offset_mv"\nmax = 1.0\n'
+                      'statistic = "sigma"\nsamples = 20\nunit = "mV"\nabout = "latch offset sigma"\n')
+    folder = tmp_path / "run"
+    (folder / "spec").mkdir(parents=True)
+    (folder / "spec" / "table.md").write_text(
+        "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n"
+        "|---|---|---|---|---|---|---|---|\n"
+        f"| latch offset sigma | at most 1 | {worst} | mV | typ | | | met |\n")
+    return config, folder
+
+
+def test_latch_sigma_from_its_own_run(tmp_path):
+    config, folder = write_latch_run(tmp_path, "0.719")
+    runs = [("hg_core", "core.toml", tmp_path / "core", {}), ("hg_latch", str(config), folder, {})]
+    assert datasheet.latch_sigma(runs) == "0.719 mV"
+    with pytest.raises(datasheet.DatasheetError, match="no sign-off run of hg_latch"):
+        datasheet.latch_sigma(runs[:1])
+    config, folder = write_latch_run(tmp_path / "empty", "")
+    with pytest.raises(datasheet.DatasheetError, match="no figure"):
+        datasheet.latch_sigma([("hg_latch", str(config), folder, {})])

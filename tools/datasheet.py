@@ -472,14 +472,37 @@ LATCH_NOISE_FIGURES = ["t_int_ns", "latch_density_nv", "latch_noise_uv", "amp_no
                        "decision_noise_uv"]
 
 
-def netlist_source(folder):
-    """Whether a bench run simulated hg_core from its extraction, from its netlists folder."""
+def extracted_in_run(folder):
+    """The cells that a bench run simulated from their extraction, from its netlists folder."""
     names = [path.name for path in (Path(folder) / "netlists").glob("*.spice")]
     if not names:
         raise DatasheetError(f"{folder}/netlists holds no netlist")
     if not any(name.startswith("hg_core.") for name in names):
         raise DatasheetError(f"{folder}/netlists has no hg_core")
-    return extracted_label([name.split(".")[0] for name in names if ".schematic." not in name])
+    return [name.split(".")[0] for name in names if ".schematic." not in name]
+
+
+def netlist_source(folder):
+    """The source of a bench run, from its netlists folder."""
+    return extracted_label(extracted_in_run(folder))
+
+
+def latch_sigma(block_runs):
+    """The latch's offset sigma, its unit and where, from its own configuration's sign-off run."""
+    for block, config, folder, _ in block_runs:
+        if block != "hg_latch":
+            continue
+        rows, _, _ = read_config(config)
+        if "latch_offset" not in rows:
+            raise DatasheetError(f"{config} has no row latch_offset")
+        try:
+            status = read_statuses(folder, rows).get("latch_offset")
+        except TableError as error:
+            raise DatasheetError(str(error)) from None
+        if status is None or not status["worst"]:
+            raise DatasheetError(f"{folder} has no figure for latch_offset")
+        return f"{status['worst']} {status['unit']}".strip()
+    raise DatasheetError("no sign-off run of hg_latch")
 
 
 def latch_noise(folder, corners):
@@ -893,6 +916,7 @@ def write(arguments):
     # calibration
     calibration_lines = calibration_section(arguments.run, config_rows, corners)
     noise_figures, amplifier_source = latch_noise(arguments.latchnoise, corners)
+    noise_cells = extracted_in_run(arguments.latchnoise)
     noise_corner, noise_worst = worst({corner: noise_figures[corner]["decision_noise_uv"]
                                        for corner in corners})
     noise_lines = ["| Corner | T_int (ns) | Latch density (nV/rtHz) | Latch (uV rms) | "
@@ -946,9 +970,11 @@ def write(arguments):
              "Times in ns:", ""] + settle_lines
     text += [""] + calibration_lines
     text += ["", "Each decision of the latch during the search carries noise, which adds to its "
-             "0.91 mV sigma of offset (latch bench, 20 samples at typ, schematic). ngspice has no "
-             "periodic noise analysis and its devices are silent in a transient, so this figure is "
-             "an estimate from .noise (latch decision noise run). The latch alone (schematic) is "
+             f"{latch_sigma(block_runs)} sigma of offset (latch bench, 20 samples at typ, "
+             f"{'extracted latch' if 'hg_latch' in drawn else 'schematic'}, hg_latch sign-off run). "
+             "ngspice has no periodic noise analysis and its devices are silent in a transient, so "
+             "this figure is an estimate from .noise (latch decision noise run). The latch alone "
+             f"({'extracted' if 'hg_latch' in noise_cells else 'schematic'}) is "
              "held at the state that a transient shows halfway through its integration phase, and "
              "its input pair's white density S_v is averaged over the integration time T_int, "
              "which gives S_v / (2 T_int). The amplifier's own output noise in calibration (inputs "
