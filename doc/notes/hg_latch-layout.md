@@ -29,7 +29,7 @@ From the top down the cell holds the vss rail, the clock gate, the vdd rail, the
 
 ## Results
 
-DRC, LVS, extraction and the locked row come from `signoff run signoff/hg_latch.toml -j 2` on this tree (24 December), which ends SIGNOFF PASS in 4 min 3 s of wall time on the shared 8-core machine.
+DRC, LVS, extraction and the locked row come from `signoff run signoff/hg_latch.toml -j 2` on this tree (24 December), which ends SIGNOFF PASS in 3 min 45 s of wall time on the shared 8-core machine (4 min 3 s in an earlier run of the same GDS).
 
 | Check | Result |
 |---|---|
