@@ -52,7 +52,7 @@ Larger regenerating devices made it worse. Their own matching improves, but thei
 
 ## Drawn latch
 
-Once drawn, the 8 um cell read 1.11 mV over the same 20 seeds on its extraction, and 1.21 mV after a later cut. About half of the rise is the kit's draw order, because Magic lists the devices in another order than the schematic and a seed then gives other parts. The rest was 5.8 fF of coupling between lp and ln, which the layout now holds to 3.1 fF. A cell this close to 1.0 mV can read either side of it from one cut to the next, so the input pair was widened to 4 x 12/0.625 um a side, the last row above (`signoff sim signoff/hg_latch.toml latch --corner typ --samples 20 -j 2 --schematic`, which runs the same deck on the same seeds and also reads 0.908 mV with 8 um fingers). On the drawn latch the same command without `--schematic` gives 0.719 mV, with 1.48 mV as the largest magnitude. The wider pair costs 0.45 MHz of amplifier bandwidth at ss_hot and 0.5 ns more to decide 1 mV at the slow corners, and lowers the decision noise (runs named in the note on the drawn latch). The nominal offset of the drawn latch is within the bench's 3.9 uV floor at all four corners. The layout, the extracted figures at each corner and each attempt are in the note on the drawn latch.
+Once drawn, the 8 um cell read 1.11 mV sigma over the same 20 seeds on its extraction, and 1.21 mV after a later cut. About half of the rise is the kit's draw order, because Magic lists the devices in another order than the schematic and a seed then gives other parts. The rest was 5.8 fF of coupling between lp and ln, which the layout now holds to 3.1 fF. A cell this close to 1.0 mV can read either side of it from one cut to the next, so the input pair was widened to 4 x 12/0.625 um a side, the last row above (`signoff sim signoff/hg_latch.toml latch --corner typ --samples 20 -j 2 --schematic`, which runs the same deck on the same seeds and also reads 0.908 mV with 8 um fingers). On the drawn latch the same command without `--schematic` gives 0.719 mV, with 1.48 mV as the largest magnitude. The wider pair costs 0.45 MHz of amplifier bandwidth at ss_hot and 0.5 ns more to decide 1 mV at the slow corners, and lowers the decision noise (runs named in the note on the drawn latch). The nominal offset of the drawn latch is within the bench's 3.9 uV floor at all four corners. The layout, the extracted figures at each corner and each attempt are in the note on the drawn latch.
 
 
 ## Decision noise
