@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reading it against the specification and working concrete cases through it by hand. Each finding below names the failing case, how bad it was, what the design does about it, and the test or run that covers it. R10 to R12 came from a second reading of the plan, R13 to R15 from the review of the first cut, R16 to R20 from the review of the layout plan, and R21 to R29 from runs on copies of the signed-off stage and a reading of the plan beyond it. Results are from the `make corners` run in `doc/corners.md` or from `signoff run signoff/hammock_gain.toml` on the same tree, with hg_core extracted from its layout and the other blocks as schematics with estimated wire loads, unless a row says otherwise.
+The plan was reviewed before any circuit existed, by reading it against the specification and working concrete cases through it by hand. Each finding below names the failing case, how bad it was, what the design does about it, and the test or run that covers it. R10 to R12 came from a second reading of the plan, R13 to R15 from the review of the first cut, R16 to R20 from the review of the layout plan, and R21 to R29 from runs on copies of the signed-off stage and a reading of the plan beyond it. Results are from the `make corners` run in `doc/corners.md` or from `signoff run signoff/hammock_gain.toml` on the same tree, unless a row says otherwise. Rows R1 to R25 and R28 to R29 were closed with hg_core extracted from its layout and the other blocks as schematics with estimated wire loads. Since hg_pair, hg_latch and hg_trimdac were drawn, those three and the core are extracted in every run of the whole circuit, and hg_cmfb and hg_select stay schematics with estimated wire loads.
 
 .. list-table::
    :header-rows: 1
@@ -86,7 +86,7 @@ The plan was reviewed before any circuit existed, by reading it against the spec
      - The latch's 0.97 mV sigma, on which the offset margin rests, came from a scratch bench that was not kept.
      - the offset margin is unverifiable
      - Latch offset bench kept: hg_latch fed through the load segments, clocked through kit buffers, cmp into a kit flop, thresholds by bisection after a high and after a low decision.
-     - latch bench, 20 samples at typ (own row latch_offset): 1.15 mV sigma as first kept, 0.91 mV after the tail went to 1 um and the input pair to 4 x 8/0.625 um (latch note). Hysteresis within 16 uV in every sample.
+     - latch bench, 20 samples at typ (own row latch_offset): 1.15 mV sigma as first kept, 0.91 mV after the tail went to 1 um and the input pair to 4 x 8/0.625 um (latch note). Hysteresis within 16 uV in every sample. Drawn and extracted, the 8 um cell read 1.11 and then 1.21 mV over the same seeds, about half of it from Magic's device order giving other draws, so the input pair went to 4 x 12/0.625 um: 0.719 mV on the extracted latch (`signoff run signoff/hg_latch.toml`, where the row now sits beside the locked 6 mV row on the same 20 samples) and 0.803 mV over 60 samples (note on the drawn latch).
    * - R16
      - Block 5's gate floats through a 340 ps dead time and takes about 8 fC from its switches, so the 4 to 5 step lifts the output common mode by 25 to 30 mV.
      - blocks the 10 mV target
@@ -140,13 +140,13 @@ The plan was reviewed before any circuit existed, by reading it against the spec
    * - R26
      - A drawn latch's systematic offset (about 2 mV from 2.5 fF more clock coupling to one integrating node) passes both a sigma row and a 6 mV row.
      - eats the offset margin unseen
-     - Belongs to the drawn latch: an own row on its nominal offset, at most 0.3 mV at every corner.
-     - not built yet: the latch is still a schematic, and the row comes with its layout (hg_latch in signoff/pending).
+     - Belongs to the drawn latch: an own row on its nominal offset, at most 0.3 mV at every corner. The latch is drawn mirror-symmetric about its input pair, and clkb reaches dp, dn, lp and ln only through the reset switches, 0.082, 0.082, 0.083 and 0.083 fF. The first cut read 51 to 90 uV, because the Metal3 hop where dp and dn cross on the axis gave dn 0.032 fF more to the supplies than dp. Short Metal2 spurs on dp, sized against the extraction, balance them to 0.9 aF.
+     - own row latch_nominal in `hammock_gain.toml`: offset_abs_mv at most 3.9 uV, the bench's resolution, at all four corners on the extracted latch (`signoff sim signoff/hg_latch.toml latch --corner typ,ss_cold,ss_hot,ff_cold --samples 0`, note on the drawn latch; the sign-off run's figure is in the README).
    * - R27
      - The drawn latch's row on the whole amplifier would cost about 77 core-minutes.
      - eats the CI aim
      - Belongs to the drawn latch: its own configuration runs the latch-alone bench.
-     - not built yet, as R26.
+     - `signoff/hg_latch.toml` runs the latch-alone bench on the extracted latch. Its 20 samples at typ serve both the locked 6 mV row and the 1.0 mV sigma row, which moved there from `hammock_gain.toml`, and `hammock_gain.toml` runs the bench only with nominal devices at the four corners for latch_nominal. The bench searches the threshold after a low decision among the 16 cells around the first threshold, which took one extracted run from 33.2 s (22 transients) to 23.5 s (15) with the same 40 thresholds over the 20 samples. The CI time is in the README.
    * - R28
      - The three-stage plan rested on the two-part trim, but each stage still ends at its latch's threshold plus half a code, about 31 mV sigma behind a 30 dB stage.
      - misdirects the later work
