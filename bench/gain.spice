@@ -13,9 +13,10 @@ Ecmn srcn vicm vsig 0 -0.5
 .control
 set num_threads=1
 
-* The operating point goes straight to source stepping, which converges in about a third of the
-* iterations that the direct and gmin attempts take on the extracted core.
-option noopiter gminsteps=0
+* The operating point skips gmin stepping, which takes about three times the iterations of source
+* stepping on the extracted blocks. Direct Newton is tried first, because at ss_cold source stepping
+* from a cold start fails and falls to a transient operating point that stops with its step too small.
+option gminsteps=0
 
 * The pins are moved with alter, not alterparam, because a reset parses the whole deck again.
 op

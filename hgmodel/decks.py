@@ -6,10 +6,11 @@ INNER_NETS = ("dp", "dn", "sp", "sn", "vc", "vrep", "pbias", "nbias")
 TRIM_BITS = tuple(f"t{bit}" for bit in range(6)) + tuple(f"i{bit}" for bit in range(6))
 PIN_NETS = ("inp", "inn", "outp", "outn", "vicm", "vocm", "cal", "ocal", "done", "clk") + TRIM_BITS
 
-# Every operating point skips the direct and gmin attempts, which fail on the extracted core,
-# and goes to source stepping in about a third of the iterations, to the same solution. Each ac
-# analysis solves its own operating point, so keepopinfo hands that one over instead of a second op.
-OPERATING_POINT_OPTIONS = ["option noopiter gminsteps=0 keepopinfo"]
+# Every operating point skips gmin stepping and goes from direct Newton to source stepping, which
+# takes about a third of gmin stepping's iterations to the same solution. At ss_cold, source stepping
+# from a cold start fails on the extracted blocks, so the direct attempt stays. Each ac analysis
+# solves its own operating point, so keepopinfo hands that one over instead of a second op.
+OPERATING_POINT_OPTIONS = ["option gminsteps=0 keepopinfo"]
 
 # A sweep's first point lies at the end of its range, where gmin stepping takes fewer iterations
 # than source stepping.
