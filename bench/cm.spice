@@ -11,7 +11,7 @@ Vsn srcn vicm 0
 
 .control
 set num_threads=1
-option noopiter gminsteps=0
+option gminsteps=0
 op
 let error = ((v(outp)+v(outn))/2 - v(vocm))*1e3
 echo "cm_error_mv = $&error"

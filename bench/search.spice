@@ -19,9 +19,10 @@ Btemp tprobe 0 V=temper
 .control
 set num_threads=1
 
-* The operating point goes straight to source stepping, which converges in about a third of the
-* iterations that the direct and gmin attempts take on the extracted core.
-option noopiter gminsteps=0
+* The operating point skips gmin stepping, which takes about three times the iterations of source
+* stepping on the extracted blocks, and keeps the direct attempt, without which source stepping
+* fails at ss_cold.
+option gminsteps=0
 
 * Every draw is made before the first analysis. The seed follows the mismatch sample.
 let draws = sgauss(vector(12))
