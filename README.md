@@ -70,8 +70,8 @@ The project needs ngspice 45 with its Icarus bridge (ivlng), Icarus Verilog 13, 
     python3 -m pip install -r requirements.txt
     make typ      # every bench at typical, the whole run included
     make test     # measurement tests, then signoff run on every configuration in signoff/, side by side
-    make layout extract   # the core's GDS, then its ac bench on the extracted core at each corner
-    make layout-png       # doc/hg_core_layout.png from the GDS
+    make layout extract   # every drawn block's GDS and extraction, then its own bench at each corner
+    make layout-png       # doc/CELL_layout.png of each drawn block from its GDS
     make corners          # every bench at the four corners and the mismatch rows, into doc/corners.md
     make crossings        # the blocks' shortest benches at the crossings, into doc/crossings.md
     make model            # the Python model against the transistors at the four corners, into doc/model.md
@@ -79,11 +79,11 @@ The project needs ngspice 45 with its Icarus bridge (ivlng), Icarus Verilog 13, 
     tb/sar.sh             # the calibration logic's testbench and reset test in Icarus
     flow/run.sh           # hg_cal through the kit's OpenROAD flow, into build/flow
 
-The drawn core needs KLayout with IHP's PCells (`KLAYOUT_PATH`, which the Makefile sets from `PDK_ROOT`), and its sign-off needs Magic and netgen. The design note on the drawn core, under doc/notes/, gives its floorplan and extracted figures. `make corners` and `make crossings` run `CORES` jobs at once (2 unless set).
+The drawn blocks need KLayout with IHP's PCells (`KLAYOUT_PATH`, which the Makefile sets from `PDK_ROOT`), and their sign-off needs Magic and netgen. `make build` writes each drawn block's GDS, its extraction through its own configuration (`signoff extract`), and the netlist that the whole circuit simulates, which `tools/sim_netlist.py` writes from that extraction without the dummy devices whose terminals all sit on one net (note on what the benches cost). The design notes on the drawn core, pair, latch and trim DACs, under doc/notes/, give their floorplans and extracted figures. `make corners` and `make crossings` run `CORES` jobs at once (2 unless set).
 
 On this 8-core machine, with the core extracted, `signoff run signoff/hammock_gain.toml` took 11 min 49 s alone, and `signoff run signoff/hg_core.toml` about 40 s. The longest single bench runs are the whole run and the calibration transient, each about 5 to 6 minutes of one core (note on what the benches cost). `make corners` took 17 min with `CORES=6`, `make crossings` 7 min with `CORES=4` (both before the last two speed-ups of the model and calibration benches), `make model` 3 min with `CORES=8` and `make datasheet` 6 min with `CORES=8`. `bash .ci/run` on a clean clone with an empty HOME (commit 6ba9301, both configurations signed off side by side) took 14 min 36 s and passed, with SIGNOFF PASS on both configurations. Its longest bench runs were the calibration transient at 5.6 minutes of one core and the whole run at 5.5 minutes. An earlier clean-clone run, before the whole run's clock stopped after done and with the configurations one after the other, took 17 min 36 s, with every bench about a third slower than in the sign-off run alone above, so the time on this machine varies by that much.
 
-`signoff` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. A run in which only items of `signoff/pending` fail ends SIGNOFF OPEN. A stretch row gates nothing, so the missed stretch rows stand in that list without opening the run, and `make test` prints the list. The list also names the blocks not yet drawn (hg_pair, hg_latch and hg_trimdac, whose locked configurations wait for their layouts) and the specification's later three-stage cascade.
+`signoff` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. A run in which only items of `signoff/pending` fail ends SIGNOFF OPEN. A stretch row gates nothing, so the missed stretch rows stand in that list without opening the run, and `make test` prints the list. The list also names the blocks not yet drawn (hg_cmfb and hg_select, whose locked limits wait for their layouts) and the specification's later three-stage cascade.
 
 ## Operating conditions and pins
 
@@ -123,13 +123,13 @@ At a rising edge of en, cal and ocal rise and both words load 100000. The output
 | Folder | Contents |
 |---|---|
 | circuit/ | one subcircuit a block, joined by hg_pga.spice |
-| layout/ | the drawn core's klayout.db script and the script that draws its picture |
+| layout/ | one klayout.db script a drawn block (hg_core, hg_pair, hg_latch, hg_trimdac) and the script that draws their pictures |
 | rtl/ | the calibration controller |
 | tb/ | the calibration controller's self-checking testbench and reset test |
 | flow/ | the controller's OpenROAD flow settings, constraints and flow bench |
 | bench/ | ngspice benches, one a figure group, and their shared fixture |
 | hgmeas/ | measurements on the benches' records, with tests in tests/ |
 | hgmodel/ | the Python model and its bench, with tests in tests/ |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
+| signoff/ | the whole circuit's configuration, one for each drawn block, the locked limits and the pending list |
 | doc/ | design review, design notes, the generated corner, crossing and model tables, and the datasheet with its plots |
-| tools/ | the generators of those tables and of the datasheet |
+| tools/ | the generators of those tables and of the datasheet, and of the drawn blocks' simulation netlists |
