@@ -19,49 +19,63 @@ At enable a StrongARM latch and a small successive-approximation controller trim
 
 ## Results
 
-The transistor figures below come from `signoff run signoff/hammock_gain.toml` on this tree (23 December, SIGNOFF PASS, 24 of 24 rows and 4 of 4 faults), and `make corners` reruns the same benches into `doc/corners.md`. In that run hg_core is its extracted layout (capacitance only) and every other block is its schematic with estimated wire loads. The core's own configuration, `signoff run signoff/hg_core.toml`, gives the same bandwidths on the same extraction and ends SIGNOFF PASS with DRC and LVS clean. The model's rows come from the model bench in the same run, which compares the Python model with the whole amplifier (core extracted) at each corner, and `make model` writes the same comparison into `doc/model.md`. The logic's rows come from the same run: RTL in Icarus for the testbench, and the routed netlist of the kit's OpenROAD flow for slack and violations. The worst corner or sample is named with the bench that printed the figure. Note that signoff's status words read "met on the schematic" for every row of this configuration, although its notes leave hg_core out of the blocks simulated from their SPICE netlists.
+The transistor figures below come from `signoff run signoff/hammock_gain.toml` on this tree (24 December, run by `make test` at 02:12 UTC, SIGNOFF PASS, 24 of 24 rows and 4 of 4 faults). In that run hg_core, hg_pair, hg_latch and hg_trimdac are their extracted layouts (capacitance only, less the dummy devices whose terminals all sit on one net), and hg_cmfb and hg_select are schematics with estimated wire loads. Each drawn block also has its own configuration, which ends SIGNOFF PASS in the same `make test` with DRC and LVS clean and its locked row met on its extraction, the other blocks as schematics. The model's rows come from the model bench in the same run, which compares the Python model with the whole amplifier at each corner, and `make model` writes the same comparison into `doc/model.md`. The logic's rows come from the same run: RTL in Icarus for the testbench, and the routed netlist of the kit's OpenROAD flow for slack and violations. Note that signoff's status words read "met on the schematic" for every row of the whole circuit's configuration, although its notes leave the four drawn blocks out of the blocks simulated from their SPICE netlists.
 
 | Row | Limit | Worst figure | Where | Bench | Source |
 |---|---|---|---|---|---|
-| bandwidth at 10 dB | at least 80 MHz | 94.2 MHz | ss_hot | ac | extracted core |
-| gain step error, nominal | at most 0.2 dB | 0.017 dB | ff_cold | gain | extracted core |
-| gain step error, 30 mismatch samples | at most 0.2 dB | 0.055 dB | typ, sample 24 | gain | extracted core |
-| offset after calibration, nominal | at most 6 mV | 0.90 mV | ff_cold | cal | extracted core |
-| offset after the searches at 10 dB, 20 mismatch samples | at most 6 mV | 3.09 mV | typ, sample 10 | search | extracted core |
-| untrimmed offset, sigma of 30 samples | reported | 5.9 mV | typ | trim | extracted core |
-| untrimmed offset over the output DAC's half range, sigma | at most 0.25 | 0.13 | typ | trim | extracted core |
-| calibration time from enable | at most 1000 ns | 655 ns | ss_cold | cal | extracted core |
-| overshoot on a one-step gain change | at most 5 mV | 0.027 mV | ff_cold | step | extracted core |
-| input noise at 10 MHz, 10 dB | at most 15 nV/rtHz | 11.4 nV/rtHz | ss_hot | noise | extracted core |
-| supply power at 10 dB | at most 3 mW (typical) | 2.22 mW | typ | power | extracted core |
-| CMFB phase margin | at least 45 deg | 65.5 deg | ff_cold | loop | extracted core |
-| start-up to output common mode within 20 mV | at most 2 us | 0.42 us | ss_hot | startup | extracted core |
-| whole run, largest step error | at most 0.2 dB | 0.036 dB | typ | run | extracted core |
-| core bandwidth (hg_core configuration) | at least 80 MHz | 94.2 MHz | ss_hot | core ac | extracted core |
-| model gain against transistors, any code | at most 0.15 dB | 0.0004 dB | ss_hot | model | model against extracted core |
-| logic testbench and reset test failures | 0 | 0 of 2403 checks (testbench and reset test) | | sar | RTL in Icarus |
+| bandwidth at 10 dB | at least 80 MHz | 92.8 MHz | ss_hot | ac | extracted blocks |
+| gain step error, nominal | at most 0.2 dB | 0.017 dB | ff_cold | gain | extracted blocks |
+| gain step error, 30 mismatch samples | at most 0.2 dB | 0.049 dB | typ, sample 29 | gain | extracted blocks |
+| offset after calibration, nominal | at most 6 mV | 0.90 mV | ff_cold | cal | extracted blocks |
+| offset after the searches at 10 dB, 20 mismatch samples | at most 6 mV | 1.84 mV | typ, sample 11 | search | extracted blocks |
+| untrimmed offset, sigma of 30 samples | reported | 8.2 mV | typ | trim | extracted blocks |
+| untrimmed offset over the output DAC's half range, sigma | at most 0.25 | 0.19 | typ | trim | extracted blocks |
+| calibration time from enable | at most 1000 ns | 655 ns | ss_cold | cal | extracted blocks |
+| overshoot on a one-step gain change | at most 5 mV | 0.027 mV | ff_cold | step | extracted blocks |
+| input noise at 10 MHz, 10 dB | at most 15 nV/rtHz | 11.4 nV/rtHz | ss_hot | noise | extracted blocks |
+| supply power at 10 dB | at most 3 mW (typical) | 2.22 mW | typ | power | extracted blocks |
+| CMFB phase margin | at least 45 deg | 65.5 deg | ff_cold | loop | extracted blocks |
+| start-up to output common mode within 20 mV | at most 2 us | 0.43 us | ss_hot | startup | extracted blocks |
+| whole run, largest step error | at most 0.2 dB | 0.038 dB | typ | run | extracted blocks |
+| model gain against transistors, any code | at most 0.15 dB | 0.0005 dB | ss_hot | model | model against extracted blocks |
+| logic testbench and reset test failures | 0 | 0 | | sar | RTL in Icarus |
 | worst setup and hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.115 ns (hold) | fast library | flow | routed netlist |
 | routing and DRC violations | 0 | 0 | | flow | routed layout |
-| extracted bandwidth (stretch) | at least 120 MHz | 94.2 MHz, missed | ss_hot | ac | extracted core |
+| extracted bandwidth (stretch) | at least 120 MHz | 92.8 MHz, missed | ss_hot | ac | extracted blocks |
 | THD at 10 MHz, 300 mVppd output, worst code (stretch) | at most -46 dBc | -31.2 dBc at code 0, missed | ff_cold | model | model |
 
-The project's own rows, from the design review:
+Each drawn block's own configuration, in the same `make test`:
+
+| Configuration | Row | Limit | Worst figure | Where | Source |
+|---|---|---|---|---|---|
+| hg_core | bandwidth at 10 dB | at least 80 MHz | 94.7 MHz | ss_hot | extracted core |
+| hg_pair | input noise at 10 MHz, 10 dB | at most 15 nV/rtHz | 11.4 nV/rtHz | ss_hot | extracted pair |
+| hg_latch | latch input offset magnitude, 20 samples | at most 6 mV | 1.48 mV | typ, sample 16 | extracted latch (latch alone) |
+| hg_latch | latch input offset, sigma of 20 samples (own row) | at most 1.0 mV | 0.72 mV | typ | extracted latch (latch alone) |
+| hg_trimdac | untrimmed offset over the output DAC's half range, sigma | at most 0.25 | 0.13 | typ | extracted trim DACs |
+
+The project's own rows in the whole circuit's configuration, from the design review:
 
 | Row | Limit | Worst figure | Where | Bench | Source |
 |---|---|---|---|---|---|
-| offset at every gain code after the searches, 20 mismatch samples | at most 6 mV | 3.33 mV | typ, sample 10, code 0 | search | extracted core |
-| settled output common mode, 20 mismatch samples | within 20 mV | -15.9 mV | typ, sample 4 | cm | extracted core |
-| trim and done held after en falls | done high | held | every corner | cal | extracted core |
-| settled output common mode against vocm | within 10 mV | -2.8 mV | ss_hot | startup | extracted core |
-| output common-mode excursion on a one-step gain change | at most 10 mV | 5.5 mV | typ | step | extracted core |
-| trim code from reset until en | 32 | 32 | typ | run | extracted core |
-| latch input offset, sigma of 20 samples | at most 1.0 mV | 0.91 mV | typ | latch | schematic (latch alone) |
+| offset at every gain code after the searches, 20 mismatch samples | at most 6 mV | 2.41 mV | typ, sample 11 | search | extracted blocks |
+| settled output common mode, 20 mismatch samples | within 20 mV | -14.2 mV | typ, sample 14 | cm | extracted blocks |
+| drawn latch's nominal offset magnitude | at most 0.3 mV | 0.004 mV (the bench's resolution) | every corner | latch | extracted latch |
+| trim and done held after en falls | done high | held | every corner | cal | extracted blocks |
+| settled output common mode against vocm | within 10 mV | -2.8 mV | ss_hot | startup | extracted blocks |
+| output common-mode excursion on a one-step gain change | at most 10 mV | 5.5 mV | typ | step | extracted blocks |
+| trim code from reset until en | 32 | 32 | typ | run | extracted blocks |
 
-The gain bench reads -0.14 dB at code 0 and 9.89 dB at code 5 at typical (-0.51 to 0.47 dB and 9.51 to 10.51 dB over the corners). The search bench adds the latch's decision noise, estimated from .noise at each corner, to every decision as a seeded bench current, and the offset at every code after both searches is 1.2 to 1.3 mV sigma. `make crossings` runs each block's shortest bench at the crossings of the ranges and full scale at code 0, and writes `doc/crossings.md`. `doc/datasheet.md`, written by `make datasheet`, gives every row with its source and run, the gain at every code over the corners, the calibration timing, the offset at every code, the model's records and the main curves. Every binding row of the specification is met, and `signoff run signoff/hammock_gain.toml` ends SIGNOFF PASS. Both stretch rows are missed and stand in `signoff/pending` with their best figures. THD misses at the low codes, where the same output swing needs up to 75 mV on each gate against 50 mV of degeneration, and the gm-boosted pair of the reference design is planned for it.
+The gain bench reads -0.14 dB at code 0 and 9.89 dB at code 5 at typical (-0.51 to 0.47 dB and 9.51 to 10.51 dB over the corners). The search bench adds the latch's decision noise, estimated from .noise at each corner, to every decision as a seeded bench current. It keeps the estimates of the latch with 8 um input fingers (440 to 465 uV rms), which lie above those of the drawn latch with 12 um fingers (439 uV at ss_hot in the datasheet's decision-noise run), so it errs on the safe side. `doc/datasheet.md`, written by `make datasheet` from this run, gives every row with its source and run, the gain at every code over the corners, the calibration timing, the offset at every code, the model's records and the main curves, and `make model` wrote `doc/model.md` on this tree. `doc/corners.md` and `doc/crossings.md` were not rerun with the four blocks drawn: they still show the tree with the core alone drawn, and say so with their runs. Every binding row of the specification is met, and every configuration ends SIGNOFF PASS. Both stretch rows are missed and stand in `signoff/pending` with their best figures. THD misses at the low codes, where the same output swing needs up to 75 mV on each gate against 50 mV of degeneration.
 
-![hg_core layout](doc/hg_core_layout.png)
+| Block | Size | Picture |
+|---|---|---|
+| hg_core | 162.0 x 135.5 um | ![hg_core layout](doc/hg_core_layout.png) |
+| hg_pair | 85.4 x 22.7 um | ![hg_pair layout](doc/hg_pair_layout.png) |
+| hg_latch | 36.0 x 43.6 um | ![hg_latch layout](doc/hg_latch_layout.png) |
+| hg_trimdac | 94.3 x 49.3 um | ![hg_trimdac layout](doc/hg_trimdac_layout.png) |
 
-The drawn core is 162 x 136 um. The picture is made by `make layout-png` from the GDS that `make layout` builds.
+The pictures are made by `make layout-png` from the GDS that `make layout` builds.
 
 ## Use
 
@@ -81,7 +95,7 @@ The project needs ngspice 45 with its Icarus bridge (ivlng), Icarus Verilog 13, 
 
 The drawn blocks need KLayout with IHP's PCells (`KLAYOUT_PATH`, which the Makefile sets from `PDK_ROOT`), and their sign-off needs Magic and netgen. `make build` writes each drawn block's GDS, its extraction through its own configuration (`signoff extract`), and the netlist that the whole circuit simulates, which `tools/sim_netlist.py` writes from that extraction without the dummy devices whose terminals all sit on one net (note on what the benches cost). The design notes on the drawn core, pair, latch and trim DACs, under doc/notes/, give their floorplans and extracted figures. `make corners` and `make crossings` run `CORES` jobs at once (2 unless set).
 
-On this 8-core machine, with the core extracted, `signoff run signoff/hammock_gain.toml` took 11 min 49 s alone, and `signoff run signoff/hg_core.toml` about 40 s. The longest single bench runs are the whole run and the calibration transient, each about 5 to 6 minutes of one core (note on what the benches cost). `make corners` took 17 min with `CORES=6`, `make crossings` 7 min with `CORES=4` (both before the last two speed-ups of the model and calibration benches), `make model` 3 min with `CORES=8` and `make datasheet` 6 min with `CORES=8`. `bash .ci/run` on a clean clone with an empty HOME (commit 6ba9301, both configurations signed off side by side) took 14 min 36 s and passed, with SIGNOFF PASS on both configurations. Its longest bench runs were the calibration transient at 5.6 minutes of one core and the whole run at 5.5 minutes. An earlier clean-clone run, before the whole run's clock stopped after done and with the configurations one after the other, took 17 min 36 s, with every bench about a third slower than in the sign-off run alone above, so the time on this machine varies by that much.
+On this 8-core machine, with the four blocks extracted, `make test` (pytest, then the five configurations side by side) took 17 min 6 s alone at 01:05 UTC on 24 December, on a tree whose ss_cold operating points still fell to the transient fallback, and 17 min 30 s at 02:12 UTC on this tree, with `make model` beside it for its first 10 minutes. The whole circuit's configuration sets that time, with 901 s for its rows and 140 s for its faults in the second run. The block configurations take 1 to 4 minutes each. The longest single bench runs are the calibration transient and the whole run, about 4 to 5 minutes of one core each (note on what the benches cost). `make model` took 10 min with `CORES=3` beside `make test`, and `make datasheet` 10 min with `CORES=8`. CI_TIME_LINE
 
 `signoff` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. A run in which only items of `signoff/pending` fail ends SIGNOFF OPEN. A stretch row gates nothing, so the missed stretch rows stand in that list without opening the run, and `make test` prints the list. The list also names the blocks not yet drawn (hg_cmfb and hg_select, whose locked limits wait for their layouts) and the specification's later three-stage cascade.
 
