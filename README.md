@@ -66,7 +66,7 @@ The project's own rows in the whole circuit's configuration, from the design rev
 | output common-mode excursion on a one-step gain change | at most 10 mV | 5.5 mV | typ | step | extracted blocks |
 | trim code from reset until en | 32 | 32 | typ | run | extracted blocks |
 
-The gain bench reads -0.14 dB at code 0 and 9.89 dB at code 5 at typical (-0.51 to 0.47 dB and 9.51 to 10.51 dB over the corners). The search bench adds the latch's decision noise, estimated from .noise at each corner, to every decision as a seeded bench current. It keeps the estimates of the latch with 8 um input fingers (440 to 465 uV rms), which lie above those of the drawn latch with 12 um fingers (439 uV at ss_hot in the datasheet's decision-noise run), so it errs on the safe side. `doc/datasheet.md`, written by `make datasheet` from this run, gives every row with its source and run, the gain at every code over the corners, the calibration timing, the offset at every code, the model's records and the main curves, and `make model` wrote `doc/model.md` on this tree. `doc/corners.md` and `doc/crossings.md` were not rerun with the four blocks drawn: they still show the tree with the core alone drawn, and say so with their runs. Every binding row of the specification is met, and every configuration ends SIGNOFF PASS. Both stretch rows are missed and stand in `signoff/pending` with their best figures. THD misses at the low codes, where the same output swing needs up to 75 mV on each gate against 50 mV of degeneration.
+The gain bench reads -0.14 dB at code 0 and 9.89 dB at code 5 at typical (-0.51 to 0.47 dB and 9.51 to 10.51 dB over the corners). The search bench adds the latch's decision noise, estimated from .noise at each corner, to every decision as a seeded bench current. It keeps the estimates of the latch with 8 um input fingers (440 to 465 uV rms), which lie above those of the drawn latch with 12 um fingers (439 uV at ss_hot in the datasheet's decision-noise run), so it errs on the safe side. `doc/datasheet.md`, written by `make datasheet` from this run, gives every row with its source and run, the gain at every code over the corners, the calibration timing, the offset at every code, the model's records and the main curves, and `make model` wrote `doc/model.md` on this tree. `make crossings` was rerun on this tree with the four blocks drawn (`doc/crossings.md`). Every crossing row holds except at ss_cold_bcs, where the gain and trim benches' operating points do not converge, which stands in `signoff/pending`. `doc/corners.md` was not rerun for lack of time: it still shows the tree with the core alone drawn, and says so with its run. Every binding row of the specification is met, and every configuration ends SIGNOFF PASS. Both stretch rows are missed and stand in `signoff/pending` with their best figures. THD misses at the low codes, where the same output swing needs up to 75 mV on each gate against 50 mV of degeneration.
 
 | Block | Size | Picture |
 |---|---|---|
