@@ -12,7 +12,7 @@ import numpy as np
 from hgmeas.wrdata import MeasurementError, read_wrdata
 from hgmeas.noise import read_noise_summary
 from hgmodel import decks, equations, kit, netlist, noise
-from hgmodel.spice import SimulationError, need, read_sections, run
+from hgmodel.spice import SimulationError, need, read_sections, run, run_all
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 THD_SWING = 0.3
@@ -28,11 +28,21 @@ def _environment():
     return {name: os.environ[name] for name in names}
 
 
-def _simulate(folder, name, text, output):
+def _write(folder, name, text):
     deck = folder / f"{name}.sp"
     deck.write_text(text)
-    run(deck)
+    return deck
+
+
+def _simulate(folder, name, text, output):
+    run(_write(folder, name, text))
     return read_sections(folder / output)
+
+
+def _simulate_together(folder, named_texts):
+    """Independent decks side by side: {name: sections of name.txt}."""
+    run_all([_write(folder, name, text) for name, text in named_texts])
+    return {name: read_sections(folder / f"{name}.txt") for name, _ in named_texts}
 
 
 def operating_points(sections, vdd):
@@ -88,8 +98,8 @@ def _input_range(transfer, largest):
     raise equations.ModelError("the composed transfer covers no input span")
 
 
-def sweeps(folder, header, cells, ops, diode_currents):
-    """Pair, mirror and load sweeps at every code, in two decks: {code: {name: path}}."""
+def sweep_decks(folder, header, cells, ops, diode_currents):
+    """Pair, mirror and load sweeps at every code, in two decks: ([(name, text)], {code: {name: path}})."""
     core_devices = netlist.subcircuit(cells, "hg_core")
     if not netlist.isolated(core_devices, ("sp", "sn"), "vss"):
         raise equations.ModelError("hg_core holds more than Rd at sp and sn, so the pair and mirror "
@@ -99,12 +109,9 @@ def sweeps(folder, header, cells, ops, diode_currents):
     for files in paths.values():
         for path in files.values():
             path.unlink(missing_ok=True)
-    for name, text in (("pair_mirror_sweep", decks.pair_and_mirror_sweep(header, cells, ops, diode_currents)),
-                       ("load_sweep", decks.load_sweep(header, cells, ops))):
-        deck = folder / f"{name}.sp"
-        deck.write_text(text)
-        run(deck)
-    return paths
+    texts = [("pair_mirror_sweep", decks.pair_and_mirror_sweep(header, cells, ops, diode_currents)),
+             ("load_sweep", decks.load_sweep(header, cells, ops))]
+    return texts, paths
 
 
 def composed_transfer(paths):
@@ -118,12 +125,12 @@ def composed_transfer(paths):
     return transfer, _input_range(transfer, decks.PAIR_SWEEP_V)
 
 
-def distortion(folder, header, cells, ops, diode_currents):
-    """THD at 300 mVppd at every code, and the 10 dB code's linearity, swing sweep and spectrum."""
+def distortion(swept):
+    """THD at 300 mVppd at every code, and the 10 dB code's linearity, swing sweep and spectrum,
+    from the sweeps that sweep_decks wrote and that have run."""
     by_code = {"code": [], "thd_dbc": [], "input_peak_mv": [], "hd2_dbc": [], "hd3_dbc": []}
     transfers = {}
     spectra = {}
-    swept = sweeps(folder, header, cells, ops, diode_currents)
     for code in decks.CODES:
         transfers[code] = composed_transfer(swept[code])
         transfer, span = transfers[code]
@@ -158,13 +165,6 @@ def distortion(folder, header, cells, ops, diode_currents):
         "thd_vs_swing": {"vout_mvppd": swings, "thd_dbc": thds},
         "spectrum": {"harmonic": list(range(1, len(spectrum) + 1)), "dbc": spectrum},
     }
-
-
-def _simulate_file(folder, name, text):
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    run(deck)
-    return folder / f"{name}.txt"
 
 
 def mismatch(p, core, pair, cells):
@@ -226,8 +226,8 @@ def mismatch(p, core, pair, cells):
     }
 
 
-def input_noise(folder, header, cells, ops, pair, core, source_resistance, temperature):
-    """Input-referred noise at 10 MHz by device group, from each block's own noise currents."""
+def noise_weights(pair, core):
+    """How each block's noise currents reach the input, from the blocks' admittances at 10 MHz."""
     at = f"{decks.NOISE_FREQUENCY:g}"
     y = equations._y
     core_source = y(core, "code 5 drive s 1e+06", "s")
@@ -237,26 +237,39 @@ def input_noise(folder, header, cells, ops, pair, core, source_resistance, tempe
     output_weight = (diode_node / y(core, f"code 5 drive d {at}", "o")).real
     transconductance = abs(y(pair, f"drive g {at}", "d")
                            - y(pair, f"drive s {at}", "d") * y(pair, f"drive g {at}", "s") / source_node)
+    return {"source_node": source_weight, "output": output_weight, "transconductance": transconductance}
 
+
+NOISE_DECKS = ("pair_noise", "core_noise", "loads_noise")
+
+
+def noise_decks(header, cells, op, weights):
+    """The three blocks' noise decks at the 10 dB code: [(name, text)]."""
+    source_weight, output_weight = weights["source_node"], weights["output"]
+    return [("pair_noise", decks.pair_noise(header, cells, op, source_weight)),
+            ("core_noise", decks.core_noise(header, cells, op, source_weight, output_weight)),
+            ("loads_noise", decks.loads_noise(header, cells, op, output_weight))]
+
+
+def input_noise(folder, cells, weights, source_resistance, temperature):
+    """Input-referred noise at 10 MHz by device group, from each block's own noise currents,
+    once the decks of noise_decks have run."""
     summaries = []
-    for name, text in (
-            ("pair_noise", decks.pair_noise(header, cells, ops[5], source_weight)),
-            ("core_noise", decks.core_noise(header, cells, ops[5], source_weight, output_weight)),
-            ("loads_noise", decks.loads_noise(header, cells, ops[5], output_weight))):
-        path = _simulate_file(folder, name, text)
+    for name in NOISE_DECKS:
+        path = folder / f"{name}.txt"
         _, _, devices = read_noise_summary(path)
         summaries.append((devices, noise.device_parts(path, devices)))
     block_groups = {"xcore": noise.classify_core(netlist.subcircuit(cells, "hg_core")),
                     "xpair": noise.classify_pair(netlist.subcircuit(cells, "hg_pair"))}
-    groups = noise.referred_groups(summaries, transconductance, block_groups)
+    groups = noise.referred_groups(summaries, weights["transconductance"], block_groups)
     densities = {group: density for group, (density, _) in groups.items()}
     densities["source"] = noise.source_noise(source_resistance, temperature)
     return {
         "noise_nv": 1e9 * noise.total_noise(densities),
         "noise_groups": {group: 1e9 * value for group, value in sorted(densities.items())},
         "noise_flicker_nv": {group: 1e9 * flicker for group, (_, flicker) in sorted(groups.items())},
-        "noise_weights": {"source_node": source_weight, "output": output_weight,
-                          "transconductance_ms": 1e3 * transconductance},
+        "noise_weights": {"source_node": weights["source_node"], "output": weights["output"],
+                          "transconductance_ms": 1e3 * weights["transconductance"]},
     }
 
 
@@ -314,10 +327,12 @@ def main(argv=None):
         ops = operating_points(reference, vdd)
         transistors = reference_gains(reference)
 
-        # blocks
-        pair = _simulate(folder, "pair", decks.pair(header, cells, ops[5]), "pair.txt")
-        core = _simulate(folder, "core", decks.core(header, cells, ops), "core.txt")
-        loads = _simulate(folder, "loads", decks.loads(header, cells, ops[5], load_capacitance), "loads.txt")
+        # blocks, side by side
+        blocks = _simulate_together(folder, [
+            ("pair", decks.pair(header, cells, ops[5])),
+            ("core", decks.core(header, cells, ops)),
+            ("loads", decks.loads(header, cells, ops[5], load_capacitance))])
+        pair, core, loads = blocks["pair"], blocks["core"], blocks["loads"]
 
         # model
         p = equations.parameters(pair, core, loads, source_resistance)
@@ -326,10 +341,15 @@ def main(argv=None):
         bandwidth = equations.bandwidth_hz(p) / 1e6
         poles = equations.poles_mhz(p)
         spread = mismatch(p, core, pair, cells)
+
+        # the sweeps for distortion and the noise decks, side by side
         diode_currents = [-need(core, f"op {code}", "i(vdp)").real for code in decks.CODES]
-        distorted = distortion(folder, header, cells, ops, diode_currents)
-        noisy = input_noise(folder, header, cells, ops, pair, core, source_resistance,
-                            float(environment["SIGNOFF_TEMP"]))
+        sweep_texts, swept = sweep_decks(folder, header, cells, ops, diode_currents)
+        weights = noise_weights(pair, core)
+        run_all([_write(folder, name, text)
+                 for name, text in sweep_texts + noise_decks(header, cells, ops[5], weights)])
+        distorted = distortion(swept)
+        noisy = input_noise(folder, cells, weights, source_resistance, float(environment["SIGNOFF_TEMP"]))
     except (SimulationError, equations.ModelError, MeasurementError) as failure:
         print(f"hgmodel: {failure}", file=sys.stderr)
         return 1

@@ -1,9 +1,15 @@
 """Running ngspice decks and reading what their control blocks print."""
 
 import cmath
+import concurrent.futures
 import math
 import pathlib
 import subprocess
+
+# Decks that need each other's results run in order; those that don't run side by side, at most
+# this many at once, each ngspice on one thread. Three covers the model bench's widest stage (two
+# sweeps of about 20 s and three noise decks of a second or two) in the time of one sweep.
+PARALLEL_DECKS = 3
 
 
 class SimulationError(RuntimeError):
@@ -31,6 +37,14 @@ def run(deck_path, timeout=600):
     if status != 0:
         raise SimulationError(f"{deck_path.name}: ngspice exit status {status} (see {log_path})")
     return log_path
+
+
+def run_all(deck_paths, timeout=600):
+    """Run independent decks side by side; the first failure, in the order given, is raised."""
+    deck_paths = [pathlib.Path(path) for path in deck_paths]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL_DECKS) as pool:
+        futures = [pool.submit(run, path, timeout) for path in deck_paths]
+        return [future.result() for future in futures]
 
 
 def parse_value(text):

@@ -528,8 +528,25 @@ def test_sweeps_stop_when_the_core_holds_more_than_rd_at_its_sources(tmp_path):
     cells.write_text(".subckt hg_core vdd vss sp sn outp\nXRD sp sn vss rppd w=2u l=7.45u\n"
                      "X1 outp sp vss vss sg13_lv_nmos w=1u l=1u\n.ends hg_core\n")
     with pytest.raises(ModelError, match="Rd"):
-        bench.sweeps(tmp_path, "header", cells, {}, [])
+        bench.sweep_decks(tmp_path, "header", cells, {}, [])
     cells.write_text(".subckt hg_pair vdd vss\n.ends hg_pair\n")
     with pytest.raises(ModelError, match="no subcircuit"):
-        bench.sweeps(tmp_path, "header", cells, {}, [])
+        bench.sweep_decks(tmp_path, "header", cells, {}, [])
     assert not list(tmp_path.glob("*.sp"))
+
+
+def test_run_all_raises_the_first_failure_in_the_order_given(tmp_path, monkeypatch):
+    from hgmodel import spice
+    started = []
+
+    def fake_run(path, timeout):
+        started.append(path.name)
+        if path.name != "good.sp":
+            raise SimulationError(f"{path.name}: failed")
+        return path.with_suffix(".log")
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    with pytest.raises(SimulationError, match="first.sp"):
+        spice.run_all([tmp_path / "good.sp", tmp_path / "first.sp", tmp_path / "second.sp"])
+    assert sorted(started) == ["first.sp", "good.sp", "second.sp"]
+    assert spice.run_all([tmp_path / "good.sp"]) == [tmp_path / "good.log"]
