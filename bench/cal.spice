@@ -24,7 +24,10 @@ Vg5 g5s 0 pwl(0 0 740n 0 740.1n {vdd})
 .control
 set num_threads=1
 * The step is left to the error control up to 2 ns: a 50 ps ceiling gave the same codes and
-* offset at typ and ss_hot in 1.8 times the time.
+* offset at typ and ss_hot in 1.8 times the time. The trapezoidal rule, in place of the
+* configuration's gear, gave the same codes and done time at all four corners and the same
+* offset within 5 nV, in about 0.8 of the time (note on what the benches cost).
+option method=trap
 tran 50p 820n 0 2n
 let half = v(vdd)/2
 meas tran tdone when v(done)=half rise=1

@@ -19,8 +19,8 @@ set num_threads=1
 option gminsteps=0
 
 * The pins are moved with alter, not alterparam, because a reset parses the whole deck again.
-op
-let vtop = v(vdd)
+* The supply is read from its source, as each ac finds its own operating point.
+let vtop = @vdd[dc]
 set vtop = "$&vtop"
 echo "# gain_db per gain code" > gain.txt
 foreach c 0 1 2 3 4 5
