@@ -147,22 +147,24 @@ datasheet: build
 	$(PYTHON) tools/datasheet.py --curves-command "$(DATASHEET_CURVES)" --cal-command "$(DATASHEET_CAL)" \
 	  --latchnoise-command "$(DATASHEET_LATCHNOISE)"
 
-# what CI runs; the configurations are signed off side by side
+# What CI runs. The configurations are signed off side by side. The whole circuit's takes the
+# longest, so the block configurations run at a lower priority (nice 10) and take the cores that
+# it leaves idle, mostly while its planted faults run.
 test: build
 	$(PYTHON) -m pytest -q tests
 	@mkdir -p build/test
 	@pids=""; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  name=$$(basename $$config .toml); \
-	  signoff run $$config > build/test/$$name.log 2>&1 & pids="$$pids $$!:$$name"; \
+	  if [ "$$config" = "$(CONFIG)" ]; then priority=""; else priority="nice -n 10"; fi; \
+	  $$priority signoff run $$config > build/test/$$name.log 2>&1 & pids="$$pids $$!:$$name"; \
 	done; \
 	status=0; for entry in $$pids; do \
 	  wait $${entry%%:*} || status=1; \
 	  cat build/test/$${entry#*:}.log; \
 	done; \
+	echo "pending (signoff/pending):"; cat signoff/pending; \
 	exit $$status
-	@echo "pending (signoff/pending):"
-	@cat signoff/pending
 
 clean:
 	rm -rf build
