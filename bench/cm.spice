@@ -11,7 +11,9 @@ Vsn srcn vicm 0
 
 .control
 set num_threads=1
-option gminsteps=0
+* The operating point takes ngspice's own order (direct Newton, then gmin stepping, then source
+* stepping). Skipping gmin stepping saved iterations, but source stepping failed at ss_cold under
+* the planted select_bit_copied fault (note on what the benches cost).
 op
 let error = ((v(outp)+v(outn))/2 - v(vocm))*1e3
 echo "cm_error_mv = $&error"

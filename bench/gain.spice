@@ -13,10 +13,9 @@ Ecmn srcn vicm vsig 0 -0.5
 .control
 set num_threads=1
 
-* The operating point skips gmin stepping, which takes about three times the iterations of source
-* stepping on the extracted blocks. Direct Newton is tried first, because at ss_cold source stepping
-* from a cold start fails and falls to a transient operating point that stops with its step too small.
-option gminsteps=0
+* The operating point takes ngspice's own order (direct Newton, then gmin stepping, then source
+* stepping). Skipping gmin stepping saved iterations, but source stepping failed at ss_cold under
+* the planted select_bit_copied fault (note on what the benches cost).
 
 * The pins are moved with alter, not alterparam, because a reset parses the whole deck again.
 * The supply is read from its source, as each ac finds its own operating point.

@@ -19,10 +19,9 @@ Btemp tprobe 0 V=temper
 .control
 set num_threads=1
 
-* The operating point skips gmin stepping, which takes about three times the iterations of source
-* stepping on the extracted blocks, and keeps the direct attempt, without which source stepping
-* fails at ss_cold.
-option gminsteps=0
+* The operating points take ngspice's own order (direct Newton, then gmin stepping, then source
+* stepping). Skipping gmin stepping took a third off this bench at typ, but source stepping failed
+* at ss_cold (note on what the benches cost).
 
 * Every draw is made before the first analysis. The seed follows the mismatch sample.
 let draws = sgauss(vector(12))

@@ -6,11 +6,11 @@ INNER_NETS = ("dp", "dn", "sp", "sn", "vc", "vrep", "pbias", "nbias")
 TRIM_BITS = tuple(f"t{bit}" for bit in range(6)) + tuple(f"i{bit}" for bit in range(6))
 PIN_NETS = ("inp", "inn", "outp", "outn", "vicm", "vocm", "cal", "ocal", "done", "clk") + TRIM_BITS
 
-# Every operating point skips gmin stepping and goes from direct Newton to source stepping, which
-# takes about a third of gmin stepping's iterations to the same solution. At ss_cold, source stepping
-# from a cold start fails on the extracted blocks, so the direct attempt stays. Each ac analysis
-# solves its own operating point, so keepopinfo hands that one over instead of a second op.
-OPERATING_POINT_OPTIONS = ["option gminsteps=0 keepopinfo"]
+# Every operating point takes ngspice's own order: direct Newton, gmin stepping, source stepping.
+# Skipping gmin stepping saved iterations, but source stepping then failed at ss_cold under the
+# planted select_bit_copied fault. Each ac analysis solves its own operating point, so keepopinfo
+# hands that one over instead of a second op.
+OPERATING_POINT_OPTIONS = ["option keepopinfo"]
 
 # A sweep's first point lies at the end of its range, where gmin stepping takes fewer iterations
 # than source stepping.

@@ -39,6 +39,16 @@ def subcircuit(path, name):
     raise ModelError(f"{path}: no subcircuit {name}")
 
 
+def copies(values):
+    """(width, length, fingers) of an instance, once for each of its m copies.
+
+    The simulated extraction writes parallel fingers as one instance with m, and each of them
+    is a finger of its own in the layout, so the mismatch sums count them one by one.
+    """
+    size = (spice_number(values["w"]), spice_number(values["l"]), int(spice_number(values.get("ng", "1"))))
+    return [size] * int(spice_number(values.get("m", "1")))
+
+
 def mirror_groups(devices):
     """NMOS instances of each group of the mirror array on the p side, found by connection.
 
@@ -60,9 +70,7 @@ def mirror_groups(devices):
             group = f"block{gate[2:]}"
         else:
             continue
-        fingers = int(spice_number(values.get("ng", "1")))
-        groups.setdefault(group, []).append(
-            (spice_number(values["w"]), spice_number(values["l"]), fingers))
+        groups.setdefault(group, []).extend(copies(values))
     expected = ["diode", "unit"] + [f"block{k}" for k in range(1, 6)]
     missing = [group for group in expected if group not in groups]
     if missing:
@@ -79,8 +87,7 @@ def instances(devices, model, first, second):
     found = []
     for _, nodes, device_model, values in devices:
         if device_model == model and {nodes[0], nodes[1]} == {first, second}:
-            fingers = int(spice_number(values.get("ng", "1")))
-            found.append((spice_number(values["w"]), spice_number(values["l"]), fingers))
+            found.extend(copies(values))
     if not found:
         raise ModelError(f"no {model} between {first} and {second}")
     return found
@@ -91,9 +98,9 @@ def gate_instances(devices, model, drain, gate):
 
     A schematic group may be split in instances, and an extraction has one a finger.
     """
-    found = [(spice_number(values["w"]), spice_number(values["l"]), int(spice_number(values.get("ng", "1"))))
-             for _, nodes, device_model, values in devices
-             if device_model == model and nodes[0] == drain and nodes[1] == gate]
+    found = [size for _, nodes, device_model, values in devices
+             if device_model == model and nodes[0] == drain and nodes[1] == gate
+             for size in copies(values)]
     if not found:
         raise ModelError(f"no {model} instance with drain {drain} and gate {gate}")
     return found

@@ -550,3 +550,15 @@ def test_run_all_raises_the_first_failure_in_the_order_given(tmp_path, monkeypat
         spice.run_all([tmp_path / "good.sp", tmp_path / "first.sp", tmp_path / "second.sp"])
     assert sorted(started) == ["first.sp", "good.sp", "second.sp"]
     assert spice.run_all([tmp_path / "good.sp"]) == [tmp_path / "good.log"]
+
+
+def test_an_instance_with_m_counts_as_m_fingers(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt hg_pair vdd vss\n"
+                     "X0 dp gp sp sp sg13_lv_pmos w=1e-05 l=3e-07 m=4 ad=1p as=1p pd=1u ps=1u pre_layout=0\n"
+                     "X1 dp gp sp sp sg13_lv_pmos w=1e-05 l=3e-07 ad=1p as=1p pd=1u ps=1u pre_layout=0\n"
+                     ".ends hg_pair\n")
+    devices = netlist.subcircuit(cells, "hg_pair")
+    found = netlist.gate_instances(devices, "sg13_lv_pmos", "dp", "gp")
+    assert found == [(1e-05, 3e-07, 1)] * 5
+    assert netlist.instances(devices, "sg13_lv_pmos", "gp", "dp") == [(1e-05, 3e-07, 1)] * 5

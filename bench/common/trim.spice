@@ -13,10 +13,9 @@ Vsn srcn vicm 0
 .control
 set num_threads=1
 
-* The operating point skips gmin stepping, which takes about three times the iterations of source
-* stepping on the extracted blocks, and keeps the direct attempt, without which source stepping
-* fails at ss_cold.
-option gminsteps=0
+* The operating point takes ngspice's own order (direct Newton, then gmin stepping, then source
+* stepping). Skipping gmin stepping saved iterations, but source stepping failed at ss_cold under
+* the planted select_bit_copied fault (note on what the benches cost).
 
 op
 let vd = (v(outp)-v(outn))*1e3
