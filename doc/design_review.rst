@@ -131,7 +131,7 @@ The plan was reviewed before any circuit existed, by reading it against the spec
      - Two clean clones' CI took 34 and 40 minutes on an 8-core review machine, about twice the development machine's time. The calibration transient at ss_hot alone took 21 to 24 minutes of one core there.
      - eats the CI aim, worse with each drawn block
      - ss_hot's cost was not its step count (22020 time points against 22449 at typ) but the sparse solver's pivot order: 30641 fill-ins against 2511 at typ. With pivrel=1e-6 ss_hot runs as fast as typ. The transients leave their step to error control (a ceiling of 0.2 to 2 ns instead of 20 to 200 ps), the operating-point benches move pins with alter and go straight to source stepping, and the whole run's tone starts after done (note on the cost of the transients).
-     - `signoff run signoff/hammock_gain.toml` alone: 11 min 49 s, against 24 min 58 s before these changes on the same circuit; longest bench run the whole run, 6.6 minutes of one core. `bash .ci/run` on a clean clone: 17 min 36 s in a first run with every bench about a third slower (the whole run 8.9 minutes of one core), then, with the whole run's clock stopped after done and the two configurations signed off side by side, 14 min 36 s, passed, longest bench runs the calibration transient (5.6 minutes of one core) and the whole run (5.5 minutes). The margin to 15 minutes is thin and this machine's speed varies by a third (note on what the benches cost).
+     - `signoff run signoff/hammock_gain.toml` alone: 11 min 49 s, against 24 min 58 s before these changes on the same circuit; longest bench run the whole run, 6.6 minutes of one core. `bash .ci/run` on a clean clone: 17 min 36 s in a first run with every bench about a third slower (the whole run 8.9 minutes of one core), then, with the whole run's clock stopped after done and the two configurations signed off side by side, 14 min 36 s, passed, longest bench runs the calibration transient (5.6 minutes of one core) and the whole run (5.5 minutes). The margin to 15 minutes is thin and this machine's speed varies by a third (note on what the benches cost). With four blocks drawn, three clean-clone runs took 15 min 33 s to 17 min 44 s. The simulated extractions now write each set of parallel fingers as one instance with the kit's multiplier m (the same nominal figures, about a third of the time, and slightly more current-factor spread in the mismatch samples), the calibration transient uses the trapezoidal rule, and the block configurations run at a lower priority: `bash .ci/run` on a clean clone of commit 3412815 took 11 min 39 s and passed, longest bench runs the whole run (3.4 minutes of one core) and the calibration transients (2.0 to 2.3 minutes).
    * - R25
      - If both half cells moved at done, the output DAC's half code would be counted twice at 10 dB (0.70 mV at typ), and a sample at 3.49 mV would read 4.19 mV.
      - eats the offset margin past 6 mV

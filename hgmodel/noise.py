@@ -41,10 +41,12 @@ def classify_core(devices):
         if not model.startswith("sg13_lv"):
             groups[name] = "other"
             continue
+        # an extraction may write a finger with its drain and source the other way round
         drain, gate, source = nodes[:3]
-        if drain == gate and drain in ("dp", "dn") and source == "vss":
+        ends = {drain, source}
+        if gate in ("dp", "dn") and ends == {gate, "vss"}:
             groups[name] = "diodes"
-        elif drain in ("outp", "outn") and source == "vss":
+        elif "vss" in ends and ends & {"outp", "outn"}:
             groups[name] = "mirrors"
         elif gate.startswith(("live", "base")):
             groups[name] = "switches"
@@ -60,8 +62,9 @@ def classify_pair(devices):
         if not model.startswith("sg13_lv"):
             groups[instance.lower()] = "other"
             continue
-        drain, gate = nodes[:2]
-        if drain in ("dp", "dn") and gate in ("gp", "gn"):
+        # an extraction may write a finger with its drain and source the other way round
+        drain, gate, source = nodes[:3]
+        if {drain, source} & {"dp", "dn"} and gate in ("gp", "gn"):
             groups[instance.lower()] = "pair"
         elif gate == "pbias":
             groups[instance.lower()] = "tails"

@@ -48,6 +48,7 @@ def test_device_outside_the_netlist_fails(cases):
 PAIR_DEVICES = [
     ("XMPA", ["dp", "gp", "sp", "sp"], "sg13_lv_pmos", {}),
     ("X7", ["dn", "gn", "sn", "sn"], "sg13_lv_pmos", {}),
+    ("X8", ["sp", "gp", "dp", "sp"], "sg13_lv_pmos", {}),
     ("XTN", ["sn", "pbias", "vdd", "vdd"], "sg13_lv_pmos", {}),
     ("X12", ["inp", "calb", "gp", "vss"], "sg13_lv_nmos", {}),
     ("XIP", ["calb", "cal", "vdd", "vdd"], "sg13_lv_pmos", {}),
@@ -58,6 +59,8 @@ def test_pair_instances_grouped_by_connection():
     groups = {"xpair": noise.classify_pair(PAIR_DEVICES)}
     assert noise.device_group("onoise_n.xpair.xmpa.nsg13_lv_pmos", groups) == "pair"
     assert noise.device_group("onoise_n.xpair.x7.nsg13_lv_pmos", groups) == "pair"
+    # a finger written with drain and source the other way round
+    assert noise.device_group("onoise_n.xpair.x8.nsg13_lv_pmos", groups) == "pair"
     assert noise.device_group("onoise_n.xpair.xtn.nsg13_lv_pmos", groups) == "tails"
     assert noise.device_group("onoise_n.xpair.x12.nsg13_lv_nmos", groups) == "switches"
     assert noise.device_group("onoise_n.xpair.xip.nsg13_lv_pmos", groups) == "switches"
@@ -79,3 +82,11 @@ def test_total_noise_adds_in_power():
         noise.total_noise({"a": math.nan})
     with pytest.raises(ModelError):
         noise.total_noise({})
+
+
+def test_core_fingers_either_way_round():
+    devices = [("X20", ["vss", "dp", "dp", "vss"], "sg13_lv_nmos", {}),
+               ("X21", ["vss", "gp1", "outp", "vss"], "sg13_lv_nmos", {}),
+               ("X22", ["dp", "dn", "vss", "vss"], "sg13_lv_nmos", {})]
+    groups = noise.classify_core(devices)
+    assert groups == {"x20": "diodes", "x21": "mirrors", "x22": "other"}

@@ -942,7 +942,10 @@ def write(arguments):
             "", "# hammock-gain datasheet", "", INTRO, "",
             "Every figure below names the run that made it and its source: the extracted blocks "
             f"({', '.join(drawn)} from their drawn layouts, capacitance only, with every other block as "
-            "its schematic), the schematic, or the Python model.", "",
+            "its schematic), the schematic, or the Python model. In the whole amplifier's runs each drawn "
+            "block is simulated less its dummy devices, and with the fingers that share all four nets and "
+            "their size as one instance with the kit's multiplier m, which keeps the nominal figures and "
+            "draws the width and length offsets once for such an instance (note on what the benches cost).", "",
             "\n".join(runs)]
     if stale:
         text += [""] + stale

@@ -19,17 +19,17 @@ At enable a StrongARM latch and a small successive-approximation controller trim
 
 ## Results
 
-The transistor figures below come from `signoff run signoff/hammock_gain.toml` on this tree (24 December, run by `make test` at 02:12 UTC, SIGNOFF PASS, 24 of 24 rows and 4 of 4 faults). In that run hg_core, hg_pair, hg_latch and hg_trimdac are their extracted layouts (capacitance only, less the dummy devices whose terminals all sit on one net), and hg_cmfb and hg_select are schematics with estimated wire loads. Each drawn block also has its own configuration, which ends SIGNOFF PASS in the same `make test` with DRC and LVS clean and its locked row met on its extraction, the other blocks as schematics. The model's rows come from the model bench in the same run, which compares the Python model with the whole amplifier at each corner, and `make model` writes the same comparison into `doc/model.md`. The logic's rows come from the same run: RTL in Icarus for the testbench, and the routed netlist of the kit's OpenROAD flow for slack and violations. Note that signoff's status words read "met on the schematic" for every row of the whole circuit's configuration, although its notes leave the four drawn blocks out of the blocks simulated from their SPICE netlists.
+The transistor figures below come from `signoff run signoff/hammock_gain.toml` on this tree (24 December, run by `bash .ci/run` on a clean clone of commit 3412815 at 05:53 UTC, SIGNOFF PASS, 24 of 24 rows and 4 of 4 faults). In that run hg_core, hg_pair, hg_latch and hg_trimdac are their extracted layouts (capacitance only, less the dummy devices whose terminals all sit on one net, and with the fingers that share all four nets and their size written as one instance with the kit's multiplier m), and hg_cmfb and hg_select are schematics with estimated wire loads. Each drawn block also has its own configuration, which ends SIGNOFF PASS in the same `make test` with DRC and LVS clean and its locked row met on its extraction, the other blocks as schematics. The model's rows come from the model bench in the same run, which compares the Python model with the whole amplifier at each corner, and `make model` writes the same comparison into `doc/model.md`. The logic's rows come from the same run: RTL in Icarus for the testbench, and the routed netlist of the kit's OpenROAD flow for slack and violations. Note that signoff's status words read "met on the schematic" for every row of the whole circuit's configuration, although its notes leave the four drawn blocks out of the blocks simulated from their SPICE netlists.
 
 | Row | Limit | Worst figure | Where | Bench | Source |
 |---|---|---|---|---|---|
 | bandwidth at 10 dB | at least 80 MHz | 92.8 MHz | ss_hot | ac | extracted blocks |
 | gain step error, nominal | at most 0.2 dB | 0.017 dB | ff_cold | gain | extracted blocks |
-| gain step error, 30 mismatch samples | at most 0.2 dB | 0.049 dB | typ, sample 29 | gain | extracted blocks |
+| gain step error, 30 mismatch samples | at most 0.2 dB | 0.054 dB | typ, sample 21 | gain | extracted blocks |
 | offset after calibration, nominal | at most 6 mV | 0.90 mV | ff_cold | cal | extracted blocks |
-| offset after the searches at 10 dB, 20 mismatch samples | at most 6 mV | 1.84 mV | typ, sample 11 | search | extracted blocks |
-| untrimmed offset, sigma of 30 samples | reported | 8.2 mV | typ | trim | extracted blocks |
-| untrimmed offset over the output DAC's half range, sigma | at most 0.25 | 0.19 | typ | trim | extracted blocks |
+| offset after the searches at 10 dB, 20 mismatch samples | at most 6 mV | 2.05 mV | typ, sample 10 | search | extracted blocks |
+| untrimmed offset, sigma of 30 samples | reported | 5.9 mV | typ | trim | extracted blocks |
+| untrimmed offset over the output DAC's half range, sigma | at most 0.25 | 0.13 | typ | trim | extracted blocks |
 | calibration time from enable | at most 1000 ns | 655 ns | ss_cold | cal | extracted blocks |
 | overshoot on a one-step gain change | at most 5 mV | 0.027 mV | ff_cold | step | extracted blocks |
 | input noise at 10 MHz, 10 dB | at most 15 nV/rtHz | 11.4 nV/rtHz | ss_hot | noise | extracted blocks |
@@ -58,15 +58,15 @@ The project's own rows in the whole circuit's configuration, from the design rev
 
 | Row | Limit | Worst figure | Where | Bench | Source |
 |---|---|---|---|---|---|
-| offset at every gain code after the searches, 20 mismatch samples | at most 6 mV | 2.41 mV | typ, sample 11 | search | extracted blocks |
-| settled output common mode, 20 mismatch samples | within 20 mV | -14.2 mV | typ, sample 14 | cm | extracted blocks |
+| offset at every gain code after the searches, 20 mismatch samples | at most 6 mV | 2.12 mV | typ, sample 19 | search | extracted blocks |
+| settled output common mode, 20 mismatch samples | within 20 mV | -16.2 mV | typ, sample 17 | cm | extracted blocks |
 | drawn latch's nominal offset magnitude | at most 0.3 mV | 0.004 mV (the bench's resolution) | every corner | latch | extracted latch |
 | trim and done held after en falls | done high | held | every corner | cal | extracted blocks |
 | settled output common mode against vocm | within 10 mV | -2.8 mV | ss_hot | startup | extracted blocks |
 | output common-mode excursion on a one-step gain change | at most 10 mV | 5.5 mV | typ | step | extracted blocks |
 | trim code from reset until en | 32 | 32 | typ | run | extracted blocks |
 
-The gain bench reads -0.14 dB at code 0 and 9.89 dB at code 5 at typical (-0.51 to 0.47 dB and 9.51 to 10.51 dB over the corners). The search bench adds the latch's decision noise, estimated from .noise at each corner, to every decision as a seeded bench current. It keeps the estimates of the latch with 8 um input fingers (440 to 465 uV rms), which lie above those of the drawn latch with 12 um fingers (439 uV at ss_hot in the datasheet's decision-noise run), so it errs on the safe side. `doc/datasheet.md`, written by `make datasheet` from this run, gives every row with its source and run, the gain at every code over the corners, the calibration timing, the offset at every code, the model's records and the main curves, and `make model` wrote `doc/model.md` on this tree. `make crossings` was rerun on this tree with the four blocks drawn (`doc/crossings.md`). Every crossing row holds except at ss_cold_bcs, where the gain and trim benches' operating points do not converge, which stands in `signoff/pending`. `doc/corners.md` was not rerun for lack of time: it still shows the tree with the core alone drawn, and says so with its run. Every binding row of the specification is met, and every configuration ends SIGNOFF PASS. Both stretch rows are missed and stand in `signoff/pending` with their best figures. THD misses at the low codes, where the same output swing needs up to 75 mV on each gate against 50 mV of degeneration.
+The gain bench reads -0.14 dB at code 0 and 9.89 dB at code 5 at typical (-0.51 to 0.47 dB and 9.51 to 10.51 dB over the corners). The search bench adds the latch's decision noise, estimated from .noise at each corner, to every decision as a seeded bench current. It keeps the estimates of the latch with 8 um input fingers (440 to 465 uV rms), which lie above those of the drawn latch with 12 um fingers (439 uV at ss_hot in the datasheet's decision-noise run), so it errs on the safe side. `doc/datasheet.md`, written by `make datasheet` from this run, gives every row with its source and run, the gain at every code over the corners, the calibration timing, the offset at every code, the model's records and the main curves, and `make model` wrote `doc/model.md` on this tree. `make corners` (`doc/corners.md`) and `make crossings` (`doc/crossings.md`) were rerun on this tree with the four blocks drawn, and every binding row holds at every corner and crossing, ss_cold_bcs included, now that the operating points take ngspice's own order (direct Newton, gmin stepping, source stepping). The mismatch-sampled figures differ from those with every finger simulated on its own (offset_mismatch 1.84 mV before, offset_every_code 2.41 mV, cm_mismatch -14.2 mV, untrimmed sigma 8.1 mV), because the joined instances take other draws; the note on what the benches cost compares the two. Every binding row of the specification is met, and every configuration ends SIGNOFF PASS. Both stretch rows are missed and stand in `signoff/pending` with their best figures. THD misses at the low codes, where the same output swing needs up to 75 mV on each gate against 50 mV of degeneration.
 
 | Block | Size | Picture |
 |---|---|---|
@@ -93,9 +93,9 @@ The project needs ngspice 45 with its Icarus bridge (ivlng), Icarus Verilog 13, 
     tb/sar.sh             # the calibration logic's testbench and reset test in Icarus
     flow/run.sh           # hg_cal through the kit's OpenROAD flow, into build/flow
 
-The drawn blocks need KLayout with IHP's PCells (`KLAYOUT_PATH`, which the Makefile sets from `PDK_ROOT`), and their sign-off needs Magic and netgen. `make build` writes each drawn block's GDS, its extraction through its own configuration (`signoff extract`), and the netlist that the whole circuit simulates, which `tools/sim_netlist.py` writes from that extraction without the dummy devices whose terminals all sit on one net (note on what the benches cost). The design notes on the drawn core, pair, latch and trim DACs, under doc/notes/, give their floorplans and extracted figures. `make corners` and `make crossings` run `CORES` jobs at once (2 unless set).
+The drawn blocks need KLayout with IHP's PCells (`KLAYOUT_PATH`, which the Makefile sets from `PDK_ROOT`), and their sign-off needs Magic and netgen. `make build` writes each drawn block's GDS, its extraction through its own configuration (`signoff extract`), and the netlist that the whole circuit simulates, which `tools/sim_netlist.py` writes from that extraction without the dummy devices whose terminals all sit on one net, and with the fingers that share all four nets, model and size written as one instance with the kit's multiplier m. That gives the same nominal figures as every finger on its own, and about a third of the simulation time; the kit then draws the width and length offsets once for such an instance, so the mismatch rows see a little more current-factor spread than the layout has (note on what the benches cost). The design notes on the drawn core, pair, latch and trim DACs, under doc/notes/, give their floorplans and extracted figures. `make corners` and `make crossings` run `CORES` jobs at once (2 unless set).
 
-On this 8-core machine, with the four blocks extracted, `make test` (pytest, then the five configurations side by side) took 17 min 6 s alone at 01:05 UTC on 24 December, on a tree whose ss_cold operating points still fell to the transient fallback, and 17 min 30 s at 02:12 UTC on this tree, with `make model` beside it for its first 10 minutes. The whole circuit's configuration sets that time, with 901 s for its rows and 140 s for its faults in the second run. The block configurations take 1 to 4 minutes each. The longest single bench runs are the calibration transient and the whole run, about 4 to 5 minutes of one core each (note on what the benches cost). `make model` took 10 min with `CORES=3` beside `make test`, and `make datasheet` 10 min with `CORES=8`. `bash .ci/run` on a clean clone with an empty HOME and a copy of shared/ beside it (commit after 02:12 UTC, the five configurations side by side) took 14 min 49 s and passed, with 473 tests passed and SIGNOFF PASS on every configuration. A second clean-clone run on the final commit took 15 min 57 s and passed the same way, so CI sits on the 15 minutes that it should keep here, and the time on this machine varies by about a minute between runs.
+On this 8-core machine, `bash .ci/run` on a clean clone with an empty HOME and a copy of shared/ beside it (commit 3412815, 24 December, 05:53 UTC) took 11 min 39 s and passed: 487 tests, then the five configurations side by side, each ending SIGNOFF PASS. The whole circuit's configuration sets that time, with 609 s for its rows and 58 s for its faults; the block configurations run beside it at a lower priority (nice 10) and ended within it. Before the fingers were joined, three clean-clone runs took 15 min 33 s, 16 min 50 s and 17 min 44 s, and the same search deck took 76 s alone at 04:00 UTC and 98 s alone at 05:10 UTC, so this machine's speed varies by about a quarter within hours. The longest single bench runs are the whole run (202 s of one core in that CI run) and the calibration transients (120 to 135 s), and the flow bench, which the sign-off starts last, ends the rows (note on what the benches cost).
 
 `signoff` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. A run in which only items of `signoff/pending` fail ends SIGNOFF OPEN. A stretch row gates nothing, so the missed stretch rows stand in that list without opening the run, and `make test` prints the list. The list also names the blocks not yet drawn (hg_cmfb and hg_select, whose locked limits wait for their layouts) and the specification's later three-stage cascade.
 

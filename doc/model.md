@@ -13,7 +13,7 @@ Every model figure comes from the model bench, whose parameters are block simula
 | 2 | 3.874 | 3.874 | 4.484 | 4.484 | 3.501 | 3.501 | 4.155 | 4.155 |
 | 3 | 5.883 | 5.883 | 6.494 | 6.494 | 5.508 | 5.508 | 6.167 | 6.167 |
 | 4 | 7.897 | 7.897 | 8.508 | 8.507 | 7.519 | 7.518 | 8.184 | 8.184 |
-| 5 | 9.895 | 9.895 | 10.506 | 10.506 | 9.513 | 9.512 | 10.187 | 10.187 |
+| 5 | 9.895 | 9.894 | 10.506 | 10.506 | 9.513 | 9.512 | 10.187 | 10.186 |
 | largest difference (dB) | 0.0003 |  | 0.0003 |  | 0.0005 |  | 0.0003 |  |
 
 ## Other figures
@@ -26,9 +26,9 @@ Every model figure comes from the model bench, whose parameters are block simula
 | noise at 10 MHz, noise bench (nV/rtHz) | 9.70 | 9.79 | 11.41 | 8.38 |
 | THD at 300 mVppd, worst code, model (dBc) | -32.8 | -34.6 | -33.9 | -31.2 |
 | code of that THD | 0 | 0 | 0 | 0 |
-| largest step sigma, model (dB) | 0.0168 | 0.0186 | 0.0144 | 0.0189 |
-| untrimmed offset sigma at 10 dB, model (mV) | 7.57 | 8.68 | 7.13 | 7.85 |
-| its input part at 10 dB, model (mV) | 6.91 | 7.98 | 6.44 | 7.23 |
+| largest step sigma, model (dB) | 0.0167 | 0.0186 | 0.0144 | 0.0189 |
+| untrimmed offset sigma at 10 dB, model (mV) | 7.43 | 8.54 | 7.00 | 7.72 |
+| its input part at 10 dB, model (mV) | 6.77 | 7.83 | 6.30 | 7.08 |
 | its output part, model (mV) | 3.07 | 3.42 | 3.05 | 3.07 |
 
 The THD is memoryless: the model composes the DC transfers of the pair, the mirror and the output load at each code, so it holds at 10 MHz only as far as the poles leave the waveform alone. The output swing is the same at every code, so the input grows as the code falls and code 0 distorts most.
@@ -52,11 +52,11 @@ The THD is memoryless: the model composes the DC transfers of the pair, the mirr
 | latch | 0.00 | 0.00 | 0.00 | 0.00 |
 | mirrors | 2.12 | 2.05 | 2.46 | 1.82 |
 | other | 0.00 | 0.00 | 0.00 | 0.00 |
-| pair | 3.39 | 2.97 | 4.02 | 2.90 |
+| pair | 4.80 | 4.21 | 5.69 | 4.10 |
 | rd | 4.13 | 3.94 | 4.76 | 3.60 |
 | rl | 1.17 | 1.04 | 1.41 | 0.98 |
 | source | 0.91 | 0.84 | 0.99 | 0.84 |
-| switches | 3.79 | 4.76 | 4.96 | 3.15 |
+| switches | 1.69 | 3.71 | 2.91 | 1.22 |
 | tails | 3.69 | 3.80 | 4.18 | 3.24 |
 | trimdac | 1.43 | 1.31 | 1.58 | 1.30 |
 
@@ -66,35 +66,35 @@ The gain bench ran 30 mismatch samples and the trim bench 30.
 
 | Step | model sigma (dB) | gain bench sigma (dB) |
 |---|---|---|
-| 0 to 1 | 0.0168 | 0.0181 |
-| 1 to 2 | 0.0149 | 0.0180 |
-| 2 to 3 | 0.0133 | 0.0094 |
-| 3 to 4 | 0.0118 | 0.0119 |
-| 4 to 5 | 0.0105 | 0.0124 |
+| 0 to 1 | 0.0167 | 0.0231 |
+| 1 to 2 | 0.0149 | 0.0220 |
+| 2 to 3 | 0.0133 | 0.0174 |
+| 3 to 4 | 0.0118 | 0.0160 |
+| 4 to 5 | 0.0105 | 0.0152 |
 
 The model's offsets come from `signoff sim signoff/hammock_gain.toml model ac noise --corner typ,ss_cold,ss_hot,ff_cold --samples 0` and the trim bench's from `signoff sim signoff/hammock_gain.toml gain trim --corner typ` (30 samples). The trim bench takes the output part in the null state, with every output gate on V_base, and the input part as the total at 10 dB less the output part.
 
 | Untrimmed offset | model sigma (mV) | trim bench sigma (mV) | trim bench figure |
 |---|---|---|---|
-| total at 10 dB | 7.57 | 8.24 | untrimmed_mv |
-| input part at 10 dB | 6.91 | 7.49 | untrimmed_input_mv |
-| output part | 3.07 | 2.30 | untrimmed_output_mv |
+| total at 10 dB | 7.43 | 5.91 | untrimmed_mv |
+| input part at 10 dB | 6.77 | 5.34 | untrimmed_input_mv |
+| output part | 3.07 | 2.70 | untrimmed_output_mv |
 
 The model's sigma of each part at every code (mV). The input part follows the gain and the output part stays put:
 
 | Code | input part | output part | total |
 |---|---|---|---|
-| 0 | 2.18 | 3.07 | 3.76 |
-| 1 | 2.75 | 3.07 | 4.12 |
-| 2 | 3.46 | 3.07 | 4.62 |
-| 3 | 4.36 | 3.07 | 5.33 |
-| 4 | 5.49 | 3.07 | 6.29 |
-| 5 | 6.91 | 3.07 | 7.57 |
+| 0 | 2.13 | 3.07 | 3.74 |
+| 1 | 2.69 | 3.07 | 4.08 |
+| 2 | 3.39 | 3.07 | 4.57 |
+| 3 | 4.27 | 3.07 | 5.26 |
+| 4 | 5.38 | 3.07 | 6.19 |
+| 5 | 6.77 | 3.07 | 7.43 |
 
 | Offset group | part | model sigma at 10 dB (mV) |
 |---|---|---|
 | diodes | input | 6.63 |
-| pair | input | 1.81 |
-| tails | input | 0.80 |
+| pair | input | 1.28 |
+| tails | input | 0.57 |
 | mirrors | output | 2.39 |
 | rl | output | 1.93 |

@@ -63,6 +63,7 @@ Magic writes every finger of a drawn device as an instance of its own: 462 in th
 - **Nominal figures are the same.** For four 0.56/0.6 um fingers against one instance with m=4, ngspice gives the same drain current (60.51 uA) and the same drain and gate capacitance at 100 MHz (1.962 fF and 11.543 fF) to ten digits. The kit's multi-finger form (ng=4 with the total width) does not: it gives 1.631 fF and 10.883 fF, and with it the whole amplifier's bandwidth at ss_hot read 100.7 MHz against 92.8 MHz (sign-off run of 24 December, 05:18 UTC), so ng is not used. With m, every nominal row of the sign-off run of 05:42 UTC equals that of the run with every finger (clean-clone CI of 04:53 UTC): bandwidth 92.7986 MHz at ss_hot, offset 0.900446 mV at ff_cold, noise 11.407 nV/rtHz, power 2.2218 mW, calibration 655.27 ns, cm_error -2.7909 mV, latch_nominal 0.0039 mV; cm_step moved from 5.5063 to 5.5161 mV.
 - **Mismatch is drawn once an instance.** The kit draws V_T and the mobility factor with a sigma over the instance's whole area (sqrt(m*w*l)), which is what m independent fingers give, but it draws the width and length offsets once for all m, where separate fingers average them. A joined instance's current therefore spreads a little more: over 40 seeds at 0.6 V, one finger spread 4.67 %, 32 separate fingers 0.67 % and one instance with m=32 0.92 % (a throwaway deck, 24 December). Every mismatch row therefore sees the current-factor part of the mismatch a little larger than the layout has it. The model keeps counting each finger as its own (hgmodel/netlist.py reads an instance with m as m fingers).
 - **Sampled figures moved with the new draws.** On the same 20 or 30 seeds, which now fall on other devices: offset_mismatch 1.84 to 2.05 mV, offset_every_code 2.41 to 2.12 mV, cm_mismatch -14.2 to -16.2 mV, gain_step 0.049 to 0.054 dB, and the untrimmed offset sigma 8.10 to 5.82 mV (input part 7.37 to 5.25 mV, output part 2.26 to 2.66 mV). The model's estimate for that sigma is 7.57 mV. The ratio of the two sample variances, 1.94 on 29 and 29 degrees of freedom, lies at about the 8 % level of an F test, and the device check above says the joined form can only add spread, so the fall is taken as the draw of the seeds, not as a change of the circuit. The trim DAC's span row (sigma over half range) reads 0.133 against 0.187 with it.
+- **A fault found on the way.** The model's noise split by group (doc/model.md) had put the pair fingers that Magic writes with drain and source the other way round under the pair's switches: 3.39 and 3.79 nV/rtHz at typ for the pair and its switches. The joined instances are written with their drain and source in a fixed order, and the groups now take either orientation, so the split reads 4.80 and 1.69 nV/rtHz (`make model`, 24 December, 06:12 UTC; the model bench at typ gave the same split after the fix). The total input noise did not change.
 - **Time.** One search sample at typ took 91 s with every finger and 33 s joined; one gain run 18.9 s and 6.2 s. `signoff run signoff/hammock_gain.toml` alone took 475 s with SIGNOFF PASS (413 s for the rows, with two `signoff sim` runs beside it, and 60 s for the faults; 24 December, 05:42 UTC), against 906 s in the clean-clone CI of 03:22 UTC.
 
 ## Other changes for the CI time, kept and left out
