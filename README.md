@@ -95,7 +95,7 @@ The project needs ngspice 45 with its Icarus bridge (ivlng), Icarus Verilog 13, 
 
 The drawn blocks need KLayout with IHP's PCells (`KLAYOUT_PATH`, which the Makefile sets from `PDK_ROOT`), and their sign-off needs Magic and netgen. `make build` writes each drawn block's GDS, its extraction through its own configuration (`signoff extract`), and the netlist that the whole circuit simulates, which `tools/sim_netlist.py` writes from that extraction without the dummy devices whose terminals all sit on one net, and with the fingers that share all four nets, model and size written as one instance with the kit's multiplier m. That gives the same nominal figures as every finger on its own, and about a third of the simulation time; the kit then draws the width and length offsets once for such an instance, so the mismatch rows see a little more current-factor spread than the layout has (note on what the benches cost). The design notes on the drawn core, pair, latch and trim DACs, under doc/notes/, give their floorplans and extracted figures. `make corners` and `make crossings` run `CORES` jobs at once (2 unless set).
 
-On this 8-core machine, `bash .ci/run` on a clean clone with an empty HOME and a copy of shared/ beside it (commit 3412815, 24 December, 05:53 UTC) took 11 min 39 s and passed: 487 tests, then the five configurations side by side, each ending SIGNOFF PASS. The whole circuit's configuration sets that time, with 609 s for its rows and 58 s for its faults; the block configurations run beside it at a lower priority (nice 10) and ended within it. Before the fingers were joined, three clean-clone runs took 15 min 33 s, 16 min 50 s and 17 min 44 s, and the same search deck took 76 s alone at 04:00 UTC and 98 s alone at 05:10 UTC, so this machine's speed varies by about a quarter within hours. The longest single bench runs are the whole run (202 s of one core in that CI run) and the calibration transients (120 to 135 s), and the flow bench, which the sign-off starts last, ends the rows (note on what the benches cost).
+On this 8-core machine, `bash .ci/run` on a clean clone with an empty HOME and a copy of shared/ beside it (commit 3412815, 24 December, 05:53 UTC) took 11 min 39 s and passed: 487 tests, then the five configurations side by side, each ending SIGNOFF PASS. The whole circuit's configuration sets that time, with 609 s for its rows and 58 s for its faults; the block configurations run beside it at a lower priority (nice 10) and ended within it. A second clean-clone run, on commit 4583445 with the corners, crossings, model and datasheet rerun, took 11 min 25 s and passed the same way, with the same figures. Before the fingers were joined, three clean-clone runs took 15 min 33 s, 16 min 50 s and 17 min 44 s, and the same search deck took 76 s alone at 04:00 UTC and 98 s alone at 05:10 UTC, so this machine's speed varies by about a quarter within hours. The longest single bench runs are the whole run (202 s of one core in that CI run) and the calibration transients (120 to 135 s), and the flow bench, which the sign-off starts last, ends the rows (note on what the benches cost).
 
 `signoff` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. A run in which only items of `signoff/pending` fail ends SIGNOFF OPEN. A stretch row gates nothing, so the missed stretch rows stand in that list without opening the run, and `make test` prints the list. The list also names the blocks not yet drawn (hg_cmfb and hg_select, whose locked limits wait for their layouts) and the specification's later three-stage cascade.
 
