@@ -60,6 +60,9 @@ def mirror_groups(devices):
         if model != "sg13_lv_nmos" or len(nodes) != 4:
             continue
         drain, gate, source, _ = nodes
+        # an extraction may write a finger with its drain and source the other way round
+        if drain == "vss":
+            drain, source = source, drain
         if source != "vss":
             continue
         if drain == "dp" and gate == "dp":
@@ -94,12 +97,13 @@ def instances(devices, model, first, second):
 
 
 def gate_instances(devices, model, drain, gate):
-    """Every instance of a model with the given drain and gate: [(width, length, fingers)].
+    """Every instance of a model with the given drain (either end of the channel) and gate:
+    [(width, length, fingers)].
 
     A schematic group may be split in instances, and an extraction has one a finger.
     """
     found = [size for _, nodes, device_model, values in devices
-             if device_model == model and nodes[0] == drain and nodes[1] == gate
+             if device_model == model and drain in (nodes[0], nodes[2]) and nodes[1] == gate
              for size in copies(values)]
     if not found:
         raise ModelError(f"no {model} instance with drain {drain} and gate {gate}")

@@ -562,3 +562,21 @@ def test_an_instance_with_m_counts_as_m_fingers(tmp_path):
     found = netlist.gate_instances(devices, "sg13_lv_pmos", "dp", "gp")
     assert found == [(1e-05, 3e-07, 1)] * 5
     assert netlist.instances(devices, "sg13_lv_pmos", "gp", "dp") == [(1e-05, 3e-07, 1)] * 5
+
+
+def test_fingers_written_either_way_round_are_all_counted(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt hg_pair vdd vss\n"
+                     "X0 dp gp sp sp sg13_lv_pmos w=1e-05 l=3e-07\n"
+                     "X1 sp gp dp sp sg13_lv_pmos w=1e-05 l=3e-07\n"
+                     ".ends hg_pair\n"
+                     ".subckt hg_core vdd vss\n"
+                     "X2 vss dp dp vss sg13_lv_nmos w=5.6e-07 l=6e-07\n"
+                     "X3 dp dp vss vss sg13_lv_nmos w=5.6e-07 l=6e-07\n"
+                     "X4 vss gpu outp vss sg13_lv_nmos w=5.6e-07 l=6e-07\n"
+                     + "".join(f"X{5 + k} outp gp{k} vss vss sg13_lv_nmos w=5.6e-07 l=6e-07\n" for k in range(1, 6))
+                     + ".ends hg_core\n")
+    pair = netlist.subcircuit(cells, "hg_pair")
+    assert len(netlist.gate_instances(pair, "sg13_lv_pmos", "dp", "gp")) == 2
+    groups = netlist.mirror_groups(netlist.subcircuit(cells, "hg_core"))
+    assert netlist.fingers(groups["diode"]) == 2 and netlist.fingers(groups["unit"]) == 1

@@ -24,7 +24,7 @@ These were single runs with `signoff sim ... --out` on scratch copies of the dec
 
 The operating-point benches (gain, trim, cm, search) ran a `reset` before each point, which parses the 140,000-line deck again (about 2.5 s), and each point failed direct Newton and went through dynamic gmin stepping, about 800 iterations. They now move the pins with `alter` and set `option noopiter gminsteps=0`, so each point goes straight to source stepping, about 245 iterations to the same solution. The search bench went from 4 min 26 s to 52 s a sample at typ, and the gain, trim and cm benches together from about a minute to 11 s at typ, with every printed figure the same.
 
-Once the pair, the latch and the trim DACs were extracted as well, the gain bench and the model's reference deck at ss_cold stopped converging this way. Source stepping from a cold start failed at the first operating point, ngspice fell back to a transient operating point, and that stopped with its step too small (trouble with node ibias), so the function and model_gain rows had no value at ss_cold and the two planted faults that use them could catch nothing (sign-off run of 24 December, 01:05 UTC). On copies of the failed gain run, `option gminsteps=0` alone, which lets direct Newton try first, converged through source stepping at every point in 23 s, and the default options in 43 s, with the same gains within 2 udB. The gain bench and the model's operating points now use `option gminsteps=0`. That alone still failed in the same bench under the planted faults swapped_select and select_bit_copied (sign-off run of 24 December, 01:22 UTC), where the default options converged through gmin stepping in 42 s. A node guess for the bias diode (`.nodeset v(ibias)=0.6` in bench/common/supply.spice) lets source stepping converge there too, in 20 s, with the same gains, so every operating-point bench (gain, trim, cm, search and the model) now has the guess and `option gminsteps=0`. The trim and cm benches at ss_cold and the gain and trim benches at the ss_cold_bcs crossing still fall to the transient operating point with this setting (`signoff sim ... --corner ss_cold` and `make crossings`, 24 December). Their sign-off rows run at typ, and the crossing stands in signoff/pending.
+Once the pair, the latch and the trim DACs were extracted as well, the gain bench and the model's reference deck at ss_cold stopped converging this way. Source stepping from a cold start failed at the first operating point, ngspice fell back to a transient operating point, and that stopped with its step too small (trouble with node ibias), so the function and model_gain rows had no value at ss_cold and the two planted faults that use them could catch nothing (sign-off run of 24 December, 01:05 UTC). On copies of the failed gain run, `option gminsteps=0` alone, which lets direct Newton try first, converged through source stepping at every point in 23 s, and the default options in 43 s, with the same gains within 2 udB. The gain bench and the model's operating points now use `option gminsteps=0`. That alone still failed in the same bench under the planted faults swapped_select and select_bit_copied (sign-off run of 24 December, 01:22 UTC), where the default options converged through gmin stepping in 42 s. A node guess for the bias diode (`.nodeset v(ibias)=0.6` in bench/common/supply.spice) lets source stepping converge there too, in 20 s, with the same gains, so every operating-point bench (gain, trim, cm, search and the model) now has the guess and `option gminsteps=0`. The trim and cm benches at ss_cold and the gain and trim benches at the ss_cold_bcs crossing still fall to the transient operating point with this setting (`signoff sim ... --corner ss_cold` and `make crossings`, 24 December). Their sign-off rows run at typ, and the crossing stood in signoff/pending until the change below.
 
 Each of these settings held one case and broke another, so the operating points now take ngspice's own order again: direct Newton, then gmin stepping, then source stepping. With the parallel fingers joined (below), `option gminsteps=0` failed once more, in the model's reference deck at ss_cold under the planted select_bit_copied fault (`signoff run`, 24 December, 05:30 UTC), and then in the search bench at ss_cold (`signoff sim signoff/hammock_gain.toml trim cm search --corner ss_cold --samples 0`). On a copy of the failed reference deck with the fault applied, the default order converged through gmin stepping in 10 s, with gains of 0.47 to 10.51 dB that show the fault. The transient operating point with a supply ramp (`optran 1 0 1 10n 2u 1u`, and a 1 ns step) also ended, in 7 to 8 s, but on a wrong state, with the outputs near 0 V and gains of -16 to -171 dB, so it is not used. With the default order, gain, trim, cm, search and the model converge at all four corners, and the trim and cm benches at ss_cold, which fell to the transient fallback before, now give values. It costs the search about half again (51 s against 33 s for one sample at typ, the same words and offsets to 6 nV). `.nodeset v(ibias)=0.6` stays in bench/common/supply.spice.
 
@@ -62,8 +62,8 @@ Magic writes every finger of a drawn device as an instance of its own: 462 in th
 
 - **Nominal figures are the same.** For four 0.56/0.6 um fingers against one instance with m=4, ngspice gives the same drain current (60.51 uA) and the same drain and gate capacitance at 100 MHz (1.962 fF and 11.543 fF) to ten digits. The kit's multi-finger form (ng=4 with the total width) does not: it gives 1.631 fF and 10.883 fF, and with it the whole amplifier's bandwidth at ss_hot read 100.7 MHz against 92.8 MHz (sign-off run of 24 December, 05:18 UTC), so ng is not used. With m, every nominal row of the sign-off run of 05:42 UTC equals that of the run with every finger (clean-clone CI of 04:53 UTC): bandwidth 92.7986 MHz at ss_hot, offset 0.900446 mV at ff_cold, noise 11.407 nV/rtHz, power 2.2218 mW, calibration 655.27 ns, cm_error -2.7909 mV, latch_nominal 0.0039 mV; cm_step moved from 5.5063 to 5.5161 mV.
 - **Mismatch is drawn once an instance.** The kit draws V_T and the mobility factor with a sigma over the instance's whole area (sqrt(m*w*l)), which is what m independent fingers give, but it draws the width and length offsets once for all m, where separate fingers average them. A joined instance's current therefore spreads a little more: over 40 seeds at 0.6 V, one finger spread 4.67 %, 32 separate fingers 0.67 % and one instance with m=32 0.92 % (a throwaway deck, 24 December). Every mismatch row therefore sees the current-factor part of the mismatch a little larger than the layout has it. The model keeps counting each finger as its own (hgmodel/netlist.py reads an instance with m as m fingers).
-- **Sampled figures moved with the new draws.** On the same 20 or 30 seeds, which now fall on other devices: offset_mismatch 1.84 to 2.05 mV, offset_every_code 2.41 to 2.12 mV, cm_mismatch -14.2 to -16.2 mV, gain_step 0.049 to 0.054 dB, and the untrimmed offset sigma 8.10 to 5.82 mV (input part 7.37 to 5.25 mV, output part 2.26 to 2.66 mV). The model's estimate for that sigma is 7.57 mV. The ratio of the two sample variances, 1.94 on 29 and 29 degrees of freedom, lies at about the 8 % level of an F test, and the device check above says the joined form can only add spread, so the fall is taken as the draw of the seeds, not as a change of the circuit. The trim DAC's span row (sigma over half range) reads 0.133 against 0.187 with it.
-- **A fault found on the way.** The model's noise split by group (doc/model.md) had put the pair fingers that Magic writes with drain and source the other way round under the pair's switches: 3.39 and 3.79 nV/rtHz at typ for the pair and its switches. The joined instances are written with their drain and source in a fixed order, and the groups now take either orientation, so the split reads 4.80 and 1.69 nV/rtHz (`make model`, 24 December, 06:12 UTC; the model bench at typ gave the same split after the fix). The total input noise did not change.
+- **Sampled figures moved with the new draws.** On the same 20 or 30 seeds, which now fall on other devices: offset_mismatch 1.84 to 2.05 mV, offset_every_code 2.41 to 2.12 mV, cm_mismatch -14.2 to -16.2 mV, gain_step 0.049 to 0.054 dB, and the untrimmed offset sigma 8.10 to 5.82 mV (input part 7.37 to 5.25 mV, output part 2.26 to 2.66 mV). The model's estimate for that sigma is 7.43 mV. It read 7.57 mV with every finger on its own, because it then counted only the pair fingers written with their drain first, half of them, and so put the pair's V_T spread too high by the square root of two (see the next point). The ratio of the two sample variances, 1.94 on 29 and 29 degrees of freedom, lies at about the 8 % level of an F test, and the device check above says the joined form can only add spread, so the fall is taken as the draw of the seeds, not as a change of the circuit. The trim DAC's span row (sigma over half range) reads 0.133 against 0.187 with it.
+- **A fault found on the way.** Magic writes about half of the pair's fingers with drain and source the other way round, and the model read each extracted finger by its drain. Its noise split by group (doc/model.md) put those fingers under the pair's switches (3.39 and 3.79 nV/rtHz at typ for the pair and its switches), and its offset estimate left them out of the pair's mismatch (20 of 40 fingers a side). Cause: the model's readers took the first net as the drain. Fix: the joined instances are written with drain and source in a fixed order, and the readers (noise groups, pair and tail instances, mirror groups) now take a finger either way round, with tests. The split now reads 4.80 and 1.69 nV/rtHz and the estimate 7.43 mV (`make model`, 24 December, 06:12 UTC; the model bench at typ gave the same figures after the readers' fix). The total input noise did not change.
 - **Time.** One search sample at typ took 91 s with every finger and 33 s joined; one gain run 18.9 s and 6.2 s. `signoff run signoff/hammock_gain.toml` alone took 475 s with SIGNOFF PASS (413 s for the rows, with two `signoff sim` runs beside it, and 60 s for the faults; 24 December, 05:42 UTC), against 906 s in the clean-clone CI of 03:22 UTC.
 
 ## Other changes for the CI time, kept and left out
