@@ -22,9 +22,9 @@ These were single runs with `signoff sim ... --out` on scratch copies of the dec
 
 ## Operating points
 
-The operating-point benches (gain, trim, cm, search) ran a `reset` before each point, which parses the 140,000-line deck again (about 2.5 s), and each point failed direct Newton and went through dynamic gmin stepping, about 800 iterations. They now move the pins with `alter` and set `option noopiter gminsteps=0`, so each point goes straight to source stepping, about 245 iterations to the same solution. The search bench went from 4 min 26 s to 52 s a sample at typ, and the gain, trim and cm benches together from about a minute to 11 s at typ, with every printed figure the same.
+The operating-point benches (gain, trim, cm, search) ran a `reset` before each point, which parses the 140,000-line deck again (about 2.5 s), and each point failed direct Newton and went through dynamic gmin stepping, about 800 iterations. They were changed to move the pins with `alter` (as they still do) and to set `option noopiter gminsteps=0`, so each point goes straight to source stepping, about 245 iterations to the same solution. The search bench went from 4 min 26 s to 52 s a sample at typ, and the gain, trim and cm benches together from about a minute to 11 s at typ, with every printed figure the same.
 
-Once the pair, the latch and the trim DACs were extracted as well, the gain bench and the model's reference deck at ss_cold stopped converging this way. Source stepping from a cold start failed at the first operating point, ngspice fell back to a transient operating point, and that stopped with its step too small (trouble with node ibias), so the function and model_gain rows had no value at ss_cold and the two planted faults that use them could catch nothing (sign-off run of 24 December, 01:05 UTC). On copies of the failed gain run, `option gminsteps=0` alone, which lets direct Newton try first, converged through source stepping at every point in 23 s, and the default options in 43 s, with the same gains within 2 udB. The gain bench and the model's operating points now use `option gminsteps=0`. That alone still failed in the same bench under the planted faults swapped_select and select_bit_copied (sign-off run of 24 December, 01:22 UTC), where the default options converged through gmin stepping in 42 s. A node guess for the bias diode (`.nodeset v(ibias)=0.6` in bench/common/supply.spice) lets source stepping converge there too, in 20 s, with the same gains, so every operating-point bench (gain, trim, cm, search and the model) now has the guess and `option gminsteps=0`. The trim and cm benches at ss_cold and the gain and trim benches at the ss_cold_bcs crossing still fall to the transient operating point with this setting (`signoff sim ... --corner ss_cold` and `make crossings`, 24 December). Their sign-off rows run at typ, and the crossing stood in signoff/pending until the change below.
+Once the pair, the latch and the trim DACs were extracted as well, the gain bench and the model's reference deck at ss_cold stopped converging this way. Source stepping from a cold start failed at the first operating point, ngspice fell back to a transient operating point, and that stopped with its step too small (trouble with node ibias), so the function and model_gain rows had no value at ss_cold and the two planted faults that use them could catch nothing (sign-off run of 24 December, 01:05 UTC). On copies of the failed gain run, `option gminsteps=0` alone, which lets direct Newton try first, converged through source stepping at every point in 23 s, and the default options in 43 s, with the same gains within 2 udB. The gain bench and the model's operating points then used `option gminsteps=0`. That alone still failed in the same bench under the planted faults swapped_select and select_bit_copied (sign-off run of 24 December, 01:22 UTC), where the default options converged through gmin stepping in 42 s. A node guess for the bias diode (`.nodeset v(ibias)=0.6` in bench/common/supply.spice) lets source stepping converge there too, in 20 s, with the same gains, so every operating-point bench (gain, trim, cm, search and the model) then had the guess and `option gminsteps=0`. The trim and cm benches at ss_cold and the gain and trim benches at the ss_cold_bcs crossing still fall to the transient operating point with this setting (`signoff sim ... --corner ss_cold` and `make crossings`, 24 December). Their sign-off rows run at typ, and the crossing stood in signoff/pending until the change below.
 
 Each of these settings held one case and broke another, so the operating points now take ngspice's own order again: direct Newton, then gmin stepping, then source stepping. With the parallel fingers joined (below), `option gminsteps=0` failed once more, in the model's reference deck at ss_cold under the planted select_bit_copied fault (`signoff run`, 24 December, 05:30 UTC), and then in the search bench at ss_cold (`signoff sim signoff/hammock_gain.toml trim cm search --corner ss_cold --samples 0`). On a copy of the failed reference deck with the fault applied, the default order converged through gmin stepping in 10 s, with gains of 0.47 to 10.51 dB that show the fault. The transient operating point with a supply ramp (`optran 1 0 1 10n 2u 1u`, and a 1 ns step) also ended, in 7 to 8 s, but on a wrong state, with the outputs near 0 V and gains of -16 to -171 dB, so it is not used. With the default order, gain, trim, cm, search and the model converge at all four corners, and the trim and cm benches at ss_cold, which fell to the transient fallback before, now give values. It costs the search about half again (51 s against 33 s for one sample at typ, the same words and offsets to 6 nV). `.nodeset v(ibias)=0.6` stays in bench/common/supply.spice.
 
