@@ -402,7 +402,16 @@ def test_untrimmed_section_gives_both_parts(tmp_path):
     assert "| input part at 10 dB (untrimmed_input_mv) | 4.58 | 3.00 | 7.04 |" in text
     assert "| output part, null state (untrimmed_output_mv) | 2.00 | 1.00 | 3.12 |" in text
     assert f"| total at 10 dB (untrimmed_mv) | {statistics.stdev(totals):.2f} | 4.00 | 7.70 |" in text
-    assert "spans 6.2 sigma" in text
+    # half range 2.65 / 0.16 = 16.5 mV: 6.2 sigma of this draw, 2.0 of the unjoined 8.10 mV draw
+    assert "spans 2.0 to 6.2 sigma (2.0 with the 8.10 mV draw)" in text
+    assert ("The 3-sample sigma moves with the draw: the same bench gave 8.10 mV on the same seeds "
+            "before parallel fingers were joined, and the model gives 7.70 mV.") in text
+
+
+def test_untrimmed_row_says_that_its_sigma_is_one_draw():
+    assert datasheet.row_conditions("offset_untrimmed", "typ, sigma of 30 samples") == \
+        "typ, sigma of 30 samples, one draw, see Untrimmed offset"
+    assert datasheet.row_conditions("trim_span", "typ, sigma of 30 samples") == "typ, sigma of 30 samples"
 
 
 def test_untrimmed_section_refuses_a_swapped_input_part(tmp_path):

@@ -208,6 +208,13 @@ def drawn_cells(config):
     return drawn
 
 
+def row_conditions(row_name, where):
+    """A Results row's conditions: where signoff found its figure, and this datasheet's note if any."""
+    if row_name in ROW_CONDITIONS:
+        return f"{where}, {ROW_CONDITIONS[row_name]}"
+    return where
+
+
 def row_lines(config, run, run_label, pending, name):
     rows, _, _ = read_config(config)
     drawn = drawn_cells(config)
@@ -226,7 +233,7 @@ def row_lines(config, run, run_label, pending, name):
         if status is not None and status["worst"]:
             unit = f" {status['unit']}" if status["unit"] else ""
             figure = f"{status['worst']}{unit}"
-            where = status["where"]
+            where = row_conditions(row_name, status["where"])
         source = row_source(row, benches, drawn)
         lines.append(f"| {row.get('about', row_name)} | {limit_text(row)} | {figure} | {where} | "
                      f"{source} | {run_label if figure else ''} | {status_text(row, status, reason)} |")
@@ -271,6 +278,12 @@ def sample_table(values, digits=2, columns=10):
 
 
 UNTRIMMED_FIGURES = ["untrimmed_mv", "untrimmed_output_mv", "untrimmed_input_mv"]
+# The trim bench's sigma of the untrimmed offset on the same 30 seeds with every drawn finger as its
+# own instance, before parallel fingers were joined (note on what the benches cost, "Parallel fingers
+# as one instance"): a second draw, set beside this run's sigma and the model's.
+UNJOINED_UNTRIMMED_SIGMA_MV = 8.10
+# Conditions added to a Results row whose figure is one draw of a sampled sigma
+ROW_CONDITIONS = {"offset_untrimmed": "one draw, see Untrimmed offset"}
 SEARCH_FIGURES = [f"offset_code{code}_mv" for code in range(GAIN_CODES)] + ["offset_codes_mv"]
 CAL_FIGURES = ["done_ns", "offset_mv", "trim_code", "itrim_code", "done_held"]
 # ngspice prints six significant digits, so a largest magnitude is checked to this much
@@ -704,6 +717,10 @@ def untrimmed_section(run, config_rows, values, model):
     if abs(statistics.stdev(totals.values()) - sigma) > 0.01 * sigma:
         raise DatasheetError(f"the trim samples give a sigma of {statistics.stdev(totals.values()):.3f} mV, "
                              f"the sign-off run {sigma:.3f} mV")
+    # the trim DAC's half range in mV, and the sigmas that it spans with this draw and the unjoined one
+    half_range = sigma / ratio
+    span_unjoined = half_range / UNJOINED_UNTRIMMED_SIGMA_MV
+    span_low, span_high = sorted([1 / ratio, span_unjoined])
     parts = ["| Figure | trim bench sigma (mV) | trim bench mean (mV) | model sigma (mV) |",
              "|---|---|---|---|"]
     for label, name, key in [("total at 10 dB", "untrimmed_mv", "offset_sigma_mv"),
@@ -715,8 +732,12 @@ def untrimmed_section(run, config_rows, values, model):
     return ["## Untrimmed offset", "",
             f"Before the calibration the differential output offset at the 10 dB code has a sigma of "
             f"{sigma:.2f} mV and a mean of {statistics.mean(totals.values()):.2f} mV over {count} mismatch "
-            f"samples at typ (trim bench, sign-off run). Over the output trim DAC's half range that is a "
-            f"sigma of {ratio:.3f}, so that DAC spans {1 / ratio:.1f} sigma. The samples, in mV:", ""] \
+            f"samples at typ (trim bench, sign-off run). The {count}-sample sigma moves with the draw: the "
+            f"same bench gave {UNJOINED_UNTRIMMED_SIGMA_MV:.2f} mV on the same seeds before parallel fingers "
+            f"were joined, and the model gives {model['offset_sigma_mv']:.2f} mV. Over the output trim DAC's "
+            f"half range this run's sigma is {ratio:.3f}, so that DAC spans {span_low:.1f} to "
+            f"{span_high:.1f} sigma ({span_unjoined:.1f} with the {UNJOINED_UNTRIMMED_SIGMA_MV:.2f} mV "
+            f"draw). The samples, in mV:", ""] \
         + sample_table(totals) + [
             "", "The offset has two parts. The output part is the output devices' and RL's own, and the "
             "trim bench takes it in the null state, with every output gate on V_base. The input part, from "

@@ -28,7 +28,7 @@ The transistor figures below come from `signoff run signoff/hammock_gain.toml` o
 | gain step error, 30 mismatch samples | at most 0.2 dB | 0.054 dB | typ, sample 21 | gain | extracted blocks |
 | offset after calibration, nominal | at most 6 mV | 0.90 mV | ff_cold | cal | extracted blocks |
 | offset after the searches at 10 dB, 20 mismatch samples | at most 6 mV | 2.05 mV | typ, sample 10 | search | extracted blocks |
-| untrimmed offset, sigma of 30 samples | reported | 5.9 mV | typ | trim | extracted blocks |
+| untrimmed offset, sigma of 30 samples | reported | 5.9 mV | typ, one draw (datasheet, Untrimmed offset) | trim | extracted blocks |
 | untrimmed offset over the output DAC's half range, sigma | at most 0.25 | 0.13 | typ | trim | extracted blocks |
 | calibration time from enable | at most 1000 ns | 655 ns | ss_cold | cal | extracted blocks |
 | overshoot on a one-step gain change | at most 5 mV | 0.027 mV | ff_cold | step | extracted blocks |
@@ -66,7 +66,7 @@ The project's own rows in the whole circuit's configuration, from the design rev
 | output common-mode excursion on a one-step gain change | at most 10 mV | 5.5 mV | typ | step | extracted blocks |
 | trim code from reset until en | 32 | 32 | typ | run | extracted blocks |
 
-The gain bench reads -0.14 dB at code 0 and 9.89 dB at code 5 at typical (-0.51 to 0.47 dB and 9.51 to 10.51 dB over the corners). The search bench adds the latch's decision noise, estimated from .noise at each corner, to every decision as a seeded bench current. It keeps the estimates of the latch with 8 um input fingers (440 to 465 uV rms), which lie above those of the drawn latch with 12 um fingers (439 uV at ss_hot in the datasheet's decision-noise run), so it errs on the safe side. `doc/datasheet.md`, written by `make datasheet` from this run, gives every row with its source and run, the gain at every code over the corners, the calibration timing, the offset at every code, the model's records and the main curves, and `make model` wrote `doc/model.md` on this tree. `make corners` (`doc/corners.md`) and `make crossings` (`doc/crossings.md`) were rerun on this tree with the four blocks drawn, and every binding row holds at every corner and crossing, ss_cold_bcs included, now that the operating points take ngspice's own order (direct Newton, gmin stepping, source stepping). The mismatch-sampled figures differ from those with every finger simulated on its own (offset_mismatch 1.84 mV before, offset_every_code 2.41 mV, cm_mismatch -14.2 mV, untrimmed sigma 8.1 mV), because the joined instances take other draws; the note on what the benches cost compares the two. Every binding row of the specification is met, and every configuration ends SIGNOFF PASS. Both stretch rows are missed and stand in `signoff/pending` with their best figures. THD misses at the low codes, where the same output swing needs up to 75 mV on each gate against 50 mV of degeneration.
+The gain bench reads -0.14 dB at code 0 and 9.89 dB at code 5 at typical (-0.51 to 0.47 dB and 9.51 to 10.51 dB over the corners). The search bench adds the latch's decision noise, estimated from .noise at each corner, to every decision as a seeded bench current. It keeps the estimates of the latch with 8 um input fingers (440 to 465 uV rms), which lie above those of the drawn latch with 12 um fingers (439 uV at ss_hot in the datasheet's decision-noise run), so it errs on the safe side. `doc/datasheet.md`, written by `make datasheet` from a later sign-off run on this tree whose figures equal this run's (its run table gives the times), gives every row with its source and run, the gain at every code over the corners, the calibration timing, the offset at every code, the model's records and the main curves, and `make model` wrote `doc/model.md` on this tree. `make corners` (`doc/corners.md`) and `make crossings` (`doc/crossings.md`) were rerun on this tree with the four blocks drawn, and every binding row holds at every corner and crossing, ss_cold_bcs included, now that the operating points take ngspice's own order (direct Newton, gmin stepping, source stepping). The mismatch-sampled figures differ from those with every finger simulated on its own (offset_mismatch 1.84 mV before, offset_every_code 2.41 mV, cm_mismatch -14.2 mV, untrimmed sigma 8.1 mV), because the joined instances take other draws; the note on what the benches cost compares the two. Every binding row of the specification is met, and every configuration ends SIGNOFF PASS. Both stretch rows are missed and stand in `signoff/pending` with their best figures. THD misses at the low codes, where the same output swing needs up to 75 mV on each gate against 50 mV of degeneration.
 
 | Block | Size | Picture |
 |---|---|---|

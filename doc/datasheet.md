@@ -10,15 +10,15 @@ Every figure below names the run that made it and its source: the extracted bloc
 
 | Run | Command | Verdict | Written |
 |---|---|---|---|
-| sign-off | `signoff run signoff/hammock_gain.toml` | SIGNOFF PASS | 2026-12-24 06:05 UTC |
-| hg_core sign-off | `signoff run signoff/hg_core.toml` | SIGNOFF PASS | 2026-12-24 06:05 UTC |
-| hg_latch sign-off | `signoff run signoff/hg_latch.toml` | SIGNOFF PASS | 2026-12-24 06:05 UTC |
-| hg_pair sign-off | `signoff run signoff/hg_pair.toml` | SIGNOFF PASS | 2026-12-24 06:05 UTC |
-| hg_trimdac sign-off | `signoff run signoff/hg_trimdac.toml` | SIGNOFF PASS | 2026-12-24 06:05 UTC |
-| curves | `signoff sim signoff/datasheet/datasheet.toml curves --corner typ,ss_cold,ss_hot,ff_cold --samples 0 -j 8 --out build/datasheet/curves` | | 2026-12-24 06:19 UTC |
-| calibration record | `signoff sim signoff/datasheet/datasheet.toml cal --corner typ --samples 0 --out build/datasheet/cal` | | 2026-12-24 06:21 UTC |
-| latch decision noise | `signoff sim signoff/datasheet/datasheet.toml latchnoise --corner typ,ss_cold,ss_hot,ff_cold --samples 0 -j 8 --out build/datasheet/latchnoise` | | 2026-12-24 06:21 UTC |
-| model | `make model` | | 2026-12-24 06:12 UTC |
+| sign-off | `signoff run signoff/hammock_gain.toml` | SIGNOFF PASS | 2026-12-24 20:05 UTC |
+| hg_core sign-off | `signoff run signoff/hg_core.toml` | SIGNOFF PASS | 2026-12-24 20:13 UTC |
+| hg_latch sign-off | `signoff run signoff/hg_latch.toml` | SIGNOFF PASS | 2026-12-24 20:15 UTC |
+| hg_pair sign-off | `signoff run signoff/hg_pair.toml` | SIGNOFF PASS | 2026-12-24 20:12 UTC |
+| hg_trimdac sign-off | `signoff run signoff/hg_trimdac.toml` | SIGNOFF PASS | 2026-12-24 20:14 UTC |
+| curves | `signoff sim signoff/datasheet/datasheet.toml curves --corner typ,ss_cold,ss_hot,ff_cold --samples 0 -j 4 --out build/datasheet/curves` | | 2026-12-24 20:17 UTC |
+| calibration record | `signoff sim signoff/datasheet/datasheet.toml cal --corner typ --samples 0 --out build/datasheet/cal` | | 2026-12-24 20:19 UTC |
+| latch decision noise | `signoff sim signoff/datasheet/datasheet.toml latchnoise --corner typ,ss_cold,ss_hot,ff_cold --samples 0 -j 4 --out build/datasheet/latchnoise` | | 2026-12-24 20:19 UTC |
+| model | `make model` | | 2026-12-24 20:01 UTC |
 
 ## Operating conditions
 
@@ -68,7 +68,7 @@ Each row of the sign-off configuration is listed with its limit and its worst fi
 | -3 dB bandwidth at the 10 dB code, 0.5 pF on each output, extracted core | at least 80 MHz | 92.799 MHz | ss_hot | extracted core, pair, latch and trim DACs | sign-off | met |
 | differential output offset after calibration at the 10 dB code, nominal devices | at most 6 mV | 0.90045 mV | ff_cold | extracted core, pair, latch and trim DACs | sign-off | met |
 | differential output offset after the calibration search on transistors at the 10 dB code, in every mismatch sample | at most 6 mV | 2.0468 mV | typ sample 10 | extracted core, pair, latch and trim DACs | sign-off | met |
-| untrimmed differential output offset at the 10 dB code, standard deviation (reported) | sigma, reported | 5.9149 mV | typ, sigma of 30 samples | extracted core, pair, latch and trim DACs | sign-off | measured (stretch) |
+| untrimmed differential output offset at the 10 dB code, standard deviation (reported) | sigma, reported | 5.9149 mV | typ, sigma of 30 samples, one draw, see Untrimmed offset | extracted core, pair, latch and trim DACs | sign-off | measured (stretch) |
 | untrimmed offset over the trim DAC's half range; sigma at most 0.25 means the DAC spans four sigma | sigma at most 0.25 | 0.13338 | typ, sigma of 30 samples | extracted core, pair, latch and trim DACs | sign-off | met |
 | calibration done, from enable | at most 1000 ns | 655.27 ns | ss_cold | extracted core, pair, latch and trim DACs | sign-off | met |
 | overshoot past the final differential output for a one-step gain change, 50 mV DC input | at most 5 mV | 0.0266 mV | ff_cold | extracted core, pair, latch and trim DACs | sign-off | met |
@@ -97,7 +97,7 @@ Each row of the sign-off configuration is listed with its limit and its worst fi
 
 ## Untrimmed offset
 
-Before the calibration the differential output offset at the 10 dB code has a sigma of 5.91 mV and a mean of -2.25 mV over 30 mismatch samples at typ (trim bench, sign-off run). Over the output trim DAC's half range that is a sigma of 0.133, so that DAC spans 7.5 sigma. The samples, in mV:
+Before the calibration the differential output offset at the 10 dB code has a sigma of 5.91 mV and a mean of -2.25 mV over 30 mismatch samples at typ (trim bench, sign-off run). The 30-sample sigma moves with the draw: the same bench gave 8.10 mV on the same seeds before parallel fingers were joined, and the model gives 7.43 mV. Over the output trim DAC's half range this run's sigma is 0.133, so that DAC spans 5.5 to 7.5 sigma (5.5 with the 8.10 mV draw). The samples, in mV:
 
 | Samples | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
 |---|---|---|---|---|---|---|---|---|---|---|
